@@ -1,0 +1,39 @@
+cunbiq startup: supplies ramp from zero, reset release, and a 0.5 V differential input
+* AVDD, DVDD, IREF and the input ramp together over 200 ns; RST_N is released at 400 ns. The input
+* is 0.5 V DC differential (INP 2.05 V, INN 1.55 V) so the output must settle to the DC gain times
+* 0.5 V, about 0.47 V: a filter that never starts (PRSTQ stuck, buffers unbiased) stays at 0 V and
+* fails (a finding of the second review of the plan). benches/post_startup.py takes the time from
+* reset release to the first sample at CKOUT's fall after which every sample is within 1% of the
+* final value, and refuses a final value outside the DC gain's tolerance.
+.include ../spice/cunbiq.spice
+.param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
+.param tramp = 200n
+.param trel = 400n
+.param tend = {trel + 60*ts}
+vavdd avdd 0 pwl(0 0 {tramp} {vdd})
+vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
+vvcm vcm_s 0 pwl(0 0 {tramp} 1.8)
+rvcm vcm_s vcm 100
+iiref iref 0 pwl(0 0 {tramp} 20u)
+rrefp iref 0 10meg
+vclk clk_s 0 pulse(0 {dvdd} {tclk/4} 100p 100p {tclk/2-100p} {tclk})
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 {trel} 0 {trel+100p} {dvdd})
+rrst rst_s rst_n 50
+vspd spd_s 0 pwl(0 0 {tramp} {spd > 0.5 ? dvdd : 0})
+rspd spd_s spd 50
+vinp inp_s 0 pwl(0 0 {tramp} 2.05)
+vinn inn_s 0 pwl(0 0 {tramp} 1.55)
+rinp inp_s inp 50
+rinn inn_s inn 50
+xdut avdd dvdd 0 inp inn outp outn vcm iref clk spd rst_n ckout cunbiq
+xlp outp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2
+xln outn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2
+xlck ckout 0 cap_cmim w=11.4e-6 l=11.4e-6 m=1
+.tran 0.2n {tend}
+.control
+save v(outp) v(outn) v(ckout) v(inp) v(inn)
+run
+write startup.raw v(outp) v(outn) v(ckout) v(inp) v(inn)
+.endc
+.end

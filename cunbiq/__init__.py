@@ -1,0 +1,1 @@
+"""cunbiq: the filter's equations (model) and the measurements its benches make (measure)."""

@@ -1,0 +1,45 @@
+"""Capacitor units of cunbiq, and the refit that absorbs the buffers' gains and the strays.
+
+Units of Cu = 251.7 fF (cap_cmim, 12.9 um square). NOMINAL are the coefficient-matching values of
+"High-Speed Switched-Capacitor Filters Based On Unity-Gain Buffers" (ch. 3.3, eqs. 3.44-3.49)
+scaled for dynamic range (ch. 6, Table 6.4): Cc = 1 unit, and V1's peak gain equal to OUT's, which
+makes Ci1 and Ce1 0.730 of Ci2 and Ce2. UNITS are what the schematics draw: NOMINAL refitted by
+`refit` at the buffer gains and strays simulated at typical (ch. 4, eqs. 4.1-4.4; ch. 5), keeping
+Ci1, the ratio Ce1/Ci1 and the sum Ci2 + Cc. The figures that made UNITS are in REFIT_FROM.
+"""
+
+import numpy as np
+from scipy import optimize
+
+from . import charge
+
+CU_W = 12.9          # um, the unit's side
+CU_F = 251.7e-15     # F, typical: 1.5 fF/um^2 x 166.4 um^2 + 40 aF/um x 51.6 um
+
+NOMINAL = dict(ca=2.139, cb=2.266, cc=1.0, cd=2.435, ce1=4.375, ce2=5.994, ci1=3.843, ci2=5.264)
+
+# The buffer gains and strays (units of Cu) that UNITS absorb, with the run that gave them.
+REFIT_FROM = dict(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0,
+                  run="none yet: UNITS are NOMINAL until the buffers are simulated")
+
+UNITS = dict(NOMINAL, ch=4.0)
+
+
+def refit(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0, start=NOMINAL):
+    """Capacitor units that give the target H(z) with these buffer gains and strays at X1, X2."""
+    ci1, ratio, total2 = start["ci1"], start["ce1"] / start["ci1"], start["ci2"] + start["cc"]
+    names = ("ca", "cb", "cc", "cd", "ce2")
+
+    def caps(p):
+        d = dict(zip(names, p), ci1=ci1, ce1=ci1 * ratio)
+        d["ci2"] = total2 - d["cc"]
+        return d
+
+    def error(p):
+        num, den = charge.Biquad(**caps(p), a_th=a_th, a1=a1, a2=a2, stray1=stray1, stray2=stray2).coefficients()
+        return np.r_[num - charge.TARGET_NUM, den[1:] - charge.TARGET_DEN[1:]]
+
+    fit = optimize.least_squares(error, [start[n] for n in names], xtol=1e-12, ftol=1e-12)
+    if np.max(np.abs(fit.fun)) > 1e-6:
+        raise ValueError(f"no capacitor set meets the target at these gains: residual {np.max(np.abs(fit.fun)):.3g}")
+    return caps(fit.x)

@@ -1,0 +1,23 @@
+* cunbiq_half: one half of the pseudo-differential biquad (hand-written SPICE, the level above the
+* leaf cells). th -> int_a -> int_b, with its own non-overlapping clock generator. The leaf cells are
+* the xschem netlists built into build/xschem/; their estimated wire loads (the kit's cparasitic,
+* one file a leaf, spice/wl/) are included here until a leaf is drawn.
+*
+* Ports: AVDD VSS, IN (from the pin), OUT (to the pin and the ADC), VCM, CK33 (sample clock at
+* AVDD: low = p1), PRSTQ/PRSTQB (presets of X1, X2 in reset), IB_TH IB_A IB_B (reference currents
+* from the bias block), P1D (early copy of p1 for the output clock shifter).
+.include wl/th.spice
+.include wl/int_a.spice
+.include wl/int_b.spice
+.include wl/ncgen.spice
+
+.subckt cunbiq_half AVDD VSS IN OUT VCM CK33 PRSTQ PRSTQB IB_TH IB_A IB_B P1D
+xth  AVDD VSS IN VH IB_TH P1A P1AB th
+xia  AVDD VSS VH OUT V1 X1 VCM IB_A P1 P1B P1A P1AB P2 P2B P2A P2AB PRSTQ PRSTQB int_a
+xib  AVDD VSS VH V1 OUT X2 VCM IB_B P1 P1B P1A P1AB P2 P2B P2A P2AB PRSTQ PRSTQB int_b
+xnc  AVDD VSS CK33 P1 P1B P1A P1AB P2 P2B P2A P2AB P1D ncgen
+xwth VSS IN VH wl_th
+xwia VSS X1 V1 wl_int_a
+xwib VSS X2 OUT V1 VH wl_int_b
+xwnc VSS P1 P1B P1A P1AB P2 P2B P2A P2AB wl_ncgen
+.ends cunbiq_half

@@ -16,7 +16,9 @@ build: netlists clkctl
 
 # Leaf cells: xschem schematics netlisted for ngspice (build/ is never committed).
 netlists: $(NETLISTS)
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# Every netlist depends on every schematic: xschem writes a child cell (ugb_buf in int_a) into its
+# parent's netlist too, so a parent is rebuilt when a child changes.
+build/xschem/%.spice: xschem/%.sch $(SCH) $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
@@ -42,7 +44,7 @@ signoff: build
 	@set -e; for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg; done
 
-test: pytest signoff
+test: pytest extract-iso signoff
 
 # Block fragments (clkctl synthesis and others) live in mk/.
 -include mk/*.mk

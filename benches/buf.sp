@@ -1,28 +1,187 @@
-* buf start-up experiment (scratch)
-.param spdq=0 tr=10n
-vdbias vdbias 0 pwl(0 0 {tr} {vdd})
-vda vda 0 pwl(0 0 {tr} {vdd})
-vdb vdb 0 pwl(0 0 {tr} {vdd})
-iref iref 0 pwl(0 0 {tr} 20u)
+* buf: bias, ugb_buf and ugb_bufb as the filter uses them: level shift, gain, gm, range, bandwidth, HD3,
+* currents, and start-up from a supply ramp
+* bias IB1 feeds ugb_buf (th / int_a copy) into 1.51 pF, IB2 feeds ugb_bufb (int_b copy) into 2.52 pF.
+* su=1: AVDD, IREF and SPDQ ramp from 0 in tr (the filter's power-up); su=0: all flat at their values.
+.param vin=1.8 spdq=0 vac=1 iac=0 vib=0.77 va=0.2 su=0 tr=10n
+
+* one AVDD source per block, so that each block's current reads alone
+vdbias vdbias 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
+vda vda 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
+vdb vdb 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
+
+* IREF: 20 uA drawn out of the pin (ramped with AVDD at start-up), 10 Mohm in parallel
+iref iref 0 pwl(0 {20u*(1-su)} {tr} 20u)
 rref iref 0 10meg
-vspdq spdqs 0 pwl(0 0 {tr} {spdq*vdd})
+* SPDQ and its complement: AVDD-level logic through 50 ohm (SPDQ high = quarter bias)
+vspdq spdqs 0 pwl(0 {spdq*vdd*(1-su)} {tr} {spdq*vdd})
 rspdq spdqs spdq 50
-vspdqb spdqbs 0 pwl(0 0 {tr} {(1-spdq)*vdd})
+vspdqb spdqbs 0 pwl(0 {(1-spdq)*vdd*(1-su)} {tr} {(1-spdq)*vdd})
 rspdqb spdqbs spdqb 50
 xbias vdbias 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
+* IB3..IB5: NMOS diodes standing for the other buffers' IB pins (MN0's size); IB6 into a voltage
+* source, swept over the IB pin's range to read the outputs' compliance
 xd3 ib3 ib3 0 0 sg13_hv_nmos w=8u l=1u ng=2 m=1
 xd4 ib4 ib4 0 0 sg13_hv_nmos w=8u l=1u ng=2 m=1
 xd5 ib5 ib5 0 0 sg13_hv_nmos w=8u l=1u ng=2 m=1
-xd6 ib6 ib6 0 0 sg13_hv_nmos w=8u l=1u ng=2 m=1
-vin ins 0 1.8
+vib6 ib6 0 {vib}
+
+* input: VCM 1.80 V through 50 ohm; AC for gain and bandwidth, the sine for the transient only
+vin ins 0 dc {vin} ac {vac} sin({vin} {va} 781.25k)
 rin ins in 50
+
 xa vda 0 in outa ib1 ugb_buf
+* track-and-hold load 1.4 pF: six 12.9 um units, 1.51 pF
 xcla outa 0 cap_cmim w=12.9u l=12.9u m=6
 xb vdb 0 in outb ib2 ugb_bufb
+* int_b load 2.5 pF: ten units, 2.52 pF
 xclb outb 0 cap_cmim w=12.9u l=12.9u m=10
+* AC test current into OUT of ugb_bufb (zero but for the gm run)
+iinj 0 outb dc 0 ac {iac}
+* the same into OUT of ugb_buf (zero but for its gm run)
+iinja 0 outa dc 0 ac {iac}
+
 .control
-save i(vda) i(vdb) v(iref) v(ib1) v(ib2) v(xa.vgp) v(xb.vgp) v(xa.ks) v(xa.vbnc) v(xb.vbnc) v(outa) v(outb) i(vdbias)
-tran 0.1n 300n
+* ---- operating point at VCM, full bias
+op
+let x = 1000*(v(outa)-v(in))
+echo shift_a_mv = $&x
+let x = 1000*(v(outb)-v(in))
+echo shift_b_mv = $&x
+let x = -1000*i(vda)
+echo i_a_ma = $&x
+let x = -1000*i(vdb)
+echo i_b_ma = $&x
+let x = -1000*v(vdbias)*i(vdbias)
+echo p_bias_mw = $&x
+let x = 1e6*i(vib6)
+echo ib6_ua = $&x
+
+* ---- small-signal gain and bandwidth into the loads
+ac dec 40 1k 10g
+let ga = abs(v(outa)/v(in))
+let gb = abs(v(outb)/v(in))
+meas ac gain_a find ga at=1k
+meas ac gain_b find gb at=1k
+let ga3 = gain_a/sqrt(2)
+let gb3 = gain_b/sqrt(2)
+meas ac bw_a_hz when ga=ga3
+meas ac bw_b_hz when gb=gb3
+let x = bw_a_hz/1e6
+echo bw_a_mhz = $&x
+let x = bw_b_hz/1e6
+echo bw_b_mhz = $&x
+
+* ---- output-follower gm of ugb_bufb: 1/|Zout| with an AC current into OUT, input AC-grounded
+alterparam vac=0
+alterparam iac=1
+reset
+ac lin 1 100k 100k
+let x = 1000/abs(v(outb))
+let y = mean(x)
+echo gm_b_ms = $&y
+let x = 1000/abs(v(outa))
+let y = mean(x)
+echo gm_a_ms = $&y
+
+* ---- ends of the input range, VCM -+ 0.45 V
+alterparam vac=1
+alterparam iac=0
+alterparam vin=1.35
+reset
+op
+let x = 1000*(v(xa.ns)-v(xa.n4))
+echo vds_sinkc_a_lo_mv = $&x
+let x = 1000*v(xa.n4)
+echo vds_sink_a_lo_mv = $&x
+let x = 1000*(v(xb.ns)-v(xb.n4))
+echo vds_sinkc_b_lo_mv = $&x
+ac lin 1 1k 1k
+let x = abs(v(outa)/v(in))
+let y = mean(x)
+echo gain_a_lo = $&y
+let x = abs(v(outb)/v(in))
+let y = mean(x)
+echo gain_b_lo = $&y
+alterparam vin=2.25
+reset
+op
+let x = 1000*(v(xa.p4)-v(outa))
+echo vsd_srcc_a_hi_mv = $&x
+let x = 1000*(v(vda)-v(xa.p4))
+echo vsd_src_a_hi_mv = $&x
+let x = 1000*(v(xb.p4)-v(outb))
+echo vsd_srcc_b_hi_mv = $&x
+ac lin 1 1k 1k
+let x = abs(v(outa)/v(in))
+let y = mean(x)
+echo gain_a_hi = $&y
+let x = abs(v(outb)/v(in))
+let y = mean(x)
+echo gain_b_hi = $&y
+
+* ---- quarter bias (SPDQ high)
+alterparam vin=1.8
+alterparam spdq=1
+reset
+op
+let x = -1000*i(vda)
+echo i_a_q_ma = $&x
+let x = -1000*i(vdb)
+echo i_b_q_ma = $&x
+let x = -1000*v(vdbias)*i(vdbias)
+echo p_bias_q_mw = $&x
+let x = 1000*(v(outa)-v(in))
+echo shift_a_q_mv = $&x
+let x = 1000*v(xa.n4)
+echo vds_sink_a_q_mv = $&x
+let x = 1000*(v(vda)-v(xa.p4))
+echo vsd_src_a_q_mv = $&x
+ac lin 1 1k 1k
+let x = abs(v(outa)/v(in))
+let y = mean(x)
+echo gain_a_q = $&y
+let x = abs(v(outb)/v(in))
+let y = mean(x)
+echo gain_b_q = $&y
+
+* ---- bias output compliance: IB6 current over the IB pin's range 0.6-1.1 V, full bias
+alterparam spdq=0
+reset
+dc vib6 0.6 1.1 0.05
+let iout = i(vib6)
+let x = 100*(vecmax(iout)-vecmin(iout))/mean(iout)
+echo ib_var_pct = $&x
+
+* ---- HD3 at 0.2 V peak, 781.25 kHz: DFT over the second whole period (1024 points)
+tran 1.25n 2.56u 1.28u 0.25n
+linearize v(outa) v(outb)
+let t = time[0,1023]
+let w = 2*pi*781.25e3
+let va = v(outa)[0,1023]
+let vb = v(outb)[0,1023]
+let a1 = sqrt(mean(va*cos(w*t))^2 + mean(va*sin(w*t))^2)
+let a2 = sqrt(mean(va*cos(2*w*t))^2 + mean(va*sin(2*w*t))^2)
+let a3 = sqrt(mean(va*cos(3*w*t))^2 + mean(va*sin(3*w*t))^2)
+let x = 20*log10(a3/a1)
+echo hd3_a_dbc = $&x
+let x = 20*log10(a2/a1)
+echo hd2_a_dbc = $&x
+let b1 = sqrt(mean(vb*cos(w*t))^2 + mean(vb*sin(w*t))^2)
+let b2 = sqrt(mean(vb*cos(2*w*t))^2 + mean(vb*sin(2*w*t))^2)
+let b3 = sqrt(mean(vb*cos(3*w*t))^2 + mean(vb*sin(3*w*t))^2)
+let x = 20*log10(b3/b1)
+echo hd3_b_dbc = $&x
+let x = 20*log10(b2/b1)
+echo hd2_b_dbc = $&x
+
+* ---- start-up: AVDD (all three blocks), IREF and SPDQ ramp from 0 in 10 ns, IN at 1.80 V.
+* su_X_ns: the time after which the block's supply current stays within 1% of its value at 200 ns
+* (printed as i_X_su_ma, to compare with the operating point's i_X_ma). Full bias, then SPDQ high.
+alterparam va=0
+alterparam su=1
+reset
+save i(vda) i(vdb)
+tran 0.1n 200n
 let ia = -i(vda)
 let ib = -i(vdb)
 let fa = ia[length(ia)-1]
@@ -33,19 +192,28 @@ let x = 1e9*vecmax(ta)
 echo su_a_ns = $&x
 let x = 1e9*vecmax(tb)
 echo su_b_ns = $&x
-let x=1e3*fa
-echo ia_end = $&x
-let x=1e3*fb
-echo ib_end = $&x
-let k = 0
-while k < 30
-  let tk = (k+1)*10e-9
-  meas tran qa find ia at=$&tk
-  meas tran qb find ib at=$&tk
-  meas tran gp find v(xa.vgp) at=$&tk
-  meas tran gr find v(iref) at=$&tk
-  meas tran g1 find v(ib1) at=$&tk
-  let k = k + 1
+let x = 1000*fa
+echo i_a_su_ma = $&x
+let x = 1000*fb
+echo i_b_su_ma = $&x
+alterparam spdq=1
+reset
+save i(vda) i(vdb)
+tran 0.1n 200n
+let ia = -i(vda)
+let ib = -i(vdb)
+let fa = ia[length(ia)-1]
+let fb = ib[length(ib)-1]
+let ta = time*(abs(ia-fa) gt 0.01*fa)
+let tb = time*(abs(ib-fb) gt 0.01*fb)
+let qa = 1e9*vecmax(ta)
+let qb = 1e9*vecmax(tb)
+echo su_qa_ns = $&qa
+echo su_qb_ns = $&qb
+let x = qa
+if qb > qa
+  let x = qb
 end
+echo su_q_ns = $&x
 .endc
 .end

@@ -49,6 +49,8 @@ xgp2  vcmn p1ab vcmn avdd_ncg sg13_hv_pmos w=20u l=0.4u  ng=1 m=5
 xgp3  vcmn p2b  vcmn avdd_ncg sg13_hv_pmos w=20u l=0.4u  ng=1 m=5
 xgp4  vcmn p2ab vcmn avdd_ncg sg13_hv_pmos w=20u l=0.4u  ng=1 m=5
 
+* P1D's wire from half P's ncgen to dshift (estimated)
+xcp1d p1d 0 cparasitic c=50f
 xdsh avdd_dsh dvdd 0 p1d ckout dshift
 * the CKOUT pin and the ADC's clock input
 xcko ckout 0 cparasitic c=0.2p
@@ -101,6 +103,8 @@ let m_il = 1
 meas tran m_il avg i(vavl) from=50n to=130n
 let m_id = 1
 meas tran m_id avg i(vdvd) from=50n to=130n
+let m_ia = 1
+meas tran m_ia avg i(vavd) from=50n to=130n
 
 * CKOUT rise (start of p1, on dshift's DVDD PMOS): not critical, watched
 let m_cr = -1
@@ -213,13 +217,15 @@ else
   echo "ERROR: advanced-phase rise measure failed"
   let fail = 1
 end
-if m_in < 0 and m_il < 0 and m_id < 0
+if m_in < 0 and m_il < 0 and m_id < 0 and m_ia < 0
   let p_ncgen_mw = -m_in*vdd_v*1e3
   let p_lshift_mw = -m_il*vdd_v*1e3
   let p_dshift_dvdd_mw = -m_id*dvdd_v*1e3
   echo "p_ncgen_mw = $&p_ncgen_mw"
   echo "p_lshift_mw = $&p_lshift_mw"
+  let p_dshift_avdd_mw = -m_ia*vdd_v*1e3
   echo "p_dshift_dvdd_mw = $&p_dshift_dvdd_mw"
+  echo "p_dshift_avdd_mw = $&p_dshift_avdd_mw"
 else
   echo "ERROR: power measure failed"
   let fail = 1

@@ -8,9 +8,12 @@ ESTIMATE, made of two parts, each printed:
    to sample and reaches OUT through the filter's own transfer (the charge model, cunbiq.charge,
    gives the sum of h^2 from each place).
 2. Buffers: .noise of each loaded buffer, biased by the bias block, integrated to 10 GHz: its
-   variance at the output, multiplied in int_a and int_b by the loop factor 1/(1 - A.beta) (DR-11).
-   The noise frozen on the capacitors across the buffer when p1 ends leaves a charge sum(Cs).v at X;
-   int_b's buffer noise also reaches the ADC directly; th's buffer noise is held on Vh.
+   open-loop output variance s2. In its integrating loop (transfer phase), X carries
+   x = (Q + Cs.vn)/(Cx + Cs(1 - A)), so the buffer's noise reaches X as beta/(1 - A.beta) times vn,
+   over the loop's bandwidth, which is (1 - A.beta) times the buffer's own: the variance frozen on
+   X when p1a opens is s2.beta^2/(1 - A.beta) (the loop factor of DR-11). int_b's buffer noise also
+   reaches the ADC directly, open loop, at CKOUT's fall (after p1a has opened); th's buffer noise is
+   held on Vh with the signal.
 Each half is independent, so the differential variance is twice a half's.
 """
 
@@ -83,6 +86,15 @@ def buffer_noise(cell, load_units, folder):
     return found["gain"], found["onoise_total"] ** 2
 
 
+def frozen(integ):
+    """Charge variance (model units) at X per unit variance of the buffer's open-loop noise: the
+    voltage variance beta^2/(1 - A.beta) frozen on X, times the square of X's capacitance in p1."""
+    cs = sum(c.c for c in integ.caps)
+    beta = cs / (integ.cx + cs)
+    den = integ.cx + cs * (1 - integ.a)
+    return beta ** 2 / (1 - integ.a * beta) * den ** 2
+
+
 def main():
     folder = Path(env("DIR"))
     temp = float(env("TEMP")) + 273.15
@@ -98,6 +110,7 @@ def main():
     g_q1, g_q2, g_vh, g_y = (biq.noise_gain(w) for w in ("q1", "q2", "vh", "y"))
     # the model counts charge in units of Cu.V: a charge Q is q = Q/Cu
     q = lambda units: units * CU_F                      # a capacitor of this many units, in F
+    int_a, int_b = biq.integrators()
     cx1, cx2 = u["ci1"], u["ci2"] + u["cc"]
     cs1, cs2 = u["ca"] + u["cb"], u["ce1"] + u["ce2"] + u["cd"]
     ktq = lambda units: kt * q(units) / CU_F ** 2       # variance of q for kT/C on that capacitor
@@ -106,8 +119,8 @@ def main():
         "ktc_ce1": ktq(u["ce1"]) * g_q2, "ktc_ce2": ktq(u["ce2"]) * g_q2, "ktc_cd": ktq(u["cd"]) * g_q2,
         "ktc_ch": kt / q(UNITS["ch"]) * g_vh, "ktc_x1": ktq(cx1) * g_q1, "ktc_x2": ktq(cx2) * g_q2,
         "buf_th": var_th * g_vh,
-        "buf_int_a": var_1 * f1 * cs1 ** 2 * g_q1,
-        "buf_int_b": var_2 * f2 * (cs2 ** 2 * g_q2 + g_y),
+        "buf_int_a": var_1 * frozen(int_a) * g_q1,
+        "buf_int_b": var_2 * (frozen(int_b) * g_q2 + g_y),
     }
     half = sum(parts.values())
     for name, var in parts.items():

@@ -3,7 +3,7 @@ cunbiq offset: differential output offset with zero input (a mismatch sample)
 * samples (poles at radius 0.675); the offset is the mean of 8 samples at CKOUT's falls after 16.
 .include ../spice/cunbiq.spice
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
-.param trel = 40n
+.param trel = {spd > 0.5 ? 160n : 80n}
 .param tend = {trel + 28*ts}
 .include top_env.spice
 .include clock.spice
@@ -11,7 +11,7 @@ vinp inp_s cmi 0
 vinn inn_s cmi 0
 rinp inp_s inp 50
 rinn inn_s inn 50
-.tran 0.2n {tend}
+.tran 1n {tend}
 .control
 save v(outp) v(outn) v(ckout)
 run

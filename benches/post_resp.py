@@ -15,19 +15,29 @@ def main():
     if amp < 0.1 or len(hit) != 1:
         raise measure.MeasureError(f"the input pulse spans {len(hit)} sample instants, not one")
     k = hit[0]
-    # the pulse's edges must be far from every sample instant: at least a quarter period
-    vin = rawfile.vector(table, "inp") - rawfile.vector(table, "inn")
+    # the pulse's edges must stay clear of every sample instant (they sit in p2, while the
+    # track-and-hold holds): at least a tenth of a period
+    # the bench's sources (before their 50 ohm: the pins also carry the track-and-hold's kickback)
+    vin = rawfile.vector(table, "inp_s") - rawfile.vector(table, "inn_s")
     moving = t[np.where(np.abs(np.diff(vin)) > 1e-3)[0]]
-    if len(moving) and np.min(np.abs(moving[:, None] - edges[None, :])) < 0.2 / fs:
-        raise measure.MeasureError("the input pulse moves within 0.2 T of a sample instant")
+    if len(moving) and np.min(np.abs(moving[:, None] - edges[None, :])) < 0.1 / fs:
+        raise measure.MeasureError("the input pulse moves within 0.1 T of a sample instant")
     if k < 3:
         raise measure.MeasureError("fewer than three samples before the impulse for the baseline")
+    n = 24 if float(env("spd")) > 0.5 else 40       # as benches/resp.sp runs them
     base = np.mean(s["outp-outn"][k - 3:k])
-    h = (s["outp-outn"][k:k + 40] - base) / u[k]
-    if len(h) < 40:
-        raise measure.MeasureError(f"only {len(h)} samples after the impulse, not 40")
+    h = (s["outp-outn"][k:k + n] - base) / u[k]
+    if len(h) < n:
+        raise measure.MeasureError(f"only {len(h)} samples after the impulse, not {n}")
     fig = measure.response_figures(h, fs)
     fig["offset_mv"] = base * 1e3
+    # power over the whole periods from the second sample after the impulse to the last
+    t0, t1 = edges[k + 2], edges[min(k + n, len(edges) - 1)]
+    if t1 - t0 < 10 / fs:
+        raise measure.MeasureError("fewer than ten whole periods to average the power over")
+    p = -(rawfile.vector(table, "avdd") * rawfile.vector(table, "i(vavdd)")
+          + rawfile.vector(table, "dvdd") * rawfile.vector(table, "i(vdvdd)"))
+    fig["power_mw"] = measure.average(t, p, t0, t1) * 1e3
     return fig
 
 

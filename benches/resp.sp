@@ -1,27 +1,32 @@
-cunbiq resp: impulse response of the whole filter on transistors over 40 samples
+cunbiq resp: impulse response of the whole filter on transistors over 40 samples (24 at spd 1)
 * An input pulse of 0.4 V differential (INP +0.2 V, INN -0.2 V about 1.8 V), through 50 ohm with
 * 100 ps edges, held over exactly one sample instant: its edges fall in the middle of p2 (the hold
 * phase, when the track-and-hold ignores its input), so the filter sees a discrete unit impulse.
 * Outputs are sampled at CKOUT's falling edge (DR-3) by benches/post_resp.py, which also checks
-* that the pulse's edges stay clear of every sample instant. Power is averaged over whole periods.
+* that the pulse's edges stay clear of every sample instant. Power (AVDD and DVDD, so the IREF
+* pin's current too) is averaged over whole periods, from one CKOUT fall to another, by the same script.
 .include ../spice/cunbiq.spice
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
-.param trel = 40n
-* first sample instant counted: the logic releases PRST a few periods after RST_N; the impulse comes
-* six periods after the release, and its edges sit at the middle of p2 (CKS high)
-.param timp = {trel + 6*ts + tclk/4 + 0.25*ts}
-.param tend = {timp + 43*ts}
+.param trel = {spd > 0.5 ? 160n : 80n}
+* The logic starts CKS a few CLK periods after RST_N rises and releases PRST two periods later; the
+* impulse comes six periods after the release. A p2 starts at a CLK rising edge (tclk/4 + k.tclk);
+* the edges sit half a period plus 1 ns after it, that is half way between two sample instants
+* (CKOUT falls 1-3 ns after p2 begins), whatever the speed.
+.param timp = {trel + 6*ts + tclk/4 + 0.5*ts + 1n}
+* 40 samples after the impulse at 50 MS/s; 24 at 12.5 MS/s, whose periods are four times longer
+* (the poles' radius 0.675 leaves 0.675^24 = 8e-5 of the peak: the tail check still holds)
+.param nimp = {spd > 0.5 ? 24 : 40}
+.param tend = {timp + (nimp + 3)*ts}
 .include top_env.spice
 .include clock.spice
 vinp inp_s cmi pwl(0 0 {timp} 0 {timp+100p} 0.2 {timp+ts} 0.2 {timp+ts+100p} 0)
 vinn inn_s cmi pwl(0 0 {timp} 0 {timp+100p} -0.2 {timp+ts} -0.2 {timp+ts+100p} 0)
 rinp inp_s inp 50
 rinn inn_s inn 50
-.tran 0.2n {tend}
-.meas tran power_mw avg par('-1e3*(v(avdd)*i(vavdd)+v(dvdd)*i(vdvdd))') from={timp+8*ts} to={timp+40*ts}
+.tran 1n {tend}
 .control
-save v(inp) v(inn) v(outp) v(outn) v(ckout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+save v(inp) v(inn) v(inp_s) v(inn_s) v(outp) v(outn) v(ckout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
 run
-write resp.raw v(inp) v(inn) v(outp) v(outn) v(ckout)
+write resp.raw v(inp) v(inn) v(inp_s) v(inn_s) v(outp) v(outn) v(ckout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
 .endc
 .end

@@ -7,6 +7,8 @@ cunbiq startup: supplies ramp from zero, reset release, and a 0.5 V differential
 * final value, and refuses a final value outside the DC gain's tolerance.
 .include ../spice/cunbiq.spice
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
+.param tclk = {1/fclk}
+.param ts = {spd > 0.5 ? 8/fclk : 2/fclk}
 .param tramp = 200n
 .param trel = 400n
 .param tend = {trel + 60*ts}
@@ -30,7 +32,7 @@ xdut avdd dvdd 0 inp inn outp outn vcm iref clk spd rst_n ckout cunbiq
 xlp outp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2
 xln outn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2
 xlck ckout 0 cap_cmim w=11.4e-6 l=11.4e-6 m=1
-.tran 0.2n {tend}
+.tran 1n {tend}
 .control
 save v(outp) v(outn) v(ckout) v(inp) v(inn)
 run

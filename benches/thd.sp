@@ -5,7 +5,7 @@ cunbiq thd: coherent fs/64 sine, 1 Vpp differential out, one whole period after 
 * whole period (64 samples at CKOUT's falls) gives THD (benches/post_thd.py).
 .include ../spice/cunbiq.spice
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
-.param trel = 40n
+.param trel = {spd > 0.5 ? 160n : 80n}
 .param fsig = {1/(64*ts)}
 .param tsig = {trel + 4*ts}
 .param tend = {tsig + 106*ts}
@@ -15,7 +15,7 @@ vinp inp_s cmi sin(0 0.264 {fsig} {tsig} 0 0)
 vinn inn_s cmi sin(0 -0.264 {fsig} {tsig} 0 0)
 rinp inp_s inp 50
 rinn inn_s inn 50
-.tran 0.2n {tend}
+.tran 1n {tend}
 .control
 save v(inp) v(inn) v(outp) v(outn) v(ckout)
 run

@@ -1,7 +1,8 @@
 * The whole filter's bench surroundings, shared by the whole-circuit decks (architecture: benches
 * drive CLK/SPD/RST_N at DVDD through 50 ohm with 100 ps edges, VCM through 100 ohm, IREF from a
 * current source with 10 Mohm in parallel, and load OUTP/OUTN with 0.5 pF of cap_cmim each).
-* Parameters each deck sets: trel (reset release, s). The corner sets vdd, dvdd, spd and fclk.
+* Parameters each deck sets: trel (reset release, s), 70 ns after the ramp at full bias and 150 ns
+* at quarter bias (the buffers' bias settles in about 60 ns and 130 ns: benches/buf.sp, su_*_ns). The corner sets vdd, dvdd, spd and fclk.
 * Every supply, VCM, IREF and the input common mode (node cmi) ramp up from zero over tramp, so the
 * operating point at t = 0 is the trivial one with all supplies off; reset is held through the ramp,
 * which sets every flip-flop, and the filter's idle state comes from the transient (tool notes).

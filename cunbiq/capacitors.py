@@ -4,8 +4,9 @@ Units of Cu = 251.7 fF (cap_cmim, 12.9 um square). NOMINAL are the coefficient-m
 "High-Speed Switched-Capacitor Filters Based On Unity-Gain Buffers" (ch. 3.3, eqs. 3.44-3.49)
 scaled for dynamic range (ch. 6, Table 6.4): Cc = 1 unit, and V1's peak gain equal to OUT's, which
 makes Ci1 and Ce1 0.730 of Ci2 and Ce2. UNITS are what the schematics draw: NOMINAL refitted by
-`refit` at the buffer gains and strays simulated at typical (ch. 4, eqs. 4.1-4.4; ch. 5), keeping
-Ci1, the ratio Ce1/Ci1 and the sum Ci2 + Cc. The figures that made UNITS are in REFIT_FROM.
+`refit` at the buffer gain and strays found at typical (ch. 4, eqs. 4.1-4.4; ch. 5), keeping Ci1,
+the ratio Ce1/Ci1 and the sum Ci2 + Cc. The figures that made UNITS are in REFIT_FROM. C_H (ch) is
+4 units, 1 pF, chosen by the noise estimate.
 """
 
 import numpy as np
@@ -18,15 +19,26 @@ CU_F = 251.7e-15     # F, typical: 1.5 fF/um^2 x 166.4 um^2 + 40 aF/um x 51.6 um
 
 NOMINAL = dict(ca=2.139, cb=2.266, cc=1.0, cd=2.435, ce1=4.375, ce2=5.994, ci1=3.843, ci2=5.264)
 
-# The buffer gains and strays (units of Cu) that UNITS absorb, with the run that gave them.
-REFIT_FROM = dict(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0,
-                  run="none yet: UNITS are NOMINAL until the buffers are simulated")
+# The buffer gain and strays (units of Cu) that UNITS absorb, and the run that gave them. They are
+# the charge model's parameters fitted (least squares, 40 samples, largest residual 1.8e-4) to the
+# impulse response of the whole filter on transistors at tt, 50 MS/s (`signoff sim
+# signoff/cunbiq.toml resp --corner tt`, schematic, drawn with NOMINAL units), starting from
+# the block figures: buffer gain 0.983 (bench buf), X1 and X2 strays 66 fF and 127 fF (bench
+# strays), and plate strays of 0.55 fF per um of transmission-gate width (two gates a plate),
+# scaled together by the fit (x1.84). The fitted gain is the gain that the charge steps see, which
+# need not equal the buffer's small-signal gain.
+REFIT_FROM = dict(a_th=0.99906, a1=0.99906, a2=0.99906, stray1=0.3412, stray2=0.6538,
+                  plate=dict(Ca=0.2625, Cb=0.2625, Ce1=0.5984, Ce2=0.5984, Cd=0.2625),
+                  run="resp at tt, schematic, NOMINAL units (first whole-filter run with the right capacitors)")
 
-UNITS = dict(NOMINAL, ch=4.0)
+# refit(**REFIT_FROM without run), rounded to 1e-3 unit (tests/test_charge.py checks it).
+UNITS = dict(ca=2.505, cb=2.526, cc=1.341, cd=2.854, ce1=4.375, ce2=5.620, ci1=3.843, ci2=4.923, ch=4.0)
 
 
-def refit(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0, start=NOMINAL):
-    """Capacitor units that give the target H(z) with these buffer gains and strays at X1, X2."""
+def refit(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0, plate=None, start=NOMINAL):
+    """Capacitor units that give the target H(z) with these buffer gains, strays at X1, X2 and
+    strays of the switched capacitors' X-side plates (a dict by name, units of Cu)."""
+    plate = plate or {}
     ci1, ratio, total2 = start["ci1"], start["ce1"] / start["ci1"], start["ci2"] + start["cc"]
     names = ("ca", "cb", "cc", "cd", "ce2")
 
@@ -36,7 +48,7 @@ def refit(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0, start=NOMINAL):
         return d
 
     def error(p):
-        num, den = charge.Biquad(**caps(p), a_th=a_th, a1=a1, a2=a2, stray1=stray1, stray2=stray2).coefficients()
+        num, den = charge.Biquad(**caps(p), a_th=a_th, a1=a1, a2=a2, stray1=stray1, stray2=stray2, plate=plate).coefficients()
         return np.r_[num - charge.TARGET_NUM, den[1:] - charge.TARGET_DEN[1:]]
 
     fit = optimize.least_squares(error, [start[n] for n in names], xtol=1e-12, ftol=1e-12)

@@ -32,6 +32,7 @@ class Switched:
     c: float
     source: str       # 'vh', 'v1' or 'y'
     sign: int         # +1: the plate that held the source meets X; -1: the VCM plate meets X
+    cp: float = 0.0   # stray to ground of the plate that meets X (switch junctions, wiring)
 
 
 @dataclass
@@ -49,9 +50,11 @@ class Integrator:
         unswitched nodes at the end of this p1 and of the last one; `extra` is a charge added at X
         (noise left by a switch or the buffer)."""
         q = self.cx * x + extra + sum(c.sign * c.c * sampled[c.source] for c in self.caps)
+        # a plate's stray held the plate's p2 voltage (the source, or VCM) and now sits at X
+        q += sum(c.cp * (sampled[c.source] if c.sign > 0 else 0.0) for c in self.caps)
         q += sum(cu * (now[node] - before[node]) for node, cu in self.unswitched)
         q += sum(c.c for c in self.caps) * self.vos          # the caps' X plates end at x - y = (1-a)x - vos
-        across = sum(c.c for c in self.caps) * (1.0 - self.a)
+        across = sum(c.c for c in self.caps) * (1.0 - self.a) + sum(c.cp for c in self.caps)
         return q / (self.cx + across)
 
     def out(self, x):
@@ -78,14 +81,16 @@ class Biquad:
     vos2: float = 0.0
     stray1: float = 0.0   # extra fixed capacitance at X1 (strays), same unit
     stray2: float = 0.0
+    plate: dict = field(default_factory=dict)   # stray of each switched cap's X-side plate, by name
 
     def integrators(self):
+        p = self.plate
         int_a = Integrator(self.ci1 + self.stray1,
-                           (Switched("Ca", self.ca, "vh", +1), Switched("Cb", self.cb, "y", -1)),
+                           (Switched("Ca", self.ca, "vh", +1, p.get("Ca", 0.0)), Switched("Cb", self.cb, "y", -1, p.get("Cb", 0.0))),
                            self.a1, self.vos1)
         int_b = Integrator(self.ci2 + self.stray2 + self.cc,
-                           (Switched("Ce1", self.ce1, "v1", +1), Switched("Ce2", self.ce2, "y", -1),
-                            Switched("Cd", self.cd, "vh", +1)),
+                           (Switched("Ce1", self.ce1, "v1", +1, p.get("Ce1", 0.0)), Switched("Ce2", self.ce2, "y", -1, p.get("Ce2", 0.0)),
+                            Switched("Cd", self.cd, "vh", +1, p.get("Cd", 0.0))),
                            self.a2, self.vos2, unswitched=(("vh", self.cc),))
         return int_a, int_b
 

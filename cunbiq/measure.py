@@ -33,6 +33,16 @@ def sample_at(t, v, times):
     return np.interp(times, t, np.asarray(v, float))
 
 
+def average(t, v, t0, t1):
+    """Time average of v from t0 to t1 (trapezoids on the simulator's own points)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError("the averaging window lies outside the waveform")
+    grid = np.concatenate([[t0], t[(t > t0) & (t < t1)], [t1]])
+    values = np.interp(grid, t, v)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (t1 - t0))
+
+
 def dc_gain(h):
     return float(np.sum(h))
 

@@ -150,13 +150,16 @@ def lshift(s):
         "cross-coupled pull-up, small: little to overcome, little drain cap on A")
     c.p("MP2", "B", "A", "nB", A, s["wp"], LP,
         "cross-coupled pull-up, small: little to overcome, little drain cap on B")
-    c.inv("B1", "B", "b1", s["wmn"], s["wmp"], A, V, "splitter, smallest: loads the latch node least")
+    c.inv("B1", "B", "b1", s["wmn"], s["wmp"], A, V,
+          "splitter, stronger than the TG path: with TA small, the two mixer paths keep their balance over corners "
+          "(duty error 0.01 ns at the mos_ss crossing; 0.13 with the first cut's 0.5u/1u splitter and 0.5u/1u TG)")
     c.tg("TA", "A", "ta", s["wtn"], s["wtp"], A, V,
-         "always-on TG: the splitter's delay without inversion, so both mixer paths have two stages")
+         "always-on TG, small: the splitter's delay without inversion, so both mixer paths have two stages")
     c.inv("XA", "ta", "M", s["wxn"], s["wxp"], A, V,
-          "mixer, path from A: equal to XB so the mix is symmetric; small: its crowbar is the shifter's main loss")
+          "mixer, path from A: equal to XB so the mix is symmetric; small: its crowbar while the paths disagree "
+          "is the shifter's main internal loss; P/N 3 centres the duty error at tt and the DR-8 crossings")
     c.inv("XB", "b1", "M", s["wxn"], s["wxp"], A, V,
-          "mixer, path from B: equal to XA so the mix is symmetric; small: its crowbar is the shifter's main loss")
+          "mixer, path from B: equal to XA so the mix is symmetric; small, as XA")
     c.inv("O1", "M", "o1", s["w1n"], s["w1p"], A, V,
           "buffer stage 1: fan-out about 4 to stage 2 and OUTB's first stage")
     c.inv("O2", "o1", "OUT", s["w2n"], s["w2p"], A, V, "buffer stage 2: 0.1 pF in about 0.2 ns at 3.3 V")
@@ -175,8 +178,8 @@ def dshift(s):
               "stage 2 falls on its NMOS,",
               "also with the full AVDD on its gate: neither critical device depends on DVDD, so the delay hardly "
               "moves with the DVDD corner.",
-              "OUT rising (start of p1, 10 ns away from any sampling) is on the DVDD PMOS, with DVDD of gate drive: "
-              "slow, and it may be."])
+              "OUT rising (start of p1, far from any sampling edge) is on the DVDD PMOS, with DVDD of gate drive: "
+              "slower, and it may be."])
     c.n("MN1", "y", "IN", "VSS", "VSS", s["w1n"], LN,
         "stage 1 fall (CKOUT rise, not critical): small, loads P1D little")
     c.p("MP1", "y", "IN", "AVDD", "AVDD", s["w1p"], LP,
@@ -184,7 +187,7 @@ def dshift(s):
     c.n("MN2", "OUT", "y", "VSS", "VSS", s["w2n"], LN,
         "critical edge: pulls the CKOUT pin (0.2 pF) down with AVDD on its gate")
     c.p("MP2", "OUT", "y", "DVDD", "DVDD", s["w2p"], LP,
-        "CKOUT rise with only DVDD of gate drive: has 10 ns, sized to rise within about 1 ns at tt")
+        "CKOUT rise with only DVDD of gate drive: not critical (most of p1 is left), sized to rise in about 1 ns at tt")
     return c
 
 
@@ -205,10 +208,10 @@ def ncgen(s):
               "a = e AND l",
               "(falls with e, two stages early; rises with l2), each driven by INV+driver (true) and TG+driver "
               "(complement, aligned).",
-              "CK low (reset) gives p1 high. P1D, the copy of p1 for dshift (CKOUT), is tapped at %s: with dshift's "
-              "critical devices on AVDD gate drive" % tap,
-              "CKOUT falls about one dshift delay after P1, still >= 0.2 ns before P2 rises at mos_ss, AVDD 3.6 V, "
-              "DVDD 1.08 V, -20 C. A dummy on phase 2 keeps both phases' loads equal.",
+              "CK low (reset) gives p1 high. P1D, the copy of p1 for dshift (CKOUT), is tapped at %s, the latest "
+              "node: dshift's critical devices have AVDD gate drive," % tap,
+              "so CKOUT falls after P1 and P1A, 0.27-0.33 ns before P2 rises at tt and at the DR-8 crossings "
+              "(>= 0.2 ns needed). A dummy on phase 2 keeps both phases' loads equal.",
               "Each output drives about five transmission-gate gates (hv W=20u)."])
     V, G = "VDD", "VSS"
     c.inv("CK", "CK", "ckb", s["ckn"], s["ckp"], V, G, "not CK for branch 2; one stage, small")
@@ -235,9 +238,10 @@ def ncgen(s):
             c.inv("DB%s%s" % (tag, ph), "t%s%s" % (tag.lower(), ph), out_c, s["drn"], s["drp"], V, G,
                   "driver of %s: about 5 TG gates (0.25 pF) in about 0.2 ns" % out_c)
     dummy = tap.replace("1", "2")
-    why_tap = "P1D tapped at %s: the latest tap whose CKOUT still falls >= 0.2 ns before P2 rises at the DR-8 crossing" % tap
+    why_tap = ("P1D tapped at %s: CKOUT falls as late as it can while still >= 0.2 ns before P2 rises "
+               "(DR-8 crossings)" % tap)
     if TAPS[tap] > 0:
-        c.inv("Q1", tap, "q1", s["qn"], s["qp"], V, G, "P1D pre-driver, smallest; " + why_tap)
+        c.inv("Q1", tap, "q1", s["qn"], s["qp"], V, G, "P1D pre-driver: fan-out about 4 into Q2; " + why_tap)
         c.inv("QX", dummy, "qx", s["qn"], s["qp"], V, G,
               "dummy: the same load on %s as Q1 on %s, so both phases keep equal delays" % (dummy, tap))
         c.inv("Q2", "q1", "P1D", s["q2n"], s["q2p"], V, G, "P1D driver: dshift's input and the wire to it (about 0.1 pF)")

@@ -22,7 +22,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from cunbiq.capacitors import UNITS, CU_W  # noqa: E402
 
-CAREA, CPERIM = 1.5e-15, 40e-18 * 1e6        # kit's cmim_core: F/um^2 and F/um (typical)
+CAREA, CPERIM = 1.5e-15, 40e-18               # kit's cmim_core: F/um^2 and F/um (typical)
+MIN_SIDE = 1.14                                # um: the kit's smallest MIM side (rule Cmim.a)
 UNIT_F = CAREA * CU_W * CU_W + CPERIM * 4 * CU_W
 
 # Switch sizes (hv MOS, L = 0.45 um). Ron of an N 10u / P 10u gate at VCM = 1.8 V, 3.3 V tt: 320 ohm
@@ -44,6 +45,8 @@ def units_to_caps(units):
     if frac > 0.02:
         c = frac * UNIT_F
         l = (c - CPERIM * 2 * CU_W) / (CAREA * CU_W + 2 * CPERIM)
+        if l < MIN_SIDE:
+            raise SystemExit(f"a fraction of {frac:.3f} unit needs a MIM {l:.2f} um long, below the kit's {MIN_SIDE} um")
         parts.append((CU_W, round(l, 2), 1))
     return parts
 

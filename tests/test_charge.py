@@ -60,3 +60,17 @@ def test_gain_below_one_moves_the_response():
     ideal = charge.response(*charge.Biquad(**UNITS).coefficients(), [0.0, 0.1])
     lossy = charge.response(*charge.Biquad(**UNITS, a1=0.97, a2=0.97).coefficients(), [0.0, 0.1])
     assert abs(abs(lossy[0]) - abs(ideal[0])) > 0.005
+
+
+def test_drawn_units_are_the_refit():
+    """The units the schematics draw are the refit of REFIT_FROM, and give the target with them."""
+    from cunbiq import capacitors
+
+    given = {k: v for k, v in capacitors.REFIT_FROM.items() if k != "run"}
+    fit = capacitors.refit(**given)
+    for name, value in fit.items():
+        assert capacitors.UNITS[name] == pytest.approx(value, abs=1e-3), name
+    caps = {k: v for k, v in capacitors.UNITS.items() if k != "ch"}
+    num, den = charge.Biquad(**caps, **given).coefficients()
+    assert np.allclose(num, charge.TARGET_NUM, atol=2e-3)
+    assert np.allclose(den, charge.TARGET_DEN, atol=2e-3)

@@ -105,3 +105,13 @@ def test_sampling_at_falling_edges():
     assert np.allclose(rises, [20e-9, 40e-9, 60e-9, 80e-9], atol=2e-11)
     with pytest.raises(measure.MeasureError):
         measure.sample_at(t, t, [200e-9])
+
+
+def test_average_over_whole_periods():
+    t = np.linspace(0, 40e-9, 4001)
+    v = 2.0 + np.sin(2 * np.pi * t / 20e-9)      # mean 2 over whole periods
+    assert measure.average(t, v, 0.0, 40e-9) == pytest.approx(2.0, abs=1e-6)
+    assert measure.average(t, v, 5e-9, 25e-9) == pytest.approx(2.0, abs=1e-6)
+    assert measure.average(t, v, 0.0, 10e-9) == pytest.approx(2.0 + 2 / np.pi, abs=1e-4)   # half a period: not 2
+    with pytest.raises(measure.MeasureError):
+        measure.average(t, v, 0.0, 50e-9)

@@ -33,26 +33,26 @@ C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=CI1 model=cap_cmim w=12.9e-6 l=12.9
 C {lab_pin.sym} 800 130 0 0 {name=l6 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 800 190 0 0 {name=l7 sig_type=std_logic lab=VCM}
 T {CI1: 3 x 12.9x12.9 um (whole units): Ci1, top plate on X1 (its bottom-plate stray on VCM)} 840 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 160 0 0 {name=CI1f model=cap_cmim w=12.9e-6 l=8.85e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 160 0 0 {name=CI1f model=cap_cmim w=12.9e-6 l=10.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 130 0 0 {name=l8 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1560 190 0 0 {name=l9 sig_type=std_logic lab=VCM}
-T {CI1f: 1 x 12.9x8.85 um (the fraction)} 1600 140 0 0 0.25 0.25 {}
+T {CI1f: 1 x 12.9x10.87 um (the fraction)} 1600 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 40 420 0 0 {name=CA model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 40 390 0 0 {name=l10 sig_type=std_logic lab=CA_T}
 C {lab_pin.sym} 40 450 0 0 {name=l11 sig_type=std_logic lab=CA_B}
 T {CA: 2 x 12.9x12.9 um (whole units): Ca: top plate samples Vh and meets X1 (+Ca.Vh)} 80 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 420 0 0 {name=CAf model=cap_cmim w=12.9e-6 l=-9.31e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 420 0 0 {name=CAf model=cap_cmim w=12.9e-6 l=6.49e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 390 0 0 {name=l12 sig_type=std_logic lab=CA_T}
 C {lab_pin.sym} 800 450 0 0 {name=l13 sig_type=std_logic lab=CA_B}
-T {CAf: 1 x 12.9x-9.31 um (the fraction)} 840 400 0 0 0.25 0.25 {}
+T {CAf: 1 x 12.9x6.49 um (the fraction)} 840 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 420 0 0 {name=CB model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1560 390 0 0 {name=l14 sig_type=std_logic lab=CB_T}
 C {lab_pin.sym} 1560 450 0 0 {name=l15 sig_type=std_logic lab=CB_B}
 T {CB: 2 x 12.9x12.9 um (whole units): Cb: bottom plate samples OUT, top plate (on VCM in p2) meets X1 (-Cb.OUT)} 1600 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 40 680 0 0 {name=CBf model=cap_cmim w=12.9e-6 l=-6.03e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 680 0 0 {name=CBf model=cap_cmim w=12.9e-6 l=6.76e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 40 650 0 0 {name=l16 sig_type=std_logic lab=CB_T}
 C {lab_pin.sym} 40 710 0 0 {name=l17 sig_type=std_logic lab=CB_B}
-T {CBf: 1 x 12.9x-6.03 um (the fraction)} 80 660 0 0 0.25 0.25 {}
+T {CBf: 1 x 12.9x6.76 um (the fraction)} 80 660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 680 0 0 {name=MN_ca_vh l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 650 0 0 {name=l18 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 780 680 0 0 {name=l19 sig_type=std_logic lab=P2}

@@ -1,0 +1,48 @@
+cunbiq strays: capacitance at X1 and X2 beyond Ci1 and Ci2 + Cc (for the capacitor refit)
+* One half held in p2 (P2, P2A high; P1, P1A low) with presets off: X1 and X2 then carry only Ci1
+* (Ci2 and Cc) plus their strays: the buffer's input, the switches' junctions and gate overlap, and
+* the estimated wire load. A 1 A AC current at 1 MHz into each X, with a bench-only 1 Gohm DC path
+* to VCM, reads C = 1/(2 pi f |Z|); the drawn Ci is then taken away (the capacitor units of
+* cunbiq/capacitors.py at 251.7 fF a unit, typical).
+.param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
+* drawn: Ci1 3.843 units = 967.3 fF; Ci2 + Cc 6.264 units = 1576.6 fF (the units drawn at this run)
+vavdd avdd 0 {vdd}
+vvcm vcm_s 0 1.8
+rvcm vcm_s vcm 100
+iiref iref 0 20u
+rrefp iref 0 10meg
+vspdq spdq 0 0
+vspdqb spdqb 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+vin in_s 0 1.8
+rin in_s in 50
+xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
+xth avdd 0 in vh ib1 lo hi th
+xia avdd 0 vh out v1 x1 vcm ib2 lo hi lo hi hi lo hi lo lo hi int_a
+xib avdd 0 vh v1 out x2 vcm ib3 lo hi lo hi hi lo hi lo lo hi int_b
+xwia 0 x1 v1 wl_int_a
+xwib 0 x2 out v1 vh wl_int_b
+.include ../spice/wl/int_a.spice
+.include ../spice/wl/int_b.spice
+xd4 ib4 ib4 0 0 sg13_hv_nmos w=8u l=1u ng=2
+xd5 ib5 ib5 0 0 sg13_hv_nmos w=8u l=1u ng=2
+xd6 ib6 ib6 0 0 sg13_hv_nmos w=8u l=1u ng=2
+xlo out 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2
+rdc1 x1 vcm 1g
+rdc2 x2 vcm 1g
+i1 0 x1 dc 0 ac 1
+i2 0 x2 dc 0 ac 0
+.control
+ac lin 1 1e6 1e6
+let cx1_ff = 1e15/(2*pi*1e6*mag(v(x1)))
+let stray1_ff = cx1_ff - 967.3
+print cx1_ff stray1_ff
+alter i1 ac = 0
+alter i2 ac = 1
+ac lin 1 1e6 1e6
+let cx2_ff = 1e15/(2*pi*1e6*mag(v(x2)))
+let stray2_ff = cx2_ff - 1576.6
+print cx2_ff stray2_ff
+.endc
+.end

@@ -123,6 +123,7 @@ def main():
         "buf_int_b": var_2 * (frozen(int_b) * g_q2 + g_y),
     }
     half = sum(parts.values())
+    print("noise: an ESTIMATE from .noise of each loaded buffer and sampled kT/C through the charge model, not a periodic noise analysis")
     for name, var in parts.items():
         print(f"vn_{name}_uv = {var ** 0.5 * 1e6:.4g}")
     print(f"loop_factor_int_a = {f1:.4g}")

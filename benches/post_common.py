@@ -47,4 +47,4 @@ def run(main):
         print(f"Error: {error}")
         raise SystemExit(1)
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")       # nan prints as nan: a figure that the circuit did not give

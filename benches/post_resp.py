@@ -29,7 +29,13 @@ def main():
     h = (s["outp-outn"][k:k + n] - base) / u[k]
     if len(h) < n:
         raise measure.MeasureError(f"only {len(h)} samples after the impulse, not {n}")
-    fig = measure.response_figures(h, fs)
+    try:
+        fig = measure.response_figures(h, fs)
+    except measure.Unstable as why:
+        # the filter itself failed (unstable, or far too slow): it has no -3 dB frequency, so each
+        # figure is printed as nan, which fails its row as a measured miss, not a broken bench
+        print(f"resp: {why}; the filter has no frequency response, so its figures are nan")
+        fig = dict.fromkeys(("gain_dc", "f3db_rel", "droop_fs10_db", "stop_fs4_db", "gain_1mhz", "peak_db"), float("nan"))
     fig["offset_mv"] = base * 1e3
     # power over the whole periods from the second sample after the impulse to the last
     t0, t1 = edges[k + 2], edges[min(k + n, len(edges) - 1)]

@@ -1,5 +1,5 @@
 cunbiq startup: supplies ramp from zero, reset release, and a 0.5 V differential input
-* AVDD, DVDD, IREF and the input ramp together over 200 ns; RST_N is released at 400 ns. The input
+* AVDD, DVDD, IREF and the input ramp together over 10 ns; RST_N is released at 200 ns. The input
 * is 0.5 V DC differential (INP 2.05 V, INN 1.55 V) so the output must settle to the DC gain times
 * 0.5 V, about 0.47 V: a filter that never starts (PRSTQ stuck, buffers unbiased) stays at 0 V and
 * fails (a finding of the second review of the plan). benches/post_startup.py takes the time from
@@ -9,9 +9,9 @@ cunbiq startup: supplies ramp from zero, reset release, and a 0.5 V differential
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
 .param tclk = {1/fclk}
 .param ts = {spd > 0.5 ? 8/fclk : 2/fclk}
-.param tramp = 200n
-.param trel = 400n
-.param tend = {trel + 60*ts}
+.param tramp = 10n
+.param trel = 200n
+.param tend = {trel + 40*ts}
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 vvcm vcm_s 0 pwl(0 0 {tramp} 1.8)

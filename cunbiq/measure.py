@@ -14,6 +14,10 @@ class MeasureError(ValueError):
     pass
 
 
+class Unstable(MeasureError):
+    """The circuit's own failure: its impulse response did not decay, so it has no frequency response."""
+
+
 def falling_edges(t, v, level):
     """Times at which v falls through level, interpolated linearly."""
     t, v = np.asarray(t, float), np.asarray(v, float)
@@ -67,7 +71,7 @@ def response_figures(h, fs, tail=1e-3):
     if peak == 0 or not np.all(np.isfinite(h)):
         raise MeasureError("the impulse response is zero or not finite")
     if np.max(np.abs(h[-5:])) > tail * peak:
-        raise MeasureError(f"the impulse response has not decayed: its last samples reach {np.max(np.abs(h[-5:])) / peak:.2g} of its peak")
+        raise Unstable(f"the impulse response has not decayed: its last samples reach {np.max(np.abs(h[-5:])) / peak:.2g} of its peak")
     g0 = dc_gain(h)
     sign = 1.0 if g0 > 0 else -1.0
     mag = lambda f: float(np.abs(spectrum(h, f))[0])

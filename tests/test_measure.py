@@ -47,8 +47,10 @@ def test_swapped_sign_is_caught():
 def test_an_undecayed_response_fails():
     with pytest.raises(measure.MeasureError):
         measure.response_figures(ideal()[:12], 50e6)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.Unstable):
         measure.response_figures(np.ones(40), 50e6)
+    with pytest.raises(measure.Unstable):
+        measure.response_figures(1.1 ** np.arange(40), 50e6)     # a growing response: unstable
 
 
 def tone(n, cycles, hd3_dbc, amp=0.5, phase=0.3):

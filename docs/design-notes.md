@@ -46,3 +46,55 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   fraction l = -9.3 um): ngspice simulated negative capacitors.
 - Fix: the right constant, and the script now refuses any fraction shorter than the kit's smallest
   MIM side (1.14 um).
+
+## 8. The buffers' second cut: start-up at 38-56 ns, not 30 ns (open)
+- Cause of failure 2: the cascode bias loop VBNC -> MN1c -> VGP -> MP2 -> VBNC. Fix: MP2's gate
+  moved to VBPC, which comes from IB alone, so no all-off state is left; the leak device is gone.
+- Even without the deadlock the power-up was slow: VGP's gate capacitance (0.9 pF in ugb_buf, about
+  3 pF in ugb_bufb) against a 5 uA reference, and 1.5 pF of bias decoupling against 20 uA. Fix: PMOS
+  mirrors at L = 0.5 um, larger reference and cascode-bias branches, no bias decoupling caps, and two
+  start-up kicks that turn off once biased (bench buf: su_a_ns 38, su_b_ns 56, su_q_ns 126 at tt).
+- Still open: 30 ns is not reached; the whole-filter benches hold reset for 70 ns after the ramp
+  (150 ns at quarter bias), which the start-up row's 2 us easily covers.
+
+## 9. Buffer offset sigma 3.2 / 3.0 mV against 1.0 mV (open)
+- Cause: the mirror and reference devices' mismatch (MN1 and MP1 dominate), not the followers. The
+  longer mirrors that would reach 1 mV multiply the gate-line capacitance and undo the start-up fix.
+- Open: a trim, or a bias scheme whose offset does not reach the level shift; listed.
+
+## 10. Settling 0.22% and 0.37% in a 9 ns window (open)
+- Seen: `settle` at tt: int1_err_pct 0.22, int2_err_pct 0.37 against 0.1. The outputs overshoot by
+  about 0.4% and settle with a few ns of tail: tau_buf (0.67 ns, 0.50 ns into their loads) times the
+  loop factors (2.0 and 2.6) leaves 1.3-1.4 ns, against about 1 ns that 0.1% in 9 ns needs.
+- Open: about twice the buffers' bandwidth, which at this topology costs current (power_50 has
+  4 mW of margin), or a lower loop factor; listed with its figure.
+
+## 11. Level shift when NMOS and PMOS do not track (the second review's case 1; open)
+- Seen by hand (buf bench, 3.0 V, MOS section swapped): -78 / -83 mV at mos_sf, 85 C; +75 / +72 mV
+  at mos_fs, -20 C; ugb_bufb's gain at VCM + 0.45 V 0.893 at mos_sf, 85 C.
+- Open: the fix waits for `make crossings`; listed.
+
+## 12. CI cost: about three times the 150 core-minute aim (DR-12; open)
+- Cause: about 850 MOS in each whole-filter transient, of which 454 are the logic's kit cells, at
+  about 6 us a device evaluation; 1 us of active filter takes 5-13 core-minutes.
+- Done: reltol 1e-3 (from 1e-4) and a 1 ns print step, which roughly halved the time; 24 samples
+  of impulse response at 12.5 MS/s instead of 40. Open: the README's table has each bench's cost.
+
+## 13. ugb_buf's operating point has a second solution in mismatch samples (open)
+- Seen: `signoff sim signoff/cunbiq.toml buf --corner tt --samples 30`: in 12 of 30 samples the
+  operating point (.op) put ugb_buf's NMOS follower source at 0.49 V instead of about 1.3 V, with a
+  level shift near -600 mV; ugb_bufb was normal in all 30. The same sample (9) run as a transient
+  from the supply ramp settles to the normal state (shift -4.9 mV, source at 1.30 V).
+- Cause: not found yet; the start-up kicks added for failure 8 are the first suspects of a second
+  DC state. The whole-filter benches start from a supply ramp and are not affected; the buffer
+  bench's mismatch figures are (its sigma is quoted from the other 18 samples, and says so).
+- Open: find the second state's cause and remove it; listed (ugb_buf_second_op).
+
+## 14. A 200 ns supply ramp stops ngspice in the isolbox's diode model (open)
+- Seen: `startup` with AVDD, DVDD, IREF and the inputs ramped together over 200 ns stopped at
+  111 ns with "Timestep too small", in the p-well to n-well diode (dinner) of th's buffer's isolbox;
+  the 10 ns ramp of every other bench runs at all four corners.
+- Cause: not found; the kit notes that its isolbox model is made for reverse bias only, so a
+  moment of forward bias between the follower's source (the isolated p-well) and AVDD during a slow
+  ramp is the first suspect.
+- Done: `startup` ramps over 10 ns like the other benches. Open: a slow ramp, listed (startup_slow_ramp).

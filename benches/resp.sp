@@ -1,7 +1,8 @@
 cunbiq resp: impulse response of the whole filter on transistors over 40 samples (24 at spd 1)
 * An input pulse of 0.4 V differential (INP +0.2 V, INN -0.2 V about 1.8 V), through 50 ohm with
-* 100 ps edges, held over exactly one sample instant: its edges fall in the middle of p2 (the hold
-* phase, when the track-and-hold ignores its input), so the filter sees a discrete unit impulse.
+* 100 ps edges, held over exactly one sample instant: its edges fall half way between two sample
+* instants (where p2 ends and p1 begins; the track-and-hold then tracks, and Vh settles long before
+* p1 ends), so the filter sees a discrete unit impulse.
 * Outputs are sampled at CKOUT's falling edge (DR-3) by benches/post_resp.py, which also checks
 * that the pulse's edges stay clear of every sample instant. Power (AVDD and DVDD, so the IREF
 * pin's current too) is averaged over whole periods, from one CKOUT fall to another, by the same script.

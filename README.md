@@ -34,8 +34,10 @@ its Yosys netlist of kit cells), whole filter on transistors unless a block is n
 tt / ss_hot / ss_cold / ff_cold as the limits file defines them; **S1** = `signoff sim
 signoff/cunbiq.toml startup --corner C` at each corner, after the start-up bench's ramp was made
 10 ns (R1's 200 ns ramp stopped ngspice: design note 14); **B1** = `signoff sim
-signoff/cunbiq.toml buf --corner tt` and `... --samples 30` (block bench). Nothing here is from an
-extracted layout or from the model: neither exists yet.
+signoff/cunbiq.toml buf --corner tt` and `... --samples 30` (block bench). The same whole run on
+commit 9af2575 (R2, `bash .ci/run` in a clean clone, 46 minutes for `make test`) gave the same
+figures, and the start-up row as S1, and ended **SIGNOFF OPEN** with the planted fault caught.
+Nothing here is from an extracted layout or from the model: neither exists yet.
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,7 +88,7 @@ takes one core, and R1 ran on 8 (DR-12 aims at 150 core-minutes in all):
 | startup | 4 | 23 | 7.2 min |
 | settle | 4 | 5 | 1.7 min |
 | loop, noise (.ac, .noise) | 8, 4 | under 1 | |
-| the planted fault (main_typ at tt, faulty copy) | 1 | about 10 | |
+| the planted fault (main_typ at tt, faulty copy) | 1 | about 6 | 5.8 min (R2) |
 | **all** | | **about 305** | R1's sign-off took 41 minutes of wall time for the rows, plus the fault |
 
 That is about twice DR-12's aim: each whole-filter transient holds about 850 MOS, 454 of them the

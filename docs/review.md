@@ -14,7 +14,7 @@ estimated wire loads) at typical unless stated.
 | DR-5 offset budget | `offset`, 30 fixed-seed mismatch samples at tt, statistic 3 sigma; `buf --samples 30` gives each buffer's sigma | R1: 3 sigma 29.6 mV against 15: missed, listed; B1: sigma 3.19 mV (ugb_buf, 18 of 30 samples) and 3.01 mV (ugb_bufb) |
 | DR-6 non-overlap gap | `clkgen` prints gap12_ns, gap21_ns | 0.79 ns at tt; 0.59 ns at ff_cold on the first cut of ncgen (by hand), not rerun on the second; settling at ss_hot missed (DR-2) |
 | DR-7 clock power | `resp` prints power_mw at both speeds; `clkgen` prints ncgen's power | R1: 15.9 mW at 50 MS/s, 4.09 mW at 12.5 MS/s (tt); clkgen: ncgen 1.29 mW a half with its switch-gate loads; a breakdown by block is not made yet |
-| DR-8 level-shifter crossing | owed to `make crossings` (not built): a first run of lshift at mos_ss 3.6/1.08 V, -20 C by hand gave duty error 0.086 ns; mos_sf gave no operating point then | open, on the pending list (make_corners) |
+| DR-8 level-shifter crossing | lshift at mos_sf and mos_ss, AVDD 3.6 V, DVDD 1.08 V, -20 C, run by hand (a scratch copy of the clkgen deck with the MOS section swapped, on a supply ramp); the kept run is owed to `make crossings` | duty error -0.054 ns (mos_sf) and 0.009 ns (mos_ss), delay 0.82 and 0.97 ns; open as a kept row (make_corners) |
 | DR-9 loop and noise need a DC path | `loop` holds p1 with presets off and a stated bench-only 1 Gohm DC path at X1, X2 (pole near 100 Hz) | R1: peaking <= 0.017 dB at every corner, both bias settings, ff_cold quarter bias 0.011 dB |
 | DR-10 device voltages at 3.6 V | owed to `make crossings` (not built) | open, on the pending list (make_corners) |
 | DR-11 noise terms | `noise` (command bench) prints each kT/C and buffer contribution, with the loop factor, and says it is an estimate | R1: 378 uVrms at tt, 529 at ss_hot: missed there, listed |

@@ -15,9 +15,9 @@ def main():
     if amp < 0.1 or len(hit) != 1:
         raise measure.MeasureError(f"the input pulse spans {len(hit)} sample instants, not one")
     k = hit[0]
-    # the pulse's edges must stay clear of every sample instant (they sit in p2, while the
-    # track-and-hold holds): at least a tenth of a period
-    # the bench's sources (before their 50 ohm: the pins also carry the track-and-hold's kickback)
+    # the pulse's edges must stay clear of every sample instant (the deck puts them half way between
+    # two): at least a tenth of a period, read at the bench's sources (before their 50 ohm, since
+    # the pins also carry the track-and-hold's kickback)
     vin = rawfile.vector(table, "inp_s") - rawfile.vector(table, "inn_s")
     moving = t[np.where(np.abs(np.diff(vin)) > 1e-3)[0]]
     if len(moving) and np.min(np.abs(moving[:, None] - edges[None, :])) < 0.1 / fs:
@@ -35,7 +35,7 @@ def main():
         # the filter itself failed (unstable, or far too slow): it has no -3 dB frequency, so each
         # figure is printed as nan, which fails its row as a measured miss, not a broken bench
         print(f"resp: {why}; the filter has no frequency response, so its figures are nan")
-        fig = dict.fromkeys(("gain_dc", "f3db_rel", "droop_fs10_db", "stop_fs4_db", "gain_1mhz", "peak_db"), float("nan"))
+        fig = dict.fromkeys(measure.RESPONSE_FIGURES, float("nan"))
     fig["offset_mv"] = base * 1e3
     # power over the whole periods from the second sample after the impulse to the last
     t0, t1 = edges[k + 2], edges[min(k + n, len(edges) - 1)]

@@ -57,6 +57,10 @@ def spectrum(h, f_rel):
     return np.exp(-2j * np.pi * np.outer(np.atleast_1d(f_rel), n)) @ np.asarray(h, float)
 
 
+# The figures response_figures gives, by name (benches print them as "name = number").
+RESPONSE_FIGURES = ("gain_dc", "f3db_rel", "droop_fs10_db", "stop_fs4_db", "gain_1mhz", "peak_db")
+
+
 def response_figures(h, fs, tail=1e-3):
     """Figures of the filter from its impulse response h[n] (output per unit input, sampled at fs).
 

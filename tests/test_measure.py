@@ -18,6 +18,7 @@ def test_impulse_figures_of_the_target():
     assert fig["stop_fs4_db"] == pytest.approx(-24.07, abs=0.05)
     assert fig["gain_1mhz"] == pytest.approx(0.9505, abs=1e-3)
     assert fig["gain_dc"] == pytest.approx(0.9434, abs=1e-3)
+    assert set(measure.RESPONSE_FIGURES) == set(fig)
 
 
 def test_gain_at_1mhz_follows_fs():

@@ -13,7 +13,7 @@ def main():
     t = rawfile.vector(table, "time")
     vdd = float(env("vdd"))
     fs = float(env("fclk")) / 2
-    p1, p1a = rawfile.vector(table, "xdut.xhp.p1"), rawfile.vector(table, "xdut.xhp.p1a")
+    p1, p1a = rawfile.vector(table, "xdut.xcore.xhp.p1"), rawfile.vector(table, "xdut.xcore.xhp.p1a")
     rises, falls = measure.rising_edges(t, p1, vdd / 2), measure.falling_edges(t, p1a, vdd / 2)
     # the stretched p1: the longest interval from a p1 rise to the next p1a fall
     spans = [(r, falls[falls > r][0]) for r in rises if r > TREL and np.any(falls > r)]
@@ -27,7 +27,7 @@ def main():
         raise measure.MeasureError("no p1 before the stretched one")
     nominal = before[-1] + 1 / fs
     out = {}
-    for name, v in (("int1", rawfile.vector(table, "xdut.xhp.v1") - rawfile.vector(table, "xdut.xhn.v1")),
+    for name, v in (("int1", rawfile.vector(table, "xdut.xcore.xhp.v1") - rawfile.vector(table, "xdut.xcore.xhn.v1")),
                     ("int2", rawfile.vector(table, "outp") - rawfile.vector(table, "outn"))):
         # each value just before its p1a falls (the fall itself kicks the output)
         v0, vn, vf = measure.sample_at(t, v, [start - 0.2e-9, nominal - EARLY, end - EARLY])

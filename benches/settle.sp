@@ -25,8 +25,8 @@ rinp inp_s inp 50
 rinn inn_s inn 50
 .tran 1n {tend}
 .control
-save v(outp) v(outn) v(ckout) v(xdut.xhp.p1) v(xdut.xhp.p1a) v(xdut.xhp.v1) v(xdut.xhn.v1)
+save v(outp) v(outn) v(ckout) v(xdut.xcore.xhp.p1) v(xdut.xcore.xhp.p1a) v(xdut.xcore.xhp.v1) v(xdut.xcore.xhn.v1)
 run
-write settle.raw v(outp) v(outn) v(ckout) v(xdut.xhp.p1) v(xdut.xhp.p1a) v(xdut.xhp.v1) v(xdut.xhn.v1)
+write settle.raw v(outp) v(outn) v(ckout) v(xdut.xcore.xhp.p1) v(xdut.xcore.xhp.p1a) v(xdut.xcore.xhp.v1) v(xdut.xcore.xhn.v1)
 .endc
 .end

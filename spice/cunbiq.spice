@@ -1,30 +1,9 @@
-* cunbiq: the whole filter (hand-written SPICE, the top level).
-* Two halves, the bias, three DVDD->AVDD level shifters, the AVDD->DVDD output-clock shifter, the
-* clock and mode logic clkctl (its netlist of kit standard cells, synthesised by Yosys from
-* rtl/clkctl.sv into build/clkctl/clkctl.spice), and the on-chip VCM decoupling.
-*
-* Ports (architecture, Ports): AVDD DVDD VSS INP INN OUTP OUTN VCM IREF CLK SPD RST_N CKOUT
-.include cunbiq_half.spice
-.include wl/bias.spice
-.include wl/lshift.spice
-.include wl/dshift.spice
+* cunbiq: the whole filter (hand-written SPICE, the top level)
+* clkctl is the Yosys netlist of rtl/clkctl.sv on the kit's standard cells (build/clkctl/clkctl.spice).
+.include cunbiq_core.spice
 .include ../build/clkctl/clkctl.spice
 
 .subckt cunbiq AVDD DVDD VSS INP INN OUTP OUTN VCM IREF CLK SPD RST_N CKOUT
 xlogic DVDD VSS CLK RST_N SPD CKS CKS_N SPDB SPDB_N PRST PRST_N clkctl
-xlck   AVDD VSS CKS CKS_N CK33 CK33B lshift
-xlspd  AVDD VSS SPDB SPDB_N SPDQ SPDQB lshift
-xlrst  AVDD VSS PRST PRST_N PRSTQ PRSTQB lshift
-xbias  AVDD VSS IREF SPDQ SPDQB IB1 IB2 IB3 IB4 IB5 IB6 bias
-xhp    AVDD VSS INP OUTP VCM CK33 PRSTQ PRSTQB IB1 IB2 IB3 P1DP cunbiq_half
-xhn    AVDD VSS INN OUTN VCM CK33 PRSTQ PRSTQB IB4 IB5 IB6 P1DN cunbiq_half
-xds    AVDD DVDD VSS P1DP CKOUT dshift
-* Half N's P1D drives nothing but a load like dshift's input, so the two halves' clocks match.
-xdmy   P1DN VSS cparasitic c=10f
-* VCM decoupling: 24 units of cap_cmim (6 pF) against the 100 ohm source: the switched caps draw
-* about 3 pF of charge steps from VCM each phase.
-xcvcm  VCM VSS cap_cmim w=12.9e-6 l=12.9e-6 m=24
-xwls   VSS CK33 CK33B SPDQ SPDQB PRSTQ PRSTQB wl_lshift
-xwbias VSS IB1 IB2 IB3 IB4 IB5 IB6 wl_bias
-xwds   VSS CKOUT wl_dshift
+xcore  AVDD DVDD VSS INP INN OUTP OUTN VCM IREF CKS CKS_N SPDB SPDB_N PRST PRST_N CKOUT cunbiq_core
 .ends cunbiq

@@ -1,21 +1,4 @@
-"""noise: the output noise estimate of cunbiq, differential, over the Nyquist band at 50 MS/s.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
-ESTIMATE, made of two parts, each printed:
-1. kT/C: each switched capacitor (Ca, Cb, Ce1, Ce2, Cd) keeps kT/C of noise voltage when it is
-   sampled in p2, which enters X as a charge C.v; the hold capacitor C_H keeps kT/C_H on Vh; each
-   integrating node keeps kT/Cx when its switches open at the end of p1. Each is white from sample
-   to sample and reaches OUT through the filter's own transfer (the charge model, cunbiq.charge,
-   gives the sum of h^2 from each place).
-2. Buffers: .noise of each loaded buffer, biased by the bias block, integrated to 10 GHz: its
-   open-loop output variance s2. In its integrating loop (transfer phase), X carries
-   x = (Q + Cs.vn)/(Cx + Cs(1 - A)), so the buffer's noise reaches X as beta/(1 - A.beta) times vn,
-   over the loop's bandwidth, which is (1 - A.beta) times the buffer's own: the variance frozen on
-   X when p1a opens is s2.beta^2/(1 - A.beta) (the loop factor of DR-11). int_b's buffer noise also
-   reaches the ADC directly, open loop, at CKOUT's fall (after p1a has opened); th's buffer noise is
-   held on Vh with the signal.
-Each half is independent, so the differential variance is twice a half's.
-"""
+"""noise: the output noise estimate of cunbiq, differential, over the Nyquist band at 50 MS/s."""
 
 import os
 import re
@@ -27,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cunbiq import charge  # noqa: E402
-from cunbiq.capacitors import CU_F, UNITS  # noqa: E402
+from cunbiq.capacitors import CU_F, REFIT_FROM, UNITS  # noqa: E402
 
 K = 1.380649e-23
 
@@ -57,8 +40,13 @@ xd4 ib4 ib4 0 0 sg13_hv_nmos w=8u l=1u ng=2
 xd5 ib5 ib5 0 0 sg13_hv_nmos w=8u l=1u ng=2
 xd6 ib6 ib6 0 0 sg13_hv_nmos w=8u l=1u ng=2
 xbuf avdd 0 in out ib1 {cell}
-xload out 0 cap_cmim w=12.9e-6 l=12.9e-6 m={load_units}
+xload out 0 cap_cmim w=12.9e-6 l=12.9e-6 m={load_units:.4f}
+.nodeset v(xbuf.ns)={ns_guess}
 .control
+op
+let ns_in = v(xbuf.ns) - v(in)
+let supply_ma = -i(vavdd) * 1e3
+print ns_in supply_ma
 ac lin 1 1e6 1e6
 let gain = mag(v(out))
 print gain
@@ -70,64 +58,114 @@ print onoise_total
 """
 
 
-def buffer_noise(cell, load_units, folder):
-    deck = folder / f"noise_{cell}.sp"
-    deck.write_text(DECK.format(header=env("HEADER"), netlist=env("NETLIST"), cell=cell, load_units=load_units))
+# The biased state of the buffers: NS about a threshold below IN. The kit's isolbox diode
+# model also has a false DC solution with NS near 0.5 V and several mA circulating through MNF and
+# the box, invisible at the supply; the nodeset steers .op to the biased state and the guard fails
+# the run if it was not reached.
+NS_GUESS = 0.8
+NS_IN_RANGE = (-1.05, -0.45)
+
+
+def buffer_noise(cell, load_units, folder, tag):
+    """Gain, open-loop output noise variance (V^2, to 10 GHz) and the guard figures of one buffer
+    into a load of `load_units` units of Cu, biased by the bias block."""
+    deck = folder / f"noise_{tag}.sp"
+    deck.write_text(DECK.format(header=env("HEADER"), netlist=env("NETLIST"), cell=cell,
+                                load_units=load_units, ns_guess=NS_GUESS))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
     text = done.stdout + done.stderr
-    (folder / f"noise_{cell}.log").write_text(text)
+    (folder / f"noise_{tag}.log").write_text(text)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)", text):
-        raise SystemExit(f"noise: ngspice failed on {cell}; see {folder}/noise_{cell}.log")
-    found = {m[0].lower(): float(m[1]) for m in re.findall(r"(?m)^(gain|onoise_total) = (\S+)", text)}
-    if set(found) != {"gain", "onoise_total"}:
-        raise SystemExit(f"noise: no gain or onoise_total in {folder}/noise_{cell}.log")
+        raise SystemExit(f"noise: ngspice failed on {tag}; see {folder}/noise_{tag}.log")
+    found = {m[0].lower(): float(m[1]) for m in re.findall(r"(?m)^(gain|onoise_total|ns_in|supply_ma) = (\S+)", text)}
+    if set(found) != {"gain", "onoise_total", "ns_in", "supply_ma"}:
+        raise SystemExit(f"noise: a figure is missing from {folder}/noise_{tag}.log")
+    if not NS_IN_RANGE[0] <= found["ns_in"] <= NS_IN_RANGE[1]:
+        raise SystemExit(f"noise: {tag} is not in its biased state (NS - IN = {found['ns_in']:.3f} V)")
     if not found["onoise_total"] > 0:
-        raise SystemExit(f"noise: {cell}'s integrated noise reads {found['onoise_total']} (the kit can give negative densities)")
-    return found["gain"], found["onoise_total"] ** 2
+        raise SystemExit(f"noise: {tag}'s integrated noise reads {found['onoise_total']} (the kit can give negative densities)")
+    return found
 
 
-def frozen(integ):
-    """Charge variance (model units) at X per unit variance of the buffer's open-loop noise: the
-    voltage variance beta^2/(1 - A.beta) frozen on X, times the square of X's capacitance in p1."""
+def held_on_x(integ, a):
+    """Charge (model units, squared) at X per unit variance of the buffer's open-loop output noise
+    in the transfer phase: the loop leaves beta^2/(1 - a.beta) of it on X, a being the buffer's
+    small-signal gain, and the model's X carries its charge over cx plus what the caps add."""
     cs = sum(c.c for c in integ.caps)
-    beta = cs / (integ.cx + cs)
-    den = integ.cx + cs * (1 - integ.a)
-    return beta ** 2 / (1 - integ.a * beta) * den ** 2
+    cp = sum(c.cp for c in integ.caps)
+    beta = cs / (integ.cx + cs + cp)
+    total = integ.cx + cs * (1 - integ.a) + cp
+    return beta ** 2 / (1 - a * beta) * total ** 2
+
+
+def series(c1, c2):
+    return c1 * c2 / (c1 + c2)
 
 
 def main():
     folder = Path(env("DIR"))
-    temp = float(env("TEMP")) + 273.15
-    kt = K * temp
-    # loads (units of Cu): th's buffer drives Ca + Cc + Cd; int_a's in p1 the plates of Ca, Cb;
-    # int_b's the ADC (2 units) and the plates of Ce1, Cd
-    a_th, var_th = buffer_noise("ugb_buf", 6, folder)
-    a_1, var_1 = buffer_noise("ugb_buf", 4, folder)
-    a_2, var_2 = buffer_noise("ugb_bufb", 6, folder)
+    kt = K * (float(env("TEMP")) + 273.15)
+
+    # the filter as fitted to the transistors: capacitor units, strays at X and at the plates
     u = {k: v for k, v in UNITS.items() if k != "ch"}
-    biq = charge.Biquad(**u, a_th=a_th, a1=a_1, a2=a_2)
-    f1, f2 = biq.loop_factors()
-    g_q1, g_q2, g_vh, g_y = (biq.noise_gain(w) for w in ("q1", "q2", "vh", "y"))
-    # the model counts charge in units of Cu.V: a charge Q is q = Q/Cu
-    q = lambda units: units * CU_F                      # a capacitor of this many units, in F
+    fit = {k: v for k, v in REFIT_FROM.items() if k != "run"}
+    biq = charge.Biquad(**u, **fit)
     int_a, int_b = biq.integrators()
-    cx1, cx2 = u["ci1"], u["ci2"] + u["cc"]
-    cs1, cs2 = u["ca"] + u["cb"], u["ce1"] + u["ce2"] + u["cd"]
-    ktq = lambda units: kt * q(units) / CU_F ** 2       # variance of q for kT/C on that capacitor
+    cx1, cx2 = int_a.cx, int_b.cx
+    cs1 = sum(c.c + c.cp for c in int_a.caps)
+    cs2 = sum(c.c + c.cp for c in int_b.caps)
+    plate = fit["plate"]
+
+    # loads of each buffer (units of Cu) when its noise is frozen; wires from spice/wl
+    wire = lambda f: f / CU_F
+    adc = 2.0
+    loads = {
+        "th": u["ca"] + u["cd"] + series(u["cc"], u["ci2"] + fit["stray2"]) + wire(40e-15),
+        "int_a_p1": series(cs1, cx1) + wire(35e-15),
+        "int_a_p2": u["ce1"] + plate["Ce1"] + wire(35e-15),
+        "int_b_p1": series(cs2, cx2) + adc + wire(40e-15),
+        "int_b_p2": u["cb"] + u["ce2"] + adc + wire(40e-15),
+    }
+    cells = {"th": "ugb_buf", "int_a_p1": "ugb_buf", "int_a_p2": "ugb_buf", "int_b_p1": "ugb_bufb", "int_b_p2": "ugb_bufb"}
+    buf = {tag: buffer_noise(cells[tag], loads[tag], folder, tag) for tag in loads}
+    var = {tag: b["onoise_total"] ** 2 for tag, b in buf.items()}
+    a1, a2 = buf["int_a_p1"]["gain"], buf["int_b_p1"]["gain"]
+
+    # ngspice has no periodic noise analysis, so each source is a white sequence, one value a sample,
+    # frozen where a switch opens, and reaches OUT through the charge model (sum of h^2):
+    #   kT/C of each switched capacitor (sampled in p2), of C_H, and of X1, X2 at p1's end;
+    #   each buffer's open-loop output noise (.noise to 10 GHz, into what it drives then):
+    #     th's, held on Vh with the signal;
+    #     int_a's and int_b's in p1, inside their loops: beta^2/(1 - A.beta) of it stays on X;
+    #     int_a's in p2, sampled onto Ce1; int_b's in p2, onto Cb and Ce2 at once;
+    #     int_b's at CKOUT's fall, straight into the ADC.
+    # The halves are independent, so the differential variance is twice a half's.
+    g = lambda where: biq.noise_gain(where)
+    ktq = lambda units: kt * units / CU_F               # variance of q (units.V) for kT/C on that capacitor
     parts = {
-        "ktc_ca": ktq(u["ca"]) * g_q1, "ktc_cb": ktq(u["cb"]) * g_q1,
-        "ktc_ce1": ktq(u["ce1"]) * g_q2, "ktc_ce2": ktq(u["ce2"]) * g_q2, "ktc_cd": ktq(u["cd"]) * g_q2,
-        "ktc_ch": kt / q(UNITS["ch"]) * g_vh, "ktc_x1": ktq(cx1) * g_q1, "ktc_x2": ktq(cx2) * g_q2,
-        "buf_th": var_th * g_vh,
-        "buf_int_a": var_1 * frozen(int_a) * g_q1,
-        "buf_int_b": var_2 * (frozen(int_b) * g_q2 + g_y),
+        "ktc_ca": ktq(u["ca"]) * g("q1"), "ktc_cb": ktq(u["cb"]) * g("q1"),
+        "ktc_ce1": ktq(u["ce1"]) * g("q2"), "ktc_ce2": ktq(u["ce2"]) * g("q2"), "ktc_cd": ktq(u["cd"]) * g("q2"),
+        "ktc_ch": kt / (UNITS["ch"] * CU_F) * g("vh"), "ktc_x1": ktq(cx1) * g("q1"), "ktc_x2": ktq(cx2) * g("q2"),
+        "buf_th": var["th"] * g("vh"),
+        "buf_int_a_p1": var["int_a_p1"] * held_on_x(int_a, a1) * g("q1"),
+        "buf_int_a_p2": var["int_a_p2"] * g({"q2": u["ce1"] + plate["Ce1"]}),
+        "buf_int_b_p1": var["int_b_p1"] * held_on_x(int_b, a2) * g("q2"),
+        "buf_int_b_out": var["int_b_p1"] * g("y"),
+        "buf_int_b_p2": var["int_b_p2"] * g({"q1": -u["cb"], "q2": -u["ce2"]}),
     }
     half = sum(parts.values())
+
     print("noise: an ESTIMATE from .noise of each loaded buffer and sampled kT/C through the charge model, not a periodic noise analysis")
-    for name, var in parts.items():
-        print(f"vn_{name}_uv = {var ** 0.5 * 1e6:.4g}")
-    print(f"loop_factor_int_a = {f1:.4g}")
-    print(f"loop_factor_int_b = {f2:.4g}")
+    for cell, tag in (("ugb_buf", "th"), ("ugb_bufb", "int_b_p1")):
+        print(f"{cell}_ns_in_v = {buf[tag]['ns_in']:.4g}")
+        print(f"{cell}_gain = {buf[tag]['gain']:.4g}")
+        print(f"{cell}_supply_ma = {buf[tag]['supply_ma']:.4g}")
+    for tag in loads:
+        print(f"load_{tag}_units = {loads[tag]:.4g}")
+    for name, v in parts.items():
+        print(f"vn_{name}_uv = {v ** 0.5 * 1e6:.4g}")
+    print(f"loop_factor_int_a = {1 / (1 - a1 * cs1 / (cx1 + cs1)):.4g}")
+    print(f"loop_factor_int_b = {1 / (1 - a2 * cs2 / (cx2 + cs2)):.4g}")
     print(f"vn_half_uvrms = {half ** 0.5 * 1e6:.4g}")
     print(f"vn_uvrms = {(2 * half) ** 0.5 * 1e6:.4g}")
 

@@ -116,8 +116,11 @@ class Biquad:
 
     def noise_gain(self, where, n=200):
         """Sum of h[k]^2 from a unit disturbance at `where` ('q1', 'q2', 'vh' or 'y') to the output:
-        the output variance per unit variance of a white (sample-to-sample independent) source."""
-        inject = [{where: 1.0}] + [{}] * (n - 1)
+        the output variance per unit variance of a white (sample-to-sample independent) source.
+        `where` may also be a dict of weights, for one source that lands in several places at once
+        (a buffer's output sampled onto two capacitors)."""
+        weights = where if isinstance(where, dict) else {where: 1.0}
+        inject = [dict(weights)] + [{}] * (n - 1)
         h = self.run(np.zeros(n), inject) - self.run(np.zeros(n))
         return float(np.sum(h ** 2))
 

@@ -1,4 +1,4 @@
-cunbiq resp: impulse response of the whole filter on transistors over 40 samples (24 at spd 1)
+cunbiq resp: impulse response of the whole filter on transistors over 24 samples
 * An input pulse of 0.4 V differential (INP +0.2 V, INN -0.2 V about 1.8 V), through 50 ohm with
 * 100 ps edges, held over exactly one sample instant: its edges fall half way between two sample
 * instants (where p2 ends and p1 begins; the track-and-hold then tracks, and Vh settles long before
@@ -14,9 +14,8 @@ cunbiq resp: impulse response of the whole filter on transistors over 40 samples
 * the edges sit half a period plus 1 ns after it, that is half way between two sample instants
 * (CKOUT falls 1-3 ns after p2 begins), whatever the speed.
 .param timp = {trel + 6*ts + tclk/4 + 0.5*ts + 1n}
-* 40 samples after the impulse at 50 MS/s; 24 at 12.5 MS/s, whose periods are four times longer
-* (the poles' radius 0.675 leaves 0.675^24 = 8e-5 of the peak: the tail check still holds)
-.param nimp = {spd > 0.5 ? 24 : 40}
+* 24 samples after the impulse: the poles' radius 0.675 leaves 0.675^24 = 8e-5 of the peak
+.param nimp = 24
 .param tend = {timp + (nimp + 3)*ts}
 .include top_env.spice
 .include clock.spice

@@ -25,7 +25,6 @@ build/xschem/%.spice: xschem/%.sch $(SCH) $(wildcard xschem/*.sym) xschem/xschem
 
 # The schematics drawn by scripts (each .sch says which): redraw them from their tables.
 schematics:
-	$(PYTHON) scripts/draw_sc.py
 	@test ! -f scripts/draw_buf.py || $(PYTHON) scripts/draw_buf.py
 	@test ! -f scripts/draw_clk.py || $(PYTHON) scripts/draw_clk.py
 

@@ -4,162 +4,276 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=VH}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=OUT}
-C {opin.sym} -400 160 0 0 {name=p5 lab=V1}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=X1}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=VCM}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=IB}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=P1}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=P1B}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=P1A}
-C {ipin.sym} -400 440 0 0 {name=p12 lab=P1AB}
-C {ipin.sym} -400 480 0 0 {name=p13 lab=P2}
-C {ipin.sym} -400 520 0 0 {name=p14 lab=P2B}
-C {ipin.sym} -400 560 0 0 {name=p15 lab=P2A}
-C {ipin.sym} -400 600 0 0 {name=p16 lab=P2AB}
-C {ipin.sym} -400 640 0 0 {name=p17 lab=PRST}
-C {ipin.sym} -400 680 0 0 {name=p18 lab=PRSTB}
-C {ugb_buf.sym} 40 160 0 0 {name=xbuf}
-C {lab_pin.sym} -80.0 60.0 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -80.0 100.0 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80.0 140.0 0 0 {name=l3 sig_type=std_logic lab=X1}
-C {lab_pin.sym} -80.0 180.0 0 0 {name=l4 sig_type=std_logic lab=V1}
-C {lab_pin.sym} -80.0 220.0 0 0 {name=l5 sig_type=std_logic lab=IB}
-T {xbuf: 0.4 mA buffer; loop factor 1/(1-A.beta) = 2.0 in p1 (beta 0.53)} 160 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=CI1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=3 spiceprefix=X}
-C {lab_pin.sym} 800 130 0 0 {name=l6 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 800 190 0 0 {name=l7 sig_type=std_logic lab=VCM}
-T {CI1: 3 x 12.9x12.9 um (whole units): Ci1, top plate on X1 (its bottom-plate stray on VCM)} 840 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 160 0 0 {name=CI1f model=cap_cmim w=12.9e-6 l=10.87e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 130 0 0 {name=l8 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1560 190 0 0 {name=l9 sig_type=std_logic lab=VCM}
-T {CI1f: 1 x 12.9x10.87 um (the fraction)} 1600 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 40 420 0 0 {name=CA model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 40 390 0 0 {name=l10 sig_type=std_logic lab=CA_T}
-C {lab_pin.sym} 40 450 0 0 {name=l11 sig_type=std_logic lab=CA_B}
-T {CA: 2 x 12.9x12.9 um (whole units): Ca: top plate samples Vh and meets X1 (+Ca.Vh)} 80 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 420 0 0 {name=CAf model=cap_cmim w=12.9e-6 l=6.49e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 390 0 0 {name=l12 sig_type=std_logic lab=CA_T}
-C {lab_pin.sym} 800 450 0 0 {name=l13 sig_type=std_logic lab=CA_B}
-T {CAf: 1 x 12.9x6.49 um (the fraction)} 840 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 420 0 0 {name=CB model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 1560 390 0 0 {name=l14 sig_type=std_logic lab=CB_T}
-C {lab_pin.sym} 1560 450 0 0 {name=l15 sig_type=std_logic lab=CB_B}
-T {CB: 2 x 12.9x12.9 um (whole units): Cb: bottom plate samples OUT, top plate (on VCM in p2) meets X1 (-Cb.OUT)} 1600 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 40 680 0 0 {name=CBf model=cap_cmim w=12.9e-6 l=6.76e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 40 650 0 0 {name=l16 sig_type=std_logic lab=CB_T}
-C {lab_pin.sym} 40 710 0 0 {name=l17 sig_type=std_logic lab=CB_B}
-T {CBf: 1 x 12.9x6.76 um (the fraction)} 80 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 680 0 0 {name=MN_ca_vh l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 650 0 0 {name=l18 sig_type=std_logic lab=VH}
-C {lab_pin.sym} 780 680 0 0 {name=l19 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 820 710 0 0 {name=l20 sig_type=std_logic lab=CA_T}
-C {lab_pin.sym} 820 680 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {MN_ca_vh: 12/0.45: Ca samples Vh in p2; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 860 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 680 0 0 {name=MP_ca_vh l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 710 0 0 {name=l22 sig_type=std_logic lab=VH}
-C {lab_pin.sym} 1540 680 0 0 {name=l23 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 1580 650 0 0 {name=l24 sig_type=std_logic lab=CA_T}
-C {lab_pin.sym} 1580 680 0 0 {name=l25 sig_type=std_logic lab=VDD}
-T {MP_ca_vh: 16/0.45: its PMOS half} 1620 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 940 0 0 {name=MN_ca_vcm l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 910 0 0 {name=l26 sig_type=std_logic lab=CA_B}
-C {lab_pin.sym} 20 940 0 0 {name=l27 sig_type=std_logic lab=P2A}
-C {lab_pin.sym} 60 970 0 0 {name=l28 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 60 940 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {MN_ca_vcm: 12/0.45: Ca's VCM plate, opens first (bottom-plate sampling); Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 100 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 940 0 0 {name=MP_ca_vcm l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 970 0 0 {name=l30 sig_type=std_logic lab=CA_B}
-C {lab_pin.sym} 780 940 0 0 {name=l31 sig_type=std_logic lab=P2AB}
-C {lab_pin.sym} 820 910 0 0 {name=l32 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 820 940 0 0 {name=l33 sig_type=std_logic lab=VDD}
-T {MP_ca_vcm: 16/0.45: its PMOS half} 860 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 940 0 0 {name=MN_ca_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 910 0 0 {name=l34 sig_type=std_logic lab=CA_T}
-C {lab_pin.sym} 1540 940 0 0 {name=l35 sig_type=std_logic lab=P1A}
-C {lab_pin.sym} 1580 970 0 0 {name=l36 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1580 940 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {MN_ca_x: 12/0.45: Ca onto X1 in p1, opens first at p1's end; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 1620 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 1200 0 0 {name=MP_ca_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1230 0 0 {name=l38 sig_type=std_logic lab=CA_T}
-C {lab_pin.sym} 20 1200 0 0 {name=l39 sig_type=std_logic lab=P1AB}
-C {lab_pin.sym} 60 1170 0 0 {name=l40 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 60 1200 0 0 {name=l41 sig_type=std_logic lab=VDD}
-T {MP_ca_x: 16/0.45: its PMOS half} 100 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MN_ca_y l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l42 sig_type=std_logic lab=CA_B}
-C {lab_pin.sym} 780 1200 0 0 {name=l43 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 820 1230 0 0 {name=l44 sig_type=std_logic lab=V1}
-C {lab_pin.sym} 820 1200 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {MN_ca_y: 12/0.45: Ca's other plate onto the buffer output in p1; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 860 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1200 0 0 {name=MP_ca_y l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1230 0 0 {name=l46 sig_type=std_logic lab=CA_B}
-C {lab_pin.sym} 1540 1200 0 0 {name=l47 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 1580 1170 0 0 {name=l48 sig_type=std_logic lab=V1}
-C {lab_pin.sym} 1580 1200 0 0 {name=l49 sig_type=std_logic lab=VDD}
-T {MP_ca_y: 16/0.45: its PMOS half} 1620 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1460 0 0 {name=MN_cb_out l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 1430 0 0 {name=l50 sig_type=std_logic lab=CB_B}
-C {lab_pin.sym} 20 1460 0 0 {name=l51 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 60 1490 0 0 {name=l52 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 60 1460 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {MN_cb_out: 12/0.45: Cb samples OUT in p2; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 100 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1460 0 0 {name=MP_cb_out l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1490 0 0 {name=l54 sig_type=std_logic lab=CB_B}
-C {lab_pin.sym} 780 1460 0 0 {name=l55 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 820 1430 0 0 {name=l56 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 820 1460 0 0 {name=l57 sig_type=std_logic lab=VDD}
-T {MP_cb_out: 16/0.45: its PMOS half} 860 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1460 0 0 {name=MN_cb_vcm l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1430 0 0 {name=l58 sig_type=std_logic lab=CB_T}
-C {lab_pin.sym} 1540 1460 0 0 {name=l59 sig_type=std_logic lab=P2A}
-C {lab_pin.sym} 1580 1490 0 0 {name=l60 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1580 1460 0 0 {name=l61 sig_type=std_logic lab=VSS}
-T {MN_cb_vcm: 12/0.45: Cb's X-side plate at VCM in p2, opens first; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 1620 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 1720 0 0 {name=MP_cb_vcm l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1750 0 0 {name=l62 sig_type=std_logic lab=CB_T}
-C {lab_pin.sym} 20 1720 0 0 {name=l63 sig_type=std_logic lab=P2AB}
-C {lab_pin.sym} 60 1690 0 0 {name=l64 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 60 1720 0 0 {name=l65 sig_type=std_logic lab=VDD}
-T {MP_cb_vcm: 16/0.45: its PMOS half} 100 1700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1720 0 0 {name=MN_cb_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1690 0 0 {name=l66 sig_type=std_logic lab=CB_T}
-C {lab_pin.sym} 780 1720 0 0 {name=l67 sig_type=std_logic lab=P1A}
-C {lab_pin.sym} 820 1750 0 0 {name=l68 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 820 1720 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {MN_cb_x: 12/0.45: Cb's VCM plate onto X1 in p1: the minus sign; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 860 1700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1720 0 0 {name=MP_cb_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1750 0 0 {name=l70 sig_type=std_logic lab=CB_T}
-C {lab_pin.sym} 1540 1720 0 0 {name=l71 sig_type=std_logic lab=P1AB}
-C {lab_pin.sym} 1580 1690 0 0 {name=l72 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1580 1720 0 0 {name=l73 sig_type=std_logic lab=VDD}
-T {MP_cb_x: 16/0.45: its PMOS half} 1620 1700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1980 0 0 {name=MN_cb_y l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 1950 0 0 {name=l74 sig_type=std_logic lab=CB_B}
-C {lab_pin.sym} 20 1980 0 0 {name=l75 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 60 2010 0 0 {name=l76 sig_type=std_logic lab=V1}
-C {lab_pin.sym} 60 1980 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {MN_cb_y: 12/0.45: Cb's OUT plate onto the buffer output in p1; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 100 1960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1980 0 0 {name=MP_cb_y l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2010 0 0 {name=l78 sig_type=std_logic lab=CB_B}
-C {lab_pin.sym} 780 1980 0 0 {name=l79 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 820 1950 0 0 {name=l80 sig_type=std_logic lab=V1}
-C {lab_pin.sym} 820 1980 0 0 {name=l81 sig_type=std_logic lab=VDD}
-T {MP_cb_y: 16/0.45: its PMOS half} 860 1960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1980 0 0 {name=MN_pre l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1950 0 0 {name=l82 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1540 1980 0 0 {name=l83 sig_type=std_logic lab=PRST}
-C {lab_pin.sym} 1580 2010 0 0 {name=l84 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1580 1980 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {MN_pre: 2/0.45: preset X1 to VCM in reset; preset: only holds X at VCM in reset (a DC path); small to keep its junctions off X} 1620 1960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 2240 0 0 {name=MP_pre l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 2270 0 0 {name=l86 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 20 2240 0 0 {name=l87 sig_type=std_logic lab=PRSTB}
-C {lab_pin.sym} 60 2210 0 0 {name=l88 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 60 2240 0 0 {name=l89 sig_type=std_logic lab=VDD}
-T {MP_pre: 2/0.45: its PMOS half} 100 2220 0 0 0.25 0.25 {}
-T {int_a: first damped integrator: X1 integrates +Ca.Vh - Cb.OUT; V1 = buffer(X1)} -420 -160 0 0 0.4 0.4 {}
-T {Generated by scripts/draw_sc.py: edit that script, not this file.} -420 -110 0 0 0.3 0.3 {}
+C {iopin.sym} -900 240 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -900 280 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -900 -200 0 0 {name=p3 lab=VH}
+C {ipin.sym} 1000 -400 0 0 {name=p4 lab=OUT}
+C {opin.sym} 4400 0 0 0 {name=p5 lab=V1}
+C {iopin.sym} 4100 -720 3 0 {name=p6 lab=X1}
+C {ipin.sym} 2900 -400 0 0 {name=p7 lab=VCM}
+C {ipin.sym} 4280 -570 0 0 {name=p8 lab=IB}
+C {ipin.sym} -880 340 0 0 {name=p9 lab=P1}
+C {ipin.sym} -880 380 0 0 {name=p10 lab=P1B}
+C {ipin.sym} -880 420 0 0 {name=p11 lab=P1A}
+C {ipin.sym} -880 460 0 0 {name=p12 lab=P1AB}
+C {ipin.sym} -880 500 0 0 {name=p13 lab=P2}
+C {ipin.sym} -880 540 0 0 {name=p14 lab=P2B}
+C {ipin.sym} -880 580 0 0 {name=p15 lab=P2A}
+C {ipin.sym} -880 620 0 0 {name=p16 lab=P2AB}
+C {ipin.sym} -880 660 0 0 {name=p17 lab=PRST}
+C {ipin.sym} -880 700 0 0 {name=p18 lab=PRSTB}
+T {int_a: first damped integrator} -900 -1000 0 0 0.6 0.6 {}
+T {X1 integrates +Ca.Vh - Cb.OUT in p1, and the buffer drives V1 = X1. Both caps sample in p2.} -900 -920 0 0 0.35 0.35 {}
+T {Switch sizes: w of each device (hv MOS, L = 0.45 um). Caps: m units of Cu = 12.9 um square plus one trimmed unit.} -900 -870 0 0 0.35 0.35 {}
+
+T {ca_vh: Ca samples Vh in p2
+Ron ~270 ohm at VCM: tau 0.3 ns} -810 -242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -740 -300 2 1 {name=MN_ca_vh l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -460 -300 0 1 {name=MP_ca_vh l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -760 -300 0 0 {name=l1 lab=P2}
+C {lab_pin.sym} -440 -300 0 1 {name=l2 lab=P2B}
+C {lab_pin.sym} -650 -300 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} -550 -300 0 0 {name=l4 lab=VDD}
+N -720 -300 -650 -300 {}
+N -480 -300 -550 -300 {}
+N -720 -330 -720 -350 {}
+N -720 -350 -600 -350 {}
+N -600 -350 -480 -350 {}
+N -480 -350 -480 -330 {}
+N -720 -270 -720 -250 {}
+N -720 -250 -600 -250 {}
+N -600 -250 -480 -250 {}
+N -480 -250 -480 -270 {}
+N -900 -200 -600 -200 {}
+N -600 -200 -600 -250 {}
+N -600 -350 -600 -400 {}
+N -600 -400 0 -400 {}
+
+T {ca_x: Ca onto X1 in p1, opens first
+Ron ~270 ohm at VCM} -210 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_ca_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_ca_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 -500 0 0 {name=l5 lab=P1A}
+C {lab_pin.sym} 160 -500 0 1 {name=l6 lab=P1AB}
+C {lab_pin.sym} -50 -500 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 50 -500 0 0 {name=l8 lab=VDD}
+N -120 -500 -50 -500 {}
+N 120 -500 50 -500 {}
+N -120 -530 -120 -550 {}
+N -120 -550 0 -550 {}
+N 0 -550 120 -550 {}
+N 120 -550 120 -530 {}
+N -120 -470 -120 -450 {}
+N -120 -450 0 -450 {}
+N 0 -450 120 -450 {}
+N 120 -450 120 -470 {}
+N 0 -550 0 -650 {}
+N 0 -450 0 -400 {}
+
+T {Ca = 2.505 Cu: its top plate
+takes Vh in p2 and meets X1
+in p1 (+Ca.Vh)} -370 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CA model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CAf model=cap_cmim w=12.9e-6 l=6.49e-6 m=1 spiceprefix=X}
+N 0 -400 0 -330 {}
+N 0 -400 280 -400 {}
+N 280 -400 280 -330 {}
+N 0 -270 0 -200 {}
+N 280 -270 280 -200 {}
+N 0 -200 280 -200 {}
+N 280 -200 700 -200 {}
+
+T {ca_vcm: Ca's VCM plate in p2,
+opens first (bottom-plate sampling)} 490 -242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -300 2 1 {name=MN_ca_vcm l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 0 1 {name=MP_ca_vcm l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -300 0 0 {name=l9 lab=P2A}
+C {lab_pin.sym} 860 -300 0 1 {name=l10 lab=P2AB}
+C {lab_pin.sym} 650 -300 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 750 -300 0 0 {name=l12 lab=VDD}
+N 580 -300 650 -300 {}
+N 820 -300 750 -300 {}
+N 580 -330 580 -350 {}
+N 580 -350 700 -350 {}
+N 700 -350 820 -350 {}
+N 820 -350 820 -330 {}
+N 580 -270 580 -250 {}
+N 580 -250 700 -250 {}
+N 700 -250 820 -250 {}
+N 820 -250 820 -270 {}
+N 700 -200 700 -250 {}
+N 700 -350 700 -380 {}
+C {lab_pin.sym} 700 -380 0 1 {name=l13 lab=VCM}
+
+T {ca_y: Ca's other plate onto V1 in p1
+Ron ~270 ohm at VCM} -210 -42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -100 0 0 {name=MN_ca_y l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -100 2 0 {name=MP_ca_y l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 -100 0 0 {name=l14 lab=P1}
+C {lab_pin.sym} 160 -100 0 1 {name=l15 lab=P1B}
+C {lab_pin.sym} -50 -100 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 50 -100 0 0 {name=l17 lab=VDD}
+N -120 -100 -50 -100 {}
+N 120 -100 50 -100 {}
+N -120 -130 -120 -150 {}
+N -120 -150 0 -150 {}
+N 0 -150 120 -150 {}
+N 120 -150 120 -130 {}
+N -120 -70 -120 -50 {}
+N -120 -50 0 -50 {}
+N 0 -50 120 -50 {}
+N 120 -50 120 -70 {}
+N 0 -200 0 -150 {}
+N 0 -50 0 0 {}
+
+T {cb_out: Cb samples OUT in p2
+Ron ~270 ohm at VCM} 990 -242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -300 2 1 {name=MN_cb_out l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -300 0 1 {name=MP_cb_out l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 -300 0 0 {name=l18 lab=P2}
+C {lab_pin.sym} 1360 -300 0 1 {name=l19 lab=P2B}
+C {lab_pin.sym} 1150 -300 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 1250 -300 0 0 {name=l21 lab=VDD}
+N 1080 -300 1150 -300 {}
+N 1320 -300 1250 -300 {}
+N 1080 -330 1080 -350 {}
+N 1080 -350 1200 -350 {}
+N 1200 -350 1320 -350 {}
+N 1320 -350 1320 -330 {}
+N 1080 -270 1080 -250 {}
+N 1080 -250 1200 -250 {}
+N 1200 -250 1320 -250 {}
+N 1320 -250 1320 -270 {}
+N 1000 -400 1200 -400 {}
+N 1200 -400 1200 -350 {}
+N 1200 -250 1200 -200 {}
+N 1200 -200 1800 -200 {}
+
+T {cb_x: Cb's VCM plate onto X1 in p1
+(the minus sign); Ron ~270 ohm} 1590 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_cb_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_cb_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1640 -500 0 0 {name=l22 lab=P1A}
+C {lab_pin.sym} 1960 -500 0 1 {name=l23 lab=P1AB}
+C {lab_pin.sym} 1750 -500 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 1850 -500 0 0 {name=l25 lab=VDD}
+N 1680 -500 1750 -500 {}
+N 1920 -500 1850 -500 {}
+N 1680 -530 1680 -550 {}
+N 1680 -550 1800 -550 {}
+N 1800 -550 1920 -550 {}
+N 1920 -550 1920 -530 {}
+N 1680 -470 1680 -450 {}
+N 1680 -450 1800 -450 {}
+N 1800 -450 1920 -450 {}
+N 1920 -450 1920 -470 {}
+N 1800 -550 1800 -650 {}
+N 1800 -450 1800 -400 {}
+
+T {Cb = 2.526 Cu: its bottom plate
+takes OUT in p2, its top plate
+meets X1 in p1 (-Cb.OUT)} 1430 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=CB model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CBf model=cap_cmim w=12.9e-6 l=6.76e-6 m=1 spiceprefix=X}
+N 1800 -400 1800 -330 {}
+N 1800 -400 2080 -400 {}
+N 2080 -400 2080 -330 {}
+N 2080 -400 2500 -400 {}
+N 1800 -270 1800 -200 {}
+N 2080 -270 2080 -200 {}
+N 2080 -200 1800 -200 {}
+
+T {cb_vcm: Cb's top plate at VCM
+in p2, opens first} 2290 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 -500 2 1 {name=MN_cb_vcm l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -500 0 1 {name=MP_cb_vcm l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 -500 0 0 {name=l26 lab=P2A}
+C {lab_pin.sym} 2660 -500 0 1 {name=l27 lab=P2AB}
+C {lab_pin.sym} 2450 -500 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 2550 -500 0 0 {name=l29 lab=VDD}
+N 2380 -500 2450 -500 {}
+N 2620 -500 2550 -500 {}
+N 2380 -530 2380 -550 {}
+N 2380 -550 2500 -550 {}
+N 2500 -550 2620 -550 {}
+N 2620 -550 2620 -530 {}
+N 2380 -470 2380 -450 {}
+N 2380 -450 2500 -450 {}
+N 2500 -450 2620 -450 {}
+N 2620 -450 2620 -470 {}
+N 2500 -400 2500 -450 {}
+N 2500 -550 2500 -580 {}
+C {lab_pin.sym} 2500 -580 0 1 {name=l30 lab=VCM}
+
+T {cb_y: Cb's OUT plate onto V1 in p1
+Ron ~270 ohm at VCM} 1590 -42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MN_cb_y l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -100 2 0 {name=MP_cb_y l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1640 -100 0 0 {name=l31 lab=P1}
+C {lab_pin.sym} 1960 -100 0 1 {name=l32 lab=P1B}
+C {lab_pin.sym} 1750 -100 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 1850 -100 0 0 {name=l34 lab=VDD}
+N 1680 -100 1750 -100 {}
+N 1920 -100 1850 -100 {}
+N 1680 -130 1680 -150 {}
+N 1680 -150 1800 -150 {}
+N 1800 -150 1920 -150 {}
+N 1920 -150 1920 -130 {}
+N 1680 -70 1680 -50 {}
+N 1680 -50 1800 -50 {}
+N 1800 -50 1920 -50 {}
+N 1920 -50 1920 -70 {}
+N 1800 -200 1800 -150 {}
+N 1800 -50 1800 0 {}
+
+T {Ci1 = 3.843 Cu, top plate on X1,
+its bottom-plate stray on VCM} 2725 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 -500 0 0 {name=CI1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3280 -500 0 0 {name=CI1f model=cap_cmim w=12.9e-6 l=10.87e-6 m=1 spiceprefix=X}
+N 3000 -650 3000 -530 {}
+N 3280 -650 3280 -530 {}
+N 3000 -470 3000 -400 {}
+N 3280 -470 3280 -400 {}
+N 2900 -400 3000 -400 {}
+N 3000 -400 3280 -400 {}
+N 3280 -400 3700 -400 {}
+
+T {pre: presets X1 to VCM in reset,
+small to keep its junctions off X1} 3490 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3560 -500 0 0 {name=MN_pre l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -500 2 0 {name=MP_pre l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3540 -500 0 0 {name=l35 lab=PRST}
+C {lab_pin.sym} 3860 -500 0 1 {name=l36 lab=PRSTB}
+C {lab_pin.sym} 3650 -500 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 3750 -500 0 0 {name=l38 lab=VDD}
+N 3580 -500 3650 -500 {}
+N 3820 -500 3750 -500 {}
+N 3580 -530 3580 -550 {}
+N 3580 -550 3700 -550 {}
+N 3700 -550 3820 -550 {}
+N 3820 -550 3820 -530 {}
+N 3580 -470 3580 -450 {}
+N 3580 -450 3700 -450 {}
+N 3700 -450 3820 -450 {}
+N 3820 -450 3820 -470 {}
+N 3700 -550 3700 -650 {}
+N 3700 -450 3700 -400 {}
+
+N 0 -650 1800 -650 {}
+N 1800 -650 3000 -650 {}
+N 3000 -650 3280 -650 {}
+N 3280 -650 3700 -650 {}
+N 3700 -650 4100 -650 {}
+N 4100 -650 4280 -650 {}
+N 4100 -720 4100 -650 {}
+
+T {xbuf: 0.4 mA buffer; loop factor
+1/(1-A.beta) = 2.0 in p1 (beta 0.53)} 4300 -860 0 0 0.2 0.2 {}
+C {ugb_buf.sym} 4400 -630 0 0 {name=xbuf}
+C {lab_pin.sym} 4280 -730 0 0 {name=l39 lab=VDD}
+C {lab_pin.sym} 4280 -690 0 0 {name=l40 lab=VSS}
+N 4280 -610 4200 -610 {}
+N 4200 -610 4200 0 {}
+N 0 0 1800 0 {}
+N 1800 0 4200 0 {}
+N 4200 0 4400 0 {}

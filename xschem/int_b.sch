@@ -4,202 +4,352 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=VH}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=V1}
-C {opin.sym} -400 160 0 0 {name=p5 lab=OUT}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=X2}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=VCM}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=IB}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=P1}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=P1B}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=P1A}
-C {ipin.sym} -400 440 0 0 {name=p12 lab=P1AB}
-C {ipin.sym} -400 480 0 0 {name=p13 lab=P2}
-C {ipin.sym} -400 520 0 0 {name=p14 lab=P2B}
-C {ipin.sym} -400 560 0 0 {name=p15 lab=P2A}
-C {ipin.sym} -400 600 0 0 {name=p16 lab=P2AB}
-C {ipin.sym} -400 640 0 0 {name=p17 lab=PRST}
-C {ipin.sym} -400 680 0 0 {name=p18 lab=PRSTB}
-C {ugb_bufb.sym} 40 160 0 0 {name=xbuf}
-C {lab_pin.sym} -80.0 60.0 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -80.0 100.0 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80.0 140.0 0 0 {name=l3 sig_type=std_logic lab=X2}
-C {lab_pin.sym} -80.0 180.0 0 0 {name=l4 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} -80.0 220.0 0 0 {name=l5 sig_type=std_logic lab=IB}
-T {xbuf: 1.1 mA buffer driving OUT (ADC 0.5 pF); loop factor 2.8 in p1 (beta 0.67)} 160 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=CI2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 800 130 0 0 {name=l6 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 800 190 0 0 {name=l7 sig_type=std_logic lab=VCM}
-T {CI2: 4 x 12.9x12.9 um (whole units): Ci2, top plate on X2} 840 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 160 0 0 {name=CI2f model=cap_cmim w=12.9e-6 l=11.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 130 0 0 {name=l8 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1560 190 0 0 {name=l9 sig_type=std_logic lab=VCM}
-T {CI2f: 1 x 12.9x11.9 um (the fraction)} 1600 140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 40 420 0 0 {name=CC model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 40 390 0 0 {name=l10 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 40 450 0 0 {name=l11 sig_type=std_logic lab=VH}
-T {CC: 1 x 12.9x12.9 um (whole units): Cc: unswitched, Vh to X2 (the z^2 term of the numerator)} 80 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 420 0 0 {name=CCf model=cap_cmim w=12.9e-6 l=4.36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 390 0 0 {name=l12 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 800 450 0 0 {name=l13 sig_type=std_logic lab=VH}
-T {CCf: 1 x 12.9x4.36 um (the fraction)} 840 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 420 0 0 {name=CE1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 1560 390 0 0 {name=l14 sig_type=std_logic lab=CE1_T}
-C {lab_pin.sym} 1560 450 0 0 {name=l15 sig_type=std_logic lab=CE1_B}
-T {CE1: 4 x 12.9x12.9 um (whole units): Ce1: top plate samples V1 and meets X2 (+Ce1.V1)} 1600 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 40 680 0 0 {name=CE1f model=cap_cmim w=12.9e-6 l=4.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 40 650 0 0 {name=l16 sig_type=std_logic lab=CE1_T}
-C {lab_pin.sym} 40 710 0 0 {name=l17 sig_type=std_logic lab=CE1_B}
-T {CE1f: 1 x 12.9x4.8 um (the fraction)} 80 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 680 0 0 {name=CE2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=5 spiceprefix=X}
-C {lab_pin.sym} 800 650 0 0 {name=l18 sig_type=std_logic lab=CE2_T}
-C {lab_pin.sym} 800 710 0 0 {name=l19 sig_type=std_logic lab=OUT}
-T {CE2: 5 x 12.9x12.9 um (whole units): Ce2: bottom plate stays on OUT; top plate VCM in p2, X2 in p1 (-Ce2.OUT, damping)} 840 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 680 0 0 {name=CE2f model=cap_cmim w=12.9e-6 l=7.98e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 650 0 0 {name=l20 sig_type=std_logic lab=CE2_T}
-C {lab_pin.sym} 1560 710 0 0 {name=l21 sig_type=std_logic lab=OUT}
-T {CE2f: 1 x 12.9x7.98 um (the fraction)} 1600 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 40 940 0 0 {name=CD model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 40 910 0 0 {name=l22 sig_type=std_logic lab=CD_T}
-C {lab_pin.sym} 40 970 0 0 {name=l23 sig_type=std_logic lab=CD_B}
-T {CD: 2 x 12.9x12.9 um (whole units): Cd: top plate samples Vh and meets X2 (+Cd.Vh, a plain sample)} 80 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 800 940 0 0 {name=CDf model=cap_cmim w=12.9e-6 l=11.01e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 910 0 0 {name=l24 sig_type=std_logic lab=CD_T}
-C {lab_pin.sym} 800 970 0 0 {name=l25 sig_type=std_logic lab=CD_B}
-T {CDf: 1 x 12.9x11.01 um (the fraction)} 840 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 940 0 0 {name=MN_e1_v1 l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 910 0 0 {name=l26 sig_type=std_logic lab=V1}
-C {lab_pin.sym} 1540 940 0 0 {name=l27 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 1580 970 0 0 {name=l28 sig_type=std_logic lab=CE1_T}
-C {lab_pin.sym} 1580 940 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {MN_e1_v1: 30/0.45: Ce1 samples V1 in p2; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 1620 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 1200 0 0 {name=MP_e1_v1 l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1230 0 0 {name=l30 sig_type=std_logic lab=V1}
-C {lab_pin.sym} 20 1200 0 0 {name=l31 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 60 1170 0 0 {name=l32 sig_type=std_logic lab=CE1_T}
-C {lab_pin.sym} 60 1200 0 0 {name=l33 sig_type=std_logic lab=VDD}
-T {MP_e1_v1: 40/0.45: its PMOS half} 100 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MN_e1_vcm l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l34 sig_type=std_logic lab=CE1_B}
-C {lab_pin.sym} 780 1200 0 0 {name=l35 sig_type=std_logic lab=P2A}
-C {lab_pin.sym} 820 1230 0 0 {name=l36 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 820 1200 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {MN_e1_vcm: 30/0.45: Ce1's VCM plate, opens first; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 860 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1200 0 0 {name=MP_e1_vcm l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1230 0 0 {name=l38 sig_type=std_logic lab=CE1_B}
-C {lab_pin.sym} 1540 1200 0 0 {name=l39 sig_type=std_logic lab=P2AB}
-C {lab_pin.sym} 1580 1170 0 0 {name=l40 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1580 1200 0 0 {name=l41 sig_type=std_logic lab=VDD}
-T {MP_e1_vcm: 40/0.45: its PMOS half} 1620 1180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1460 0 0 {name=MN_e1_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 1430 0 0 {name=l42 sig_type=std_logic lab=CE1_T}
-C {lab_pin.sym} 20 1460 0 0 {name=l43 sig_type=std_logic lab=P1A}
-C {lab_pin.sym} 60 1490 0 0 {name=l44 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 60 1460 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {MN_e1_x: 30/0.45: Ce1 onto X2 in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 100 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1460 0 0 {name=MP_e1_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1490 0 0 {name=l46 sig_type=std_logic lab=CE1_T}
-C {lab_pin.sym} 780 1460 0 0 {name=l47 sig_type=std_logic lab=P1AB}
-C {lab_pin.sym} 820 1430 0 0 {name=l48 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 820 1460 0 0 {name=l49 sig_type=std_logic lab=VDD}
-T {MP_e1_x: 40/0.45: its PMOS half} 860 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1460 0 0 {name=MN_e1_y l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1430 0 0 {name=l50 sig_type=std_logic lab=CE1_B}
-C {lab_pin.sym} 1540 1460 0 0 {name=l51 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1580 1490 0 0 {name=l52 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1580 1460 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {MN_e1_y: 30/0.45: Ce1's other plate onto OUT in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 1620 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 1720 0 0 {name=MP_e1_y l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1750 0 0 {name=l54 sig_type=std_logic lab=CE1_B}
-C {lab_pin.sym} 20 1720 0 0 {name=l55 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 60 1690 0 0 {name=l56 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 60 1720 0 0 {name=l57 sig_type=std_logic lab=VDD}
-T {MP_e1_y: 40/0.45: its PMOS half} 100 1700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1720 0 0 {name=MN_e2_vcm l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1690 0 0 {name=l58 sig_type=std_logic lab=CE2_T}
-C {lab_pin.sym} 780 1720 0 0 {name=l59 sig_type=std_logic lab=P2A}
-C {lab_pin.sym} 820 1750 0 0 {name=l60 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 820 1720 0 0 {name=l61 sig_type=std_logic lab=VSS}
-T {MN_e2_vcm: 30/0.45: Ce2's X-side plate at VCM in p2; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 860 1700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1720 0 0 {name=MP_e2_vcm l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1750 0 0 {name=l62 sig_type=std_logic lab=CE2_T}
-C {lab_pin.sym} 1540 1720 0 0 {name=l63 sig_type=std_logic lab=P2AB}
-C {lab_pin.sym} 1580 1690 0 0 {name=l64 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1580 1720 0 0 {name=l65 sig_type=std_logic lab=VDD}
-T {MP_e2_vcm: 40/0.45: its PMOS half} 1620 1700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1980 0 0 {name=MN_e2_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 1950 0 0 {name=l66 sig_type=std_logic lab=CE2_T}
-C {lab_pin.sym} 20 1980 0 0 {name=l67 sig_type=std_logic lab=P1A}
-C {lab_pin.sym} 60 2010 0 0 {name=l68 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 60 1980 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {MN_e2_x: 30/0.45: Ce2 onto X2 in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 100 1960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1980 0 0 {name=MP_e2_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2010 0 0 {name=l70 sig_type=std_logic lab=CE2_T}
-C {lab_pin.sym} 780 1980 0 0 {name=l71 sig_type=std_logic lab=P1AB}
-C {lab_pin.sym} 820 1950 0 0 {name=l72 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 820 1980 0 0 {name=l73 sig_type=std_logic lab=VDD}
-T {MP_e2_x: 40/0.45: its PMOS half} 860 1960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1980 0 0 {name=MN_d_vh l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1950 0 0 {name=l74 sig_type=std_logic lab=VH}
-C {lab_pin.sym} 1540 1980 0 0 {name=l75 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 1580 2010 0 0 {name=l76 sig_type=std_logic lab=CD_T}
-C {lab_pin.sym} 1580 1980 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {MN_d_vh: 12/0.45: Cd samples Vh in p2; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 1620 1960 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 2240 0 0 {name=MP_d_vh l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 2270 0 0 {name=l78 sig_type=std_logic lab=VH}
-C {lab_pin.sym} 20 2240 0 0 {name=l79 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 60 2210 0 0 {name=l80 sig_type=std_logic lab=CD_T}
-C {lab_pin.sym} 60 2240 0 0 {name=l81 sig_type=std_logic lab=VDD}
-T {MP_d_vh: 16/0.45: its PMOS half} 100 2220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2240 0 0 {name=MN_d_vcm l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2210 0 0 {name=l82 sig_type=std_logic lab=CD_B}
-C {lab_pin.sym} 780 2240 0 0 {name=l83 sig_type=std_logic lab=P2A}
-C {lab_pin.sym} 820 2270 0 0 {name=l84 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 820 2240 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {MN_d_vcm: 12/0.45: Cd's VCM plate, opens first; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 860 2220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2240 0 0 {name=MP_d_vcm l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 2270 0 0 {name=l86 sig_type=std_logic lab=CD_B}
-C {lab_pin.sym} 1540 2240 0 0 {name=l87 sig_type=std_logic lab=P2AB}
-C {lab_pin.sym} 1580 2210 0 0 {name=l88 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1580 2240 0 0 {name=l89 sig_type=std_logic lab=VDD}
-T {MP_d_vcm: 16/0.45: its PMOS half} 1620 2220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 2500 0 0 {name=MN_d_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 2470 0 0 {name=l90 sig_type=std_logic lab=CD_T}
-C {lab_pin.sym} 20 2500 0 0 {name=l91 sig_type=std_logic lab=P1A}
-C {lab_pin.sym} 60 2530 0 0 {name=l92 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 60 2500 0 0 {name=l93 sig_type=std_logic lab=VSS}
-T {MN_d_x: 12/0.45: Cd onto X2 in p1; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 100 2480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 2500 0 0 {name=MP_d_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2530 0 0 {name=l94 sig_type=std_logic lab=CD_T}
-C {lab_pin.sym} 780 2500 0 0 {name=l95 sig_type=std_logic lab=P1AB}
-C {lab_pin.sym} 820 2470 0 0 {name=l96 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 820 2500 0 0 {name=l97 sig_type=std_logic lab=VDD}
-T {MP_d_x: 16/0.45: its PMOS half} 860 2480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2500 0 0 {name=MN_d_y l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 2470 0 0 {name=l98 sig_type=std_logic lab=CD_B}
-C {lab_pin.sym} 1540 2500 0 0 {name=l99 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1580 2530 0 0 {name=l100 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1580 2500 0 0 {name=l101 sig_type=std_logic lab=VSS}
-T {MN_d_y: 12/0.45: Cd's other plate onto OUT in p1; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 1620 2480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 2760 0 0 {name=MP_d_y l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 2790 0 0 {name=l102 sig_type=std_logic lab=CD_B}
-C {lab_pin.sym} 20 2760 0 0 {name=l103 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 60 2730 0 0 {name=l104 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 60 2760 0 0 {name=l105 sig_type=std_logic lab=VDD}
-T {MP_d_y: 16/0.45: its PMOS half} 100 2740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2760 0 0 {name=MN_pre l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2730 0 0 {name=l106 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 780 2760 0 0 {name=l107 sig_type=std_logic lab=PRST}
-C {lab_pin.sym} 820 2790 0 0 {name=l108 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 820 2760 0 0 {name=l109 sig_type=std_logic lab=VSS}
-T {MN_pre: 2/0.45: preset X2 to VCM in reset; preset: only holds X at VCM in reset (a DC path); small to keep its junctions off X} 860 2740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2760 0 0 {name=MP_pre l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 2790 0 0 {name=l110 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1540 2760 0 0 {name=l111 sig_type=std_logic lab=PRSTB}
-C {lab_pin.sym} 1580 2730 0 0 {name=l112 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1580 2760 0 0 {name=l113 sig_type=std_logic lab=VDD}
-T {MP_pre: 2/0.45: its PMOS half} 1620 2740 0 0 0.25 0.25 {}
-T {int_b: second damped integrator: X2 integrates +Ce1.V1 - Ce2.OUT + Cd.Vh, Cc from Vh; OUT = buffer(X2)} -420 -160 0 0 0.4 0.4 {}
-T {Generated by scripts/draw_sc.py: edit that script, not this file.} -420 -110 0 0 0.3 0.3 {}
+C {iopin.sym} -900 240 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -900 280 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 900 -200 0 0 {name=p3 lab=VH}
+C {ipin.sym} -900 -200 0 0 {name=p4 lab=V1}
+C {opin.sym} 7000 0 0 0 {name=p5 lab=OUT}
+C {iopin.sym} 6700 -720 3 0 {name=p6 lab=X2}
+C {ipin.sym} 5400 -400 0 0 {name=p7 lab=VCM}
+C {ipin.sym} 6880 -570 0 0 {name=p8 lab=IB}
+C {ipin.sym} -880 340 0 0 {name=p9 lab=P1}
+C {ipin.sym} -880 380 0 0 {name=p10 lab=P1B}
+C {ipin.sym} -880 420 0 0 {name=p11 lab=P1A}
+C {ipin.sym} -880 460 0 0 {name=p12 lab=P1AB}
+C {ipin.sym} -880 500 0 0 {name=p13 lab=P2}
+C {ipin.sym} -880 540 0 0 {name=p14 lab=P2B}
+C {ipin.sym} -880 580 0 0 {name=p15 lab=P2A}
+C {ipin.sym} -880 620 0 0 {name=p16 lab=P2AB}
+C {ipin.sym} -880 660 0 0 {name=p17 lab=PRST}
+C {ipin.sym} -880 700 0 0 {name=p18 lab=PRSTB}
+T {int_b: second damped integrator} -900 -1000 0 0 0.6 0.6 {}
+T {X2 integrates +Ce1.V1 - Ce2.OUT + Cd.Vh in p1, Cc couples Vh into X2, and the buffer drives OUT = X2. The caps sample in p2.} -900 -920 0 0 0.35 0.35 {}
+T {Switch sizes: w of each device (hv MOS, L = 0.45 um). Caps: m units of Cu = 12.9 um square plus one trimmed unit.} -900 -870 0 0 0.35 0.35 {}
+
+T {e1_v1: Ce1 samples V1 in p2
+Ron 107 ohm at VCM (120 at most)} -810 -242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -740 -300 2 1 {name=MN_e1_v1 l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -460 -300 0 1 {name=MP_e1_v1 l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -760 -300 0 0 {name=l1 lab=P2}
+C {lab_pin.sym} -440 -300 0 1 {name=l2 lab=P2B}
+C {lab_pin.sym} -650 -300 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} -550 -300 0 0 {name=l4 lab=VDD}
+N -720 -300 -650 -300 {}
+N -480 -300 -550 -300 {}
+N -720 -330 -720 -350 {}
+N -720 -350 -600 -350 {}
+N -600 -350 -480 -350 {}
+N -480 -350 -480 -330 {}
+N -720 -270 -720 -250 {}
+N -720 -250 -600 -250 {}
+N -600 -250 -480 -250 {}
+N -480 -250 -480 -270 {}
+N -900 -200 -600 -200 {}
+N -600 -200 -600 -250 {}
+N -600 -350 -600 -400 {}
+N -600 -400 0 -400 {}
+
+T {e1_x: Ce1 onto X2 in p1, opens first
+PMOS wider: it carries the top of the swing} -210 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_e1_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_e1_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 -500 0 0 {name=l5 lab=P1A}
+C {lab_pin.sym} 160 -500 0 1 {name=l6 lab=P1AB}
+C {lab_pin.sym} -50 -500 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 50 -500 0 0 {name=l8 lab=VDD}
+N -120 -500 -50 -500 {}
+N 120 -500 50 -500 {}
+N -120 -530 -120 -550 {}
+N -120 -550 0 -550 {}
+N 0 -550 120 -550 {}
+N 120 -550 120 -530 {}
+N -120 -470 -120 -450 {}
+N -120 -450 0 -450 {}
+N 0 -450 120 -450 {}
+N 120 -450 120 -470 {}
+N 0 -550 0 -650 {}
+N 0 -450 0 -400 {}
+
+T {Ce1 = 4.375 Cu: its top plate
+takes V1 in p2 and meets X2
+in p1 (+Ce1.V1)} -370 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CE1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CE1f model=cap_cmim w=12.9e-6 l=4.8e-6 m=1 spiceprefix=X}
+N 0 -400 0 -330 {}
+N 0 -400 280 -400 {}
+N 280 -400 280 -330 {}
+N 0 -270 0 -200 {}
+N 280 -270 280 -200 {}
+N 0 -200 280 -200 {}
+N 280 -200 700 -200 {}
+
+T {e1_vcm: Ce1's VCM plate in p2,
+opens first} 490 -242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -300 2 1 {name=MN_e1_vcm l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 0 1 {name=MP_e1_vcm l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -300 0 0 {name=l9 lab=P2A}
+C {lab_pin.sym} 860 -300 0 1 {name=l10 lab=P2AB}
+C {lab_pin.sym} 650 -300 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 750 -300 0 0 {name=l12 lab=VDD}
+N 580 -300 650 -300 {}
+N 820 -300 750 -300 {}
+N 580 -330 580 -350 {}
+N 580 -350 700 -350 {}
+N 700 -350 820 -350 {}
+N 820 -350 820 -330 {}
+N 580 -270 580 -250 {}
+N 580 -250 700 -250 {}
+N 700 -250 820 -250 {}
+N 820 -250 820 -270 {}
+N 700 -200 700 -250 {}
+N 700 -350 700 -380 {}
+C {lab_pin.sym} 700 -380 0 1 {name=l13 lab=VCM}
+
+T {e1_y: Ce1's other plate onto OUT in p1
+Ron 107 ohm at VCM} -210 -42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -100 0 0 {name=MN_e1_y l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -100 2 0 {name=MP_e1_y l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 -100 0 0 {name=l14 lab=P1}
+C {lab_pin.sym} 160 -100 0 1 {name=l15 lab=P1B}
+C {lab_pin.sym} -50 -100 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 50 -100 0 0 {name=l17 lab=VDD}
+N -120 -100 -50 -100 {}
+N 120 -100 50 -100 {}
+N -120 -130 -120 -150 {}
+N -120 -150 0 -150 {}
+N 0 -150 120 -150 {}
+N 120 -150 120 -130 {}
+N -120 -70 -120 -50 {}
+N -120 -50 0 -50 {}
+N 0 -50 120 -50 {}
+N 120 -50 120 -70 {}
+N 0 -200 0 -150 {}
+N 0 -50 0 0 {}
+
+T {d_vh: Cd samples Vh in p2
+Ron ~270 ohm at VCM} 990 -242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -300 2 1 {name=MN_d_vh l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -300 0 1 {name=MP_d_vh l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 -300 0 0 {name=l18 lab=P2}
+C {lab_pin.sym} 1360 -300 0 1 {name=l19 lab=P2B}
+C {lab_pin.sym} 1150 -300 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 1250 -300 0 0 {name=l21 lab=VDD}
+N 1080 -300 1150 -300 {}
+N 1320 -300 1250 -300 {}
+N 1080 -330 1080 -350 {}
+N 1080 -350 1200 -350 {}
+N 1200 -350 1320 -350 {}
+N 1320 -350 1320 -330 {}
+N 1080 -270 1080 -250 {}
+N 1080 -250 1200 -250 {}
+N 1200 -250 1320 -250 {}
+N 1320 -250 1320 -270 {}
+N 900 -200 1200 -200 {}
+N 1200 -200 1200 -250 {}
+N 1200 -350 1200 -400 {}
+N 1200 -400 1800 -400 {}
+
+T {d_x: Cd onto X2 in p1, opens first
+Ron ~270 ohm at VCM} 1590 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_d_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_d_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1640 -500 0 0 {name=l22 lab=P1A}
+C {lab_pin.sym} 1960 -500 0 1 {name=l23 lab=P1AB}
+C {lab_pin.sym} 1750 -500 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 1850 -500 0 0 {name=l25 lab=VDD}
+N 1680 -500 1750 -500 {}
+N 1920 -500 1850 -500 {}
+N 1680 -530 1680 -550 {}
+N 1680 -550 1800 -550 {}
+N 1800 -550 1920 -550 {}
+N 1920 -550 1920 -530 {}
+N 1680 -470 1680 -450 {}
+N 1680 -450 1800 -450 {}
+N 1800 -450 1920 -450 {}
+N 1920 -450 1920 -470 {}
+N 1800 -550 1800 -650 {}
+N 1800 -450 1800 -400 {}
+
+T {Cd = 2.854 Cu: its top plate
+takes Vh in p2 and meets X2
+in p1 (+Cd.Vh, a plain sample)} 1430 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=CD model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CDf model=cap_cmim w=12.9e-6 l=11.01e-6 m=1 spiceprefix=X}
+N 1800 -400 1800 -330 {}
+N 1800 -400 2080 -400 {}
+N 2080 -400 2080 -330 {}
+N 1800 -270 1800 -200 {}
+N 2080 -270 2080 -200 {}
+N 1800 -200 2080 -200 {}
+N 2080 -200 2500 -200 {}
+
+T {d_vcm: Cd's VCM plate in p2,
+opens first} 2290 -242 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 -300 2 1 {name=MN_d_vcm l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -300 0 1 {name=MP_d_vcm l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 -300 0 0 {name=l26 lab=P2A}
+C {lab_pin.sym} 2660 -300 0 1 {name=l27 lab=P2AB}
+C {lab_pin.sym} 2450 -300 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 2550 -300 0 0 {name=l29 lab=VDD}
+N 2380 -300 2450 -300 {}
+N 2620 -300 2550 -300 {}
+N 2380 -330 2380 -350 {}
+N 2380 -350 2500 -350 {}
+N 2500 -350 2620 -350 {}
+N 2620 -350 2620 -330 {}
+N 2380 -270 2380 -250 {}
+N 2380 -250 2500 -250 {}
+N 2500 -250 2620 -250 {}
+N 2620 -250 2620 -270 {}
+N 2500 -200 2500 -250 {}
+N 2500 -350 2500 -380 {}
+C {lab_pin.sym} 2500 -380 0 1 {name=l30 lab=VCM}
+
+T {d_y: Cd's other plate onto OUT in p1
+Ron ~270 ohm at VCM} 1590 -42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MN_d_y l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -100 2 0 {name=MP_d_y l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1640 -100 0 0 {name=l31 lab=P1}
+C {lab_pin.sym} 1960 -100 0 1 {name=l32 lab=P1B}
+C {lab_pin.sym} 1750 -100 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 1850 -100 0 0 {name=l34 lab=VDD}
+N 1680 -100 1750 -100 {}
+N 1920 -100 1850 -100 {}
+N 1680 -130 1680 -150 {}
+N 1680 -150 1800 -150 {}
+N 1800 -150 1920 -150 {}
+N 1920 -150 1920 -130 {}
+N 1680 -70 1680 -50 {}
+N 1680 -50 1800 -50 {}
+N 1800 -50 1920 -50 {}
+N 1920 -50 1920 -70 {}
+N 1800 -200 1800 -150 {}
+N 1800 -50 1800 0 {}
+
+T {e2_x: Ce2 onto X2 in p1
+Ron 107 ohm at VCM (120 at most)} 3390 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3460 -500 2 1 {name=MN_e2_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3740 -500 0 1 {name=MP_e2_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3440 -500 0 0 {name=l35 lab=P1A}
+C {lab_pin.sym} 3760 -500 0 1 {name=l36 lab=P1AB}
+C {lab_pin.sym} 3550 -500 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 3650 -500 0 0 {name=l38 lab=VDD}
+N 3480 -500 3550 -500 {}
+N 3720 -500 3650 -500 {}
+N 3480 -530 3480 -550 {}
+N 3480 -550 3600 -550 {}
+N 3600 -550 3720 -550 {}
+N 3720 -550 3720 -530 {}
+N 3480 -470 3480 -450 {}
+N 3480 -450 3600 -450 {}
+N 3600 -450 3720 -450 {}
+N 3720 -450 3720 -470 {}
+N 3600 -550 3600 -650 {}
+N 3600 -450 3600 -400 {}
+
+T {Ce2 = 5.620 Cu: its bottom plate
+stays on OUT, its top plate is at
+VCM in p2 and meets X2 in p1
+(-Ce2.OUT, the damping)} 3230 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -300 0 0 {name=CE2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3880 -300 0 0 {name=CE2f model=cap_cmim w=12.9e-6 l=7.98e-6 m=1 spiceprefix=X}
+N 3600 -400 3600 -330 {}
+N 3600 -400 3880 -400 {}
+N 3880 -400 3880 -330 {}
+N 3880 -400 4300 -400 {}
+N 3600 -270 3600 -200 {}
+N 3880 -270 3880 -200 {}
+N 3880 -200 3600 -200 {}
+N 3600 -200 3600 0 {}
+
+T {e2_vcm: Ce2's top plate at VCM
+in p2, opens first} 4090 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4160 -500 2 1 {name=MN_e2_vcm l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4440 -500 0 1 {name=MP_e2_vcm l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4140 -500 0 0 {name=l39 lab=P2A}
+C {lab_pin.sym} 4460 -500 0 1 {name=l40 lab=P2AB}
+C {lab_pin.sym} 4250 -500 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 4350 -500 0 0 {name=l42 lab=VDD}
+N 4180 -500 4250 -500 {}
+N 4420 -500 4350 -500 {}
+N 4180 -530 4180 -550 {}
+N 4180 -550 4300 -550 {}
+N 4300 -550 4420 -550 {}
+N 4420 -550 4420 -530 {}
+N 4180 -470 4180 -450 {}
+N 4180 -450 4300 -450 {}
+N 4300 -450 4420 -450 {}
+N 4420 -450 4420 -470 {}
+N 4300 -400 4300 -450 {}
+N 4300 -550 4300 -580 {}
+C {lab_pin.sym} 4300 -580 0 1 {name=l43 lab=VCM}
+
+T {Cc = 1.341 Cu,
+unswitched, Vh to X2
+(the z^2 term of the
+numerator)} 4600 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 -500 0 0 {name=CC model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5080 -500 0 0 {name=CCf model=cap_cmim w=12.9e-6 l=4.36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5080 -420 0 1 {name=l44 lab=VH}
+N 4800 -650 4800 -530 {}
+N 5080 -650 5080 -530 {}
+N 4800 -470 4800 -420 {}
+N 4800 -420 5080 -420 {}
+N 5080 -470 5080 -420 {}
+
+T {Ci2 = 4.923 Cu,
+top plate on X2} 5300 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5500 -500 0 0 {name=CI2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5780 -500 0 0 {name=CI2f model=cap_cmim w=12.9e-6 l=11.9e-6 m=1 spiceprefix=X}
+N 5500 -650 5500 -530 {}
+N 5780 -650 5780 -530 {}
+N 5500 -470 5500 -400 {}
+N 5780 -470 5780 -400 {}
+N 5400 -400 5500 -400 {}
+N 5500 -400 5780 -400 {}
+N 5780 -400 6300 -400 {}
+
+T {pre: presets X2 to VCM in reset,
+small to keep its junctions off X2} 6090 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6160 -500 0 0 {name=MN_pre l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6440 -500 2 0 {name=MP_pre l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6140 -500 0 0 {name=l45 lab=PRST}
+C {lab_pin.sym} 6460 -500 0 1 {name=l46 lab=PRSTB}
+C {lab_pin.sym} 6250 -500 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 6350 -500 0 0 {name=l48 lab=VDD}
+N 6180 -500 6250 -500 {}
+N 6420 -500 6350 -500 {}
+N 6180 -530 6180 -550 {}
+N 6180 -550 6300 -550 {}
+N 6300 -550 6420 -550 {}
+N 6420 -550 6420 -530 {}
+N 6180 -470 6180 -450 {}
+N 6180 -450 6300 -450 {}
+N 6300 -450 6420 -450 {}
+N 6420 -450 6420 -470 {}
+N 6300 -550 6300 -650 {}
+N 6300 -450 6300 -400 {}
+
+N 0 -650 1800 -650 {}
+N 1800 -650 3600 -650 {}
+N 3600 -650 4800 -650 {}
+N 4800 -650 5080 -650 {}
+N 5080 -650 5500 -650 {}
+N 5500 -650 5780 -650 {}
+N 5780 -650 6300 -650 {}
+N 6300 -650 6700 -650 {}
+N 6700 -650 6880 -650 {}
+N 6700 -720 6700 -650 {}
+
+T {xbuf: 1.1 mA buffer driving OUT
+(the ADC's 0.5 pF); loop factor 2.8
+in p1 (beta 0.67)} 6900 -860 0 0 0.2 0.2 {}
+C {ugb_bufb.sym} 7000 -630 0 0 {name=xbuf}
+C {lab_pin.sym} 6880 -730 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 6880 -690 0 0 {name=l50 lab=VSS}
+N 6880 -610 6800 -610 {}
+N 6800 -610 6800 0 {}
+N 0 0 1800 0 {}
+N 1800 0 3600 0 {}
+N 3600 0 6800 0 {}
+N 6800 0 7000 0 {}

@@ -115,7 +115,7 @@ signoff/pending, which CI prints; this first cut ends OPEN.
 
 | Path | What |
 |---|---|
-| xschem/*.sch | leaf cells: ugb_buf, ugb_bufb, bias, th, int_a, int_b, ncgen, lshift, dshift (each says which script draws it: scripts/draw_buf.py, draw_sc.py, draw_clk.py, from their size tables, with each device's reason beside it) |
+| xschem/*.sch | leaf cells: ugb_buf, ugb_bufb, bias, th, int_a, int_b, ncgen, lshift, dshift. th, int_a and int_b are drawn, with each size's reason beside its device, and tests/test_generated.py holds their netlists to tests/cases/sc_cells/; the others say which script draws them (scripts/draw_buf.py, draw_clk.py) from their size tables |
 | spice/cunbiq_half.spice, spice/cunbiq.spice | the levels above, hand-written SPICE; spice/wl/ the estimated wire loads (kit cparasitic), one file a leaf |
 | rtl/clkctl.sv, mk/clkctl.mk, scripts/clkctl_spice.py | the clock and mode logic, synthesised by Yosys to kit cells and turned into SPICE (build/clkctl/) |
 | cunbiq/charge.py, cunbiq/capacitors.py | the charge/phase equations of both integrators (the seed of the model) and the capacitor units with their refit |

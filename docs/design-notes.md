@@ -44,8 +44,9 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Cause: scripts/draw_sc.py took the MIM's sidewall term as 40e-18 x 1e6 F/um instead of
   40e-18 F/um, so the fractional part of each capacitor came out with a negative length (Ca's
   fraction l = -9.3 um): ngspice simulated negative capacitors.
-- Fix: the right constant, and the script now refuses any fraction shorter than the kit's smallest
-  MIM side (1.14 um).
+- Fix: the right constant, and a check that refuses any fraction shorter than the kit's smallest
+  MIM side (1.14 um). Since th, int_a and int_b are drawn, that check is in tests/test_generated.py,
+  which also holds every drawn capacitor to its units in cunbiq/capacitors.py.
 
 ## 8. The buffers' second cut: start-up at 38-56 ns, not 30 ns (open)
 - Cause of failure 2: the cascode bias loop VBNC -> MN1c -> VGP -> MP2 -> VBNC. Fix: MP2's gate

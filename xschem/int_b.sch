@@ -50,7 +50,7 @@ N -600 -350 -600 -400 {}
 N -600 -400 0 -400 {}
 
 T {e1_x: Ce1 onto X2 in p1, opens first
-PMOS wider: it carries the top of the swing} -210 -442 0 0 0.2 0.2 {}
+PMOS wider for the top of the swing} -210 -442 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_e1_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_e1_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -500 0 0 {name=l5 lab=P1A}

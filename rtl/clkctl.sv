@@ -1,23 +1,8 @@
-// clkctl: clock and mode logic of cunbiq (DVDD domain, kit standard cells).
-//
-// CLK is the master clock (100 MHz; 200 MHz for the stretch setting). CKS is the sample clock,
-// 50% duty: fs = CLK/2 with SPD low, CLK/8 with SPD high. CKS low is phase p1 (integrators
-// transfer, OUT settles), CKS high is p2 (caps sample). A sample period is p2 then p1, so its
-// boundary is the CLK edge at which CKS rises: OUT is taken at p1's fall, which closes a period.
-//
-// Mode state (ck_slow, spdb): (0,0) fast, full bias; (1,0) slow clock, full bias (the step
-// between); (1,1) slow, quarter bias. (0,1), a fast clock on a quarter bias, is never reached.
-// Both bits change only at a boundary:
-//   ck_slow <= s2 | spdb : the clock slows as soon as SPD is seen high, and stays slow while the
-//                          bias is still low (quarter), so it speeds up one slow period after SPDB
-//                          fell;
-//   spdb    <= s2 & ck_slow : the bias drops only after a whole period of the slow clock, and
-//                          comes up (SPDB falls) at the first boundary after SPD is seen low.
-//
-// Outputs and their complements are registered; each complement is its own register with the
-// opposite reset value, and synthesis folds each pair onto one kit flip-flop (Q and Q_N), the
-// closest-matched pair of edges the kit offers for the level shifter, which takes both.
-// Kit flip-flops after that folding: 11 (budget 12).
+// clkctl: the clock and mode logic of cunbiq, in the DVDD domain. It divides CLK by 2 (SPD low) or
+// by 8 (SPD high) into the sample clock CKS, whose low half is p1, and drops the buffers' bias to a
+// quarter (SPDB) only after a whole slow period, so a fast clock never runs on quarter bias. PRST
+// holds the integrators' presets through the first whole period after reset, and each output and
+// its complement come from one flip-flop's Q and Q_N, for the level shifters.
 `timescale 1ns / 1ps
 
 module clkctl (

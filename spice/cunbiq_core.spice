@@ -1,6 +1,4 @@
-* cunbiq_core: the analog part of cunbiq, everything below the logic's outputs
-* Benches that judge no analog behaviour of the logic (offset, settle) clock this cell directly at
-* the level shifters' DVDD inputs.
+* cunbiq_core: the analog part of cunbiq, below the logic's outputs
 .include cunbiq_half.spice
 .include wl/bias.spice
 .include wl/lshift.spice

@@ -1,11 +1,4 @@
-* cunbiq_half: one half of the pseudo-differential biquad (hand-written SPICE, the level above the
-* leaf cells). th -> int_a -> int_b, with its own non-overlapping clock generator. The leaf cells are
-* the xschem netlists built into build/xschem/; their estimated wire loads (the kit's cparasitic,
-* one file a leaf, spice/wl/) are included here until a leaf is drawn.
-*
-* Ports: AVDD VSS, IN (from the pin), OUT (to the pin and the ADC), VCM, CK33 (sample clock at
-* AVDD: low = p1), PRSTQ/PRSTQB (presets of X1, X2 in reset), IB_TH IB_A IB_B (reference currents
-* from the bias block), P1D (early copy of p1 for the output clock shifter).
+* cunbiq_half: one half of the biquad, with its own clock generator and estimated wire loads
 .include wl/th.spice
 .include wl/int_a.spice
 .include wl/int_b.spice

@@ -17,8 +17,16 @@ cunbiq resp: impulse response of the whole filter on transistors over 24 samples
 * 24 samples after the impulse: the poles' radius 0.675 leaves 0.675^24 = 8e-5 of the peak
 .param nimp = 24
 .param tend = {timp + (nimp + 3)*ts}
+* At 12.5 MS/s the logic's kit cells, which switch at every CLK edge, would hold a run past 10
+* minutes: there the analog core is clocked by bench sources at its level shifters (core_env.spice),
+* and the power figure leaves out the logic's own (see the README).
+.if (spd > 0.5)
+.include core_env.spice
+vrun cks_run 0 1
+.else
 .include top_env.spice
 .include clock.spice
+.endif
 vinp inp_s cmi pwl(0 0 {timp} 0 {timp+100p} 0.2 {timp+ts} 0.2 {timp+ts+100p} 0)
 vinn inn_s cmi pwl(0 0 {timp} 0 {timp+100p} -0.2 {timp+ts} -0.2 {timp+ts+100p} 0)
 rinp inp_s inp 50

@@ -4,6 +4,12 @@
 * su=1: AVDD, IREF and SPDQ ramp from 0 in tr (the filter's power-up); su=0: all flat at their values.
 .param vin=1.8 spdq=0 vac=1 iac=0 vib=0.77 va=0.2 su=0 tr=10n
 
+* The kit's isolbox diode model has a false DC solution (NS near 0.49 V, a level shift near -600 mV,
+* the supply current unchanged), which a plain .op reaches in some mismatch samples. The nodeset
+* starts each operating point from the biased state, and the guard after each .op stops the run
+* with an error when a buffer still sits outside it.
+.nodeset v(xa.ns)={vin-0.7} v(xb.ns)={vin-0.7}
+
 * one AVDD source per block, so that each block's current reads alone
 vdbias vdbias 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
 vda vda 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
@@ -43,6 +49,18 @@ iinja 0 outa dc 0 ac {iac}
 .control
 * ---- operating point at VCM, full bias
 op
+let gna = 1000*(v(xa.ns)-v(in))
+let gnb = 1000*(v(xb.ns)-v(in))
+let gsa = 1000*(v(outa)-v(in))
+let gsb = 1000*(v(outb)-v(in))
+let gia = -1000*i(vda)
+let gib = -1000*i(vdb)
+if gna < -1000 | gna > -400 | gnb < -1000 | gnb > -400 | abs(gsa) > 200 | abs(gsb) > 200 | gia < 0.05 | gib < 0.1
+  echo ERROR: a buffer is outside its biased state: NS - IN $&gna and $&gnb mV, shift $&gsa and $&gsb mV, supply $&gia and $&gib mA
+  quit 1
+end
+echo ns_in_a_mv = $&gna
+echo ns_in_b_mv = $&gnb
 let x = 1000*(v(outa)-v(in))
 echo shift_a_mv = $&x
 let x = 1000*(v(outb)-v(in))
@@ -89,6 +107,17 @@ alterparam iac=0
 alterparam vin=1.35
 reset
 op
+let gna = 1000*(v(xa.ns)-v(in))
+let gnb = 1000*(v(xb.ns)-v(in))
+let gsa = 1000*(v(outa)-v(in))
+let gsb = 1000*(v(outb)-v(in))
+let gia = -1000*i(vda)
+let gib = -1000*i(vdb)
+if gna < -1000 | gna > -400 | gnb < -1000 | gnb > -400 | abs(gsa) > 200 | abs(gsb) > 200 | gia < 0.05 | gib < 0.1
+  echo ERROR: a buffer is outside its biased state: NS - IN $&gna and $&gnb mV, shift $&gsa and $&gsb mV, supply $&gia and $&gib mA
+  quit 1
+end
+echo ns_in_a_lo_mv = $&gna
 let x = 1000*(v(xa.ns)-v(xa.n4))
 echo vds_sinkc_a_lo_mv = $&x
 let x = 1000*v(xa.n4)
@@ -105,6 +134,17 @@ echo gain_b_lo = $&y
 alterparam vin=2.25
 reset
 op
+let gna = 1000*(v(xa.ns)-v(in))
+let gnb = 1000*(v(xb.ns)-v(in))
+let gsa = 1000*(v(outa)-v(in))
+let gsb = 1000*(v(outb)-v(in))
+let gia = -1000*i(vda)
+let gib = -1000*i(vdb)
+if gna < -1000 | gna > -400 | gnb < -1000 | gnb > -400 | abs(gsa) > 200 | abs(gsb) > 200 | gia < 0.05 | gib < 0.1
+  echo ERROR: a buffer is outside its biased state: NS - IN $&gna and $&gnb mV, shift $&gsa and $&gsb mV, supply $&gia and $&gib mA
+  quit 1
+end
+echo ns_in_a_hi_mv = $&gna
 let x = 1000*(v(xa.p4)-v(outa))
 echo vsd_srcc_a_hi_mv = $&x
 let x = 1000*(v(vda)-v(xa.p4))
@@ -124,6 +164,17 @@ alterparam vin=1.8
 alterparam spdq=1
 reset
 op
+let gna = 1000*(v(xa.ns)-v(in))
+let gnb = 1000*(v(xb.ns)-v(in))
+let gsa = 1000*(v(outa)-v(in))
+let gsb = 1000*(v(outb)-v(in))
+let gia = -1000*i(vda)
+let gib = -1000*i(vdb)
+if gna < -1000 | gna > -400 | gnb < -1000 | gnb > -400 | abs(gsa) > 200 | abs(gsb) > 200 | gia < 0.05 | gib < 0.1
+  echo ERROR: a buffer is outside its biased state: NS - IN $&gna and $&gnb mV, shift $&gsa and $&gsb mV, supply $&gia and $&gib mA
+  quit 1
+end
+echo ns_in_a_q_mv = $&gna
 let x = -1000*i(vda)
 echo i_a_q_ma = $&x
 let x = -1000*i(vdb)
@@ -215,5 +266,29 @@ if qb > qa
   let x = qb
 end
 echo su_q_ns = $&x
+
+* ---- the same over the startup bench's 1 us supply ramp, full bias: su_slow_X_ns counts from the
+* ramp's end, and the end state must be the biased one
+alterparam spdq=0
+alterparam tr=1u
+reset
+save i(vda) i(vdb) v(outa) v(outb) v(in)
+tran 0.5n 1.4u
+let ia = -i(vda)
+let ib = -i(vdb)
+let fa = ia[length(ia)-1]
+let fb = ib[length(ib)-1]
+let ta = time*(abs(ia-fa) gt 0.01*fa)
+let tb = time*(abs(ib-fb) gt 0.01*fb)
+let x = 1e9*(vecmax(ta)-1u)
+echo su_slow_a_ns = $&x
+let x = 1e9*(vecmax(tb)-1u)
+echo su_slow_b_ns = $&x
+let sa = 1000*(v(outa)-v(in))
+let sb = 1000*(v(outb)-v(in))
+let x = sa[length(sa)-1]
+echo shift_a_slow_mv = $&x
+let x = sb[length(sb)-1]
+echo shift_b_slow_mv = $&x
 .endc
 .end

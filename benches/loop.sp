@@ -31,7 +31,24 @@ rdc1 x1 vcm 1g
 rdc2 x2 vcm 1g
 i1 0 x1 dc 0 ac 1
 i2 0 x2 dc 0 ac 0
+* The kit's isolbox diode model has a false DC solution (a buffer's NS near 0.49 V, its supply
+* current unchanged): the nodesets start the operating point from the biased state, and the guard
+* stops the run with an error if a buffer still sits outside it.
+.nodeset v(xth.xbuf.ns)=1.1 v(xia.xbuf.ns)=1.1 v(xib.xbuf.ns)=1.1
 .control
+op
+let gth = 1000*(v(xth.xbuf.ns)-v(xth.ch))
+let ga = 1000*(v(xia.xbuf.ns)-v(x1))
+let gb = 1000*(v(xib.xbuf.ns)-v(x2))
+let gi = -1000*i(vavdd)
+echo ns_in_th_mv = $&gth
+echo ns_in_a_mv = $&ga
+echo ns_in_b_mv = $&gb
+echo i_avdd_ma = $&gi
+if gth < -1000 | gth > -400 | ga < -1000 | ga > -400 | gb < -1000 | gb > -400 | gi < 0.2
+  echo ERROR: a buffer is outside its biased state: NS - IN $&gth, $&ga and $&gb mV, AVDD current $&gi mA
+  quit 1
+end
 ac dec 40 1e6 1e10
 let n1 = mag(v(v1))*frequency
 meas ac r1 find n1 at=1e6

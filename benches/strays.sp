@@ -18,7 +18,8 @@ vlo lo 0 0
 vin in_s 0 1.8
 rin in_s in 50
 xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
-xth avdd 0 in vh ib1 lo hi th
+* th tracks (its hold node has no DC path in p2), so that VH sits near VCM as in the filter
+xth avdd 0 in vh ib1 hi lo th
 xia avdd 0 vh out v1 x1 vcm ib2 lo hi lo hi hi lo hi lo lo hi int_a
 xib avdd 0 vh v1 out x2 vcm ib3 lo hi lo hi hi lo hi lo lo hi int_b
 xwia 0 x1 v1 wl_int_a
@@ -33,7 +34,24 @@ rdc1 x1 vcm 1g
 rdc2 x2 vcm 1g
 i1 0 x1 dc 0 ac 1
 i2 0 x2 dc 0 ac 0
+* The kit's isolbox diode model has a false DC solution (a buffer's NS near 0.49 V, its supply
+* current unchanged): the nodesets start the operating point from the biased state, and the guard
+* stops the run with an error if a buffer still sits outside it.
+.nodeset v(xth.xbuf.ns)=1.1 v(xia.xbuf.ns)=1.1 v(xib.xbuf.ns)=1.1
 .control
+op
+let gth = 1000*(v(xth.xbuf.ns)-v(xth.ch))
+let ga = 1000*(v(xia.xbuf.ns)-v(x1))
+let gb = 1000*(v(xib.xbuf.ns)-v(x2))
+let gi = -1000*i(vavdd)
+echo ns_in_th_mv = $&gth
+echo ns_in_a_mv = $&ga
+echo ns_in_b_mv = $&gb
+echo i_avdd_ma = $&gi
+if gth < -1000 | gth > -400 | ga < -1000 | ga > -400 | gb < -1000 | gb > -400 | gi < 0.2
+  echo ERROR: a buffer is outside its biased state: NS - IN $&gth, $&ga and $&gb mV, AVDD current $&gi mA
+  quit 1
+end
 ac lin 1 1e6 1e6
 let cx1_ff = 1e15/(2*pi*1e6*mag(v(x1)))
 let stray1_ff = cx1_ff - 967.3

@@ -26,9 +26,9 @@ rspdqb spdqbs spdqb 50
 xbias vdbias 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
 * IB3..IB5: NMOS diodes standing for the other buffers' IB pins (MN0's size); IB6 into a voltage
 * source, swept over the IB pin's range to read the outputs' compliance
-xd3 ib3 ib3 0 0 sg13_hv_nmos w=8u l=1u ng=2 m=1
-xd4 ib4 ib4 0 0 sg13_hv_nmos w=8u l=1u ng=2 m=1
-xd5 ib5 ib5 0 0 sg13_hv_nmos w=8u l=1u ng=2 m=1
+xd3 ib3 ib3 0 0 sg13_hv_nmos w=16u l=2u ng=4 m=1
+xd4 ib4 ib4 0 0 sg13_hv_nmos w=16u l=2u ng=4 m=1
+xd5 ib5 ib5 0 0 sg13_hv_nmos w=16u l=2u ng=4 m=1
 vib6 ib6 0 {vib}
 
 * input: VCM 1.80 V through 50 ohm; AC for gain and bandwidth, the sine for the transient only

@@ -23,9 +23,9 @@ xth avdd 0 in vh ib1 hi lo th
 xia avdd 0 vh out v1 x1 vcm ib2 hi lo hi lo lo hi lo hi lo hi int_a
 xib avdd 0 vh v1 out x2 vcm ib3 hi lo hi lo lo hi lo hi lo hi int_b
 * unused reference currents go into diodes like a buffer's input
-xd4 ib4 ib4 0 0 sg13_hv_nmos w=8u l=1u ng=2
-xd5 ib5 ib5 0 0 sg13_hv_nmos w=8u l=1u ng=2
-xd6 ib6 ib6 0 0 sg13_hv_nmos w=8u l=1u ng=2
+xd4 ib4 ib4 0 0 sg13_hv_nmos w=16u l=2u ng=4
+xd5 ib5 ib5 0 0 sg13_hv_nmos w=16u l=2u ng=4
+xd6 ib6 ib6 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xlo out 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2
 rdc1 x1 vcm 1g
 rdc2 x2 vcm 1g

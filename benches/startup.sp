@@ -1,5 +1,6 @@
 cunbiq startup: supplies ramp from zero, reset release, and a 0.5 V differential input
-* AVDD, DVDD, IREF and the input ramp together over 10 ns; RST_N is released at 200 ns. The input
+* AVDD, DVDD, VCM, IREF and the input ramp together over 1 us; CLK starts at the ramp's end and
+* RST_N is released 200 ns later (1.2 us). The input
 * is 0.5 V DC differential (INP 2.05 V, INN 1.55 V) so the output must settle to the DC gain times
 * 0.5 V, about 0.47 V: a filter that never starts (PRSTQ stuck, buffers unbiased) stays at 0 V and
 * fails (a finding of the second review of the plan). benches/post_startup.py takes the time from
@@ -9,8 +10,8 @@ cunbiq startup: supplies ramp from zero, reset release, and a 0.5 V differential
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
 .param tclk = {1/fclk}
 .param ts = {spd > 0.5 ? 8/fclk : 2/fclk}
-.param tramp = 10n
-.param trel = 200n
+.param tramp = 1u
+.param trel = {tramp + 200n}
 .param tend = {trel + 40*ts}
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
@@ -18,7 +19,7 @@ vvcm vcm_s 0 pwl(0 0 {tramp} 1.8)
 rvcm vcm_s vcm 100
 iiref iref 0 pwl(0 0 {tramp} 20u)
 rrefp iref 0 10meg
-vclk clk_s 0 pulse(0 {dvdd} {tclk/4} 100p 100p {tclk/2-100p} {tclk})
+vclk clk_s 0 pulse(0 {dvdd} {tramp + tclk/4} 100p 100p {tclk/2-100p} {tclk})
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 {trel} 0 {trel+100p} {dvdd})
 rrst rst_s rst_n 50

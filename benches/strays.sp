@@ -26,9 +26,9 @@ xwia 0 x1 v1 wl_int_a
 xwib 0 x2 out v1 vh wl_int_b
 .include ../spice/wl/int_a.spice
 .include ../spice/wl/int_b.spice
-xd4 ib4 ib4 0 0 sg13_hv_nmos w=8u l=1u ng=2
-xd5 ib5 ib5 0 0 sg13_hv_nmos w=8u l=1u ng=2
-xd6 ib6 ib6 0 0 sg13_hv_nmos w=8u l=1u ng=2
+xd4 ib4 ib4 0 0 sg13_hv_nmos w=16u l=2u ng=4
+xd5 ib5 ib5 0 0 sg13_hv_nmos w=16u l=2u ng=4
+xd6 ib6 ib6 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xlo out 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2
 rdc1 x1 vcm 1g
 rdc2 x2 vcm 1g

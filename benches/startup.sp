@@ -33,7 +33,10 @@ xdut avdd dvdd 0 inp inn outp outn vcm iref clk spd rst_n ckout cunbiq
 xlp outp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2
 xln outn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2
 xlck ckout 0 cap_cmim w=11.4e-6 l=11.4e-6 m=1
-.tran 1n {tend}
+* The transient starts from every node at zero (uic), which is the true state with every supply off:
+* an operating point at t = 0 lands in a false solution of the kit's isolbox diode model (each
+* buffer's NS near -1.45 V, AVDD's branch current far from zero).
+.tran 1n {tend} uic
 .control
 save v(outp) v(outn) v(ckout) v(inp) v(inn)
 run

@@ -13,15 +13,23 @@ wide-swing cascodes, biased locally from the one reference current at IB:
 - VBNC: MP2, a copy of MPB on VBPC, into the narrow NMOS diode MNB. It depends on VBPC only, so no
   loop of the cascode biases can rest in an all-off state (the first cut fed MP2 from VGP, which
   needs VBNC: a second, all-off, operating point; see docs/design-notes.md).
-- VGP, the PMOS gate line: MN1/MN1c sink one IB unit from the wide-swing PMOS reference MP1/MP1c.
+- VGP, the PMOS gate line: MN1/MN1c sink k1 IB units from the wide-swing PMOS reference MP1/MP1c.
 - Start-up accelerators (none is needed for a unique operating point; they only make power-up fast):
   - IB kick: CK lifts KN with the supply ramp; MNKI charges the IB line, MNKV lifts VBNC (so that MN0c
     conducts and IB cannot overshoot), MNKP pulls VBPC down (so that the PMOS cascodes conduct). MNKN
     ends the pulse once IB passes Vt and holds KN at VSS at bias. A high VBNC or a low VBPC is harmless.
   - VGP kick: MNK sinks about 0.06 x IB from MPKS (gate VGP). While VGP is still high MPKS is off, KS
     sits low and MPK pulls VGP down; at bias MPKS carries about 1.5 x MNK, KS sits near VDD, MPK is off.
-- PMOS mirrors at L = 0.5u (the first cut had L = 1u): the VGP line's capacitance over the reference's
-  gm sets the start-up tail (about N / wT for an N:1 mirror).
+- Matching: MN1 and MP1 set the PMOS follower's current, so their mismatch is a level shift. They
+  are k1 whole units of large mirror units (NMOS 16/2, PMOS 10/1). The gate lines are slower for
+  it: the buffers start in 100-130 ns after a 10 ns ramp (bench buf), well inside the filter's
+  start-up row. The kit draws a 3 nm sigma of L for every instance, whatever its area, so
+  a follower at L = 0.4u carries about 1.6 mV of level-shift sigma from its length alone.
+
+The drawing runs in signal-flow order: the IB kick, the IB reference, the cascode biases VBPC and
+VBNC, the PMOS reference (VGP), the VGP kick, then the NMOS follower on its sink and the PMOS
+follower under its source. VDD runs along the top and VSS along the bottom; the gate lines VGP,
+VBPC, VBNC and IB run as buses between the device rows.
 """
 
 import sys

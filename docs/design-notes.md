@@ -98,3 +98,71 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   moment of forward bias between the follower's source (the isolated p-well) and AVDD during a slow
   ramp is the first suspect.
 - Done: `startup` ramps over 10 ns like the other benches. Open: a slow ramp, listed (startup_slow_ramp).
+
+## 15. The isolbox model's false operating point, and a guard in every .op bench
+- Seen: `signoff sim signoff/cunbiq.toml buf --corner tt --samples 30` put ugb_buf's NS at 0.49 V
+  in 12 of 30 samples (note 13): NS - IN -1.31 V instead of -0.69 V, level shift near -600 mV,
+  gain 0.929, supply current unchanged at 0.41 mA. The same state sat under the noise bench at tt,
+  so the README's loop factors (2.11 and 2.65) and the 378 uV at tt came from it.
+- Cause: a false DC solution of the kit's isolbox diode model, which is made for reverse bias only.
+  It is not a state of the circuit: the same sample started from any value of NS (0.3 V, 0.49 V or
+  1.1 V) converges to the biased state, and so does a supply ramp. The whole-filter benches meet a
+  relative of it at t = 0 (every NS near -1.5 V with all supplies at zero), which their ramp leaves.
+- Fix: buf, loop and strays set a nodeset on each buffer's NS (IN - 0.7 V), and after each .op
+  print NS - IN and the supply current as a guard. The run stops with an error when NS - IN is
+  outside -1000 to -400 mV, a level shift exceeds 200 mV or a supply current is near zero. With
+  the nodeset removed, sample 1 stops with the guard's error (NS - IN -1308 mV, shift -602 mV,
+  0.413 mA). With it, all 30 samples of the first-cut sizes give a level-shift sigma of 3.23 mV
+  for ugb_buf (mean +4.3 mV) and 3.01 mV for ugb_bufb (mean -0.55 mV). strays now keeps th
+  tracking, because its hold node has no DC path in p2 and sat at 0.24 V. That moved stray1 from
+  67.7 to 65.9 fF and stray2 from 128.4 to 127.1 fF (`signoff sim signoff/cunbiq.toml strays
+  --corner tt`, first-cut sizes). benches/noise.py still needs the same nodeset and guard. Run by
+  hand with them, it gives 486 uV at tt for the first-cut sizes, with loop factors 2.26 and 2.95.
+
+## 16. Buffer offset from the mirrors and the PMOS follower's length
+- Seen: a level-shift sigma of 3.23 mV (ugb_buf) and 3.01 mV (ugb_bufb) over 30 samples, so the
+  offset row's 3 sigma was 29.6 mV against 15. With gains of 0.94 (th) and 1.94 (int_a) to OUT,
+  each ugb_buf must stay below about 1.6 mV.
+- Cause: MN1 (8 um2) and MP1 (2.5 um2), which set the PMOS follower's current, gave 2.6 and 2.0 mV
+  of ugb_buf's sigma. Once they were enlarged, the PMOS follower MPF gave 2.1 mV of it. The kit
+  draws a 3 nm sigma of L for every instance, whatever its area, and at L = 0.4 um that moves
+  Vsg by about 1.6 mV (1.0 mV at 0.5 um, 0.7 mV at 0.6 um). These shares come from scratch decks
+  with mismatch left on in one group of devices at a time (mm_ok = 0 on the others).
+- Fix: NMOS mirror unit 16/2 (was 8/1), PMOS mirror unit 10/1 (was 5/0.5), and MN1/MP1 at 4 units
+  in ugb_buf and 8 in ugb_bufb (were 1 and 2). In ugb_buf MPF is 560/0.6 (was 350/0.4). Its Vsg
+  rose by about 37 mV, so MNF runs at 150 uA with 100/0.75 (was 100 uA with 120/0.75) to keep
+  Vgs(n) = Vsg(p), and the source has 28 units (was 26.5) to hold the bandwidth. ugb_bufb keeps
+  its followers, since its offset reaches OUT only x0.3.
+
+| Figure, `buf` at tt (sigma: `--samples 30`) | ugb_buf before | after | ugb_bufb before | after |
+|---|---|---|---|---|
+| level-shift sigma (mean), 30 samples | 3.23 mV (+4.3) | 1.43 mV (-4.3) | 3.01 mV (-0.6) | 1.86 mV (-0.4) |
+| supply current | 0.402 mA | 0.497 mA | 1.138 mA | 1.194 mA |
+| gain, output gm | 0.983, 3.23 mS | 0.987, 3.36 mS | 0.983, 9.35 mS | 0.983, 9.33 mS |
+| -3 dB into 1.5 / 2.5 pF | 237 MHz | 239 MHz | 321 MHz | 322 MHz |
+| start-up after a 10 ns ramp (full, quarter bias) | 38 ns, 72 ns | 97 ns, 148 ns | 56 ns, 126 ns | 128 ns, 85 ns |
+| level shift at ss_hot, ss_cold, ff_cold (`--corner`) | +1.0, +35.0, +1.7 mV | -27.4, +22.5, +11.9 mV | -2.8, +32.4, -2.7 mV | -2.9, +32.3, -2.8 mV |
+
+  The level shifts before are from a scratch deck with the buf bench's operating point, since the
+  bench had not run at those corners with the first-cut sizes.
+
+  The gains to OUT predict sqrt(2((0.94 x 1.43)^2 + (1.94 x 1.43)^2 + (0.3 x 1.86)^2)) = 4.4 mV
+  of differential sigma, 13.3 mV at 3 sigma. The same sum gives 29.8 mV for the first cut, against
+  the 29.6 mV that the offset bench measured. The level shift of ugb_buf now spreads over 50 mV
+  across the corners (35 mV before) but stays closer to zero at its worst (27 mV against 35).
+  ugb_buf's gain rose by 0.4%, which the capacitor ratios must absorb, and stray1 fell to
+  61.3 fF (`signoff sim signoff/cunbiq.toml strays --corner tt`) with the narrower MNF. The noise
+  estimate also fell, because the mirror ratios dropped from 26.5 and 44 to 7 and 11: benches/noise.py
+  run by hand with a nodeset on NS gives 416 uV at tt and 450 uV at ss_hot (486 and 529 before).
+
+## 17. Start-up over a 1 us supply ramp
+- Seen: note 14's 200 ns ramp stopped ngspice in the isolbox's p-well diode. With the buffers of
+  note 16, the buf bench's 1 us ramp (`signoff sim signoff/cunbiq.toml buf --corner tt`,
+  su_slow_a_ns and su_slow_b_ns) has both buffers' currents within 1% of their final values 14 and
+  28 ns after the ramp ends, in the biased state. The whole filter's startup bench with a 1 us ramp
+  ran at tt to 264.9 ns (gain 0.951), but its operating point at t = 0 was the false one of note 15
+  (NS near -1.45 V, AVDD's branch current 2e8 A), which the ramp left.
+- Cause: the false state comes from the .op at t = 0, not from the ramp.
+- Fix: startup ramps AVDD, DVDD, VCM, IREF and the inputs over 1 us, starts CLK at the ramp's end,
+  releases reset at 1.2 us (benches/post_startup.py reads the same time), and runs its transient
+  with uic, so it starts from every node at zero as a real power-up does.

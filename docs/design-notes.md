@@ -150,7 +150,9 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   of differential sigma, 13.3 mV at 3 sigma. The same sum gives 29.8 mV for the first cut, against
   the 29.6 mV that the offset bench measured. The level shift of ugb_buf now spreads over 50 mV
   across the corners (35 mV before) but stays closer to zero at its worst (27 mV against 35).
-  ugb_buf's gain rose by 0.4%, which the capacitor ratios must absorb, and stray1 fell to
+  ugb_buf's gain rose by 0.4%, which the capacitor ratios must absorb: `signoff sim
+  signoff/cunbiq.toml resp --corner tt --at spd=0` gives a DC gain of 0.951 (0.943 before),
+  gain_1mhz 0.959 (0.950), f3db_rel 0.1367 (0.1361) and power_mw 17.55 (15.9). stray1 fell to
   61.3 fF (`signoff sim signoff/cunbiq.toml strays --corner tt`) with the narrower MNF. The noise
   estimate also fell, because the mirror ratios dropped from 26.5 and 44 to 7 and 11: benches/noise.py
   run by hand with a nodeset on NS gives 416 uV at tt and 450 uV at ss_hot (486 and 529 before).
@@ -165,4 +167,6 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Cause: the false state comes from the .op at t = 0, not from the ramp.
 - Fix: startup ramps AVDD, DVDD, VCM, IREF and the inputs over 1 us, starts CLK at the ramp's end,
   releases reset at 1.2 us (benches/post_startup.py reads the same time), and runs its transient
-  with uic, so it starts from every node at zero as a real power-up does.
+  with uic, so it starts from every node at zero as a real power-up does. `signoff sim
+  signoff/cunbiq.toml startup --corner tt` then gives settle_ns 264.9 (final gain 0.951) in
+  8.2 minutes of one core.

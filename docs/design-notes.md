@@ -154,8 +154,9 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   signoff/cunbiq.toml resp --corner tt --at spd=0` gives a DC gain of 0.951 (0.943 before),
   gain_1mhz 0.959 (0.950), f3db_rel 0.1367 (0.1361) and power_mw 17.55 (15.9). stray1 fell to
   61.3 fF (`signoff sim signoff/cunbiq.toml strays --corner tt`) with the narrower MNF. The noise
-  estimate also fell, because the mirror ratios dropped from 26.5 and 44 to 7 and 11: benches/noise.py
-  run by hand with a nodeset on NS gives 416 uV at tt and 450 uV at ss_hot (486 and 529 before).
+  estimate also fell, because the PMOS mirror ratios (MP4 to MP1) dropped from 26.5 and 44 to 7
+  and 11. benches/noise.py, run by hand with a nodeset on NS, gives 416 uV at tt and 450 uV at
+  ss_hot (486 and 529 before).
 
 ## 17. Start-up over a 1 us supply ramp
 - Seen: note 14's 200 ns ramp stopped ngspice in the isolbox's p-well diode. With the buffers of

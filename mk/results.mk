@@ -1,0 +1,35 @@
+# Long runs outside CI, whose summaries are committed under doc/results/. Included by the top
+# Makefile (PYTHON comes from there). Each target fails when a run broke or printed no figure; a
+# row that is missed is recorded in its summary.
+
+RESULTS_JOBS ?= 2
+RESULTS_DIR  := build/results
+
+CROSSINGS_CFG := signoff/crossings/crossings.toml
+CORNERS_CMD   := signoff sim signoff/cunbiq.toml resp thd --corner tt,ss_hot,ss_cold,ff_cold --at spd=0 \
+                 --at fclk=100e6 -j $(RESULTS_JOBS) --out $(RESULTS_DIR)/corners
+MC_CMD        := signoff sim signoff/cunbiq.toml resp thd --corner tt --at spd=0 --at fclk=100e6 \
+                 --samples 30 -j $(RESULTS_JOBS) --out $(RESULTS_DIR)/mc
+
+.PHONY: crossings corners mc
+
+# Each block's shortest bench at the crossings of process, supply, temperature and passives
+crossings: build
+	@mkdir -p $(RESULTS_DIR)
+	signoff run $(CROSSINGS_CFG) -j $(RESULTS_JOBS) > $(RESULTS_DIR)/crossings.log 2>&1 || true
+	@tail -1 $(RESULTS_DIR)/crossings.log
+	$(PYTHON) scripts/results.py crossings --config $(CROSSINGS_CFG) --out build/signoff/crossings \
+	  --log $(RESULTS_DIR)/crossings.log --write doc/results/crossings.md
+
+# The four figures of `make typ` at tt, ss_hot, ss_cold and ff_cold, SPD=0
+corners: build
+	@mkdir -p $(RESULTS_DIR)
+	$(CORNERS_CMD) > $(RESULTS_DIR)/corners.log 2>&1 || true
+	$(PYTHON) scripts/results.py corners --out $(RESULTS_DIR)/corners --command "$(CORNERS_CMD)" \
+	  --write doc/results/corners.md
+
+# The same figures over 30 fixed-seed mismatch samples at tt, SPD=0
+mc: build
+	@mkdir -p $(RESULTS_DIR)
+	$(MC_CMD) > $(RESULTS_DIR)/mc.log 2>&1 || true
+	$(PYTHON) scripts/results.py mc --out $(RESULTS_DIR)/mc --command "$(MC_CMD)" --write doc/results/mc.md

@@ -30,6 +30,11 @@ class Run:
         self.figures, self.errors, self.notes = {}, [], []
         self.made = None
 
+    def value(self, name):
+        """The figure when the run printed it exactly once, else None."""
+        values = self.figures.get(name, [])
+        return values[0] if len(values) == 1 else None
+
 
 def split_point(name, corners):
     """(corner, {parameter: value}, sample) from a run folder's name such as ss_hot_spd_0.0_sample_3."""
@@ -53,7 +58,7 @@ def split_point(name, corners):
 
 
 def read_figures(text):
-    """{name: value} of every 'name = number' line and the lines that report a failure."""
+    """{name: [values]} of every 'name = number' line, and the lines that report a failure."""
     figures, errors = {}, []
     for line in text.splitlines():
         if FAILURE.search(line):
@@ -62,7 +67,7 @@ def read_figures(text):
         match = FIGURE.match(line)
         if match:
             try:
-                figures[match[1]] = float(match[2])
+                figures.setdefault(match[1], []).append(float(match[2]))
             except ValueError:
                 continue
     return figures, errors
@@ -79,7 +84,8 @@ def read_run(bench, folder, corners):
             run.errors.append(f"no {label}: the run did not finish")
             continue
         figures, errors = read_figures(path.read_text(errors="replace"))
-        run.figures.update(figures)
+        for name, values in figures.items():
+            run.figures.setdefault(name, []).extend(values)
         run.errors += errors
         if label == "post.log":
             run.notes += [line.strip() for line in path.read_text(errors="replace").splitlines() if line.startswith("worst ")]
@@ -127,13 +133,21 @@ def number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def failures(runs, wanted):
-    """Table lines for every run that reported an error or lacks a wanted figure."""
-    lines = []
+def several(values):
+    return " / ".join(number(v) for v in values) if values else "missing"
+
+
+def failures(runs, wanted, expected=(), extra=(), single=True):
+    """Table lines for every run that reported an error or lacks a wanted figure, and for every
+    expected (bench, corner) that has no run at all."""
+    lines = list(extra) + [f"| {bench} | {corner} | no run folder: the run was not made |" for bench, corner in expected
+                           if not any(r.bench == bench and r.corner == corner for r in runs)]
     for run in runs:
         missing = [name for name in wanted.get(run.bench, ()) if name not in run.figures]
-        if run.errors or missing:
-            why = "; ".join(run.errors[:2] + ([f"no {', '.join(missing)}"] if missing else []))
+        repeated = [name for name in wanted.get(run.bench, ()) if single and len(run.figures.get(name, [])) > 1]
+        if run.errors or missing or repeated:
+            why = "; ".join(run.errors[:2] + ([f"no {', '.join(missing)}"] if missing else [])
+                            + ([f"{', '.join(repeated)} printed more than once"] if repeated else []))
             lines.append(f"| {run.bench} | {run.folder.name} | {why.replace('|', '/')} |")
     if not lines:
         return ["Every run finished and printed its figures."]
@@ -176,11 +190,11 @@ def crossings(args):
             if corner not in row.get("corners", corners):
                 cells.append("")
                 continue
-            values = [(r.params.get("spd"), r.figures.get(name)) for r in runs if r.bench == bench and r.corner == corner and r.sample is None]
+            values = [(r.params.get("spd"), r.figures.get(name, [])) for r in runs if r.bench == bench and r.corner == corner and r.sample is None]
             if not values:
                 cells.append("not run")
                 continue
-            shown = [number(v) + (f" (spd {s:g})" if s and s > 0.5 else "") for s, v in sorted(values, key=lambda x: x[0] or 0)]
+            shown = [several(v) + (f" (spd {s:g})" if s and s > 0.5 else "") for s, v in sorted(values, key=lambda x: x[0] or 0)]
             cells.append(", ".join(shown))
         out.append(f"| {row['name']} | {limit} | " + " | ".join(cells) + " |")
     out += ["", "## Other printed figures", "", "Printed by the benches and judged by no row:", ""]
@@ -191,8 +205,8 @@ def crossings(args):
     for bench, name in extra:
         cells = []
         for corner in used:
-            values = [r.figures.get(name) for r in runs if r.bench == bench and r.corner == corner and r.sample is None]
-            cells.append(", ".join(number(v) for v in values) if values else "")
+            values = [r.figures.get(name, []) for r in runs if r.bench == bench and r.corner == corner and r.sample is None]
+            cells.append(", ".join(several(v) for v in values) if values else "")
         if any(cells):
             out.append(f"| {bench}.{name} | " + " | ".join(cells) + " |")
     notes = [(r.corner, note) for r in runs if r.bench == "vmax" for note in r.notes if note.startswith("worst vgs_max_v")]
@@ -204,7 +218,8 @@ def crossings(args):
             if not match:
                 raise ResultsError(f"vmax at {corner}: can't read the line {note!r}")
             out.append(f"| {corner} | " + " | ".join(match.groups()) + " |")
-    out += ["", "## Failed runs", ""] + failures(runs, wanted)
+    expected = {(row["figure"].split(".")[0], corner) for row in config.get("spec", []) for corner in row.get("corners", corners)}
+    out += ["", "## Failed runs", ""] + failures(runs, wanted, sorted(expected), single=False)
     return "\n".join(out) + "\n"
 
 
@@ -267,10 +282,10 @@ def corners_doc(args):
         cells = []
         for corner in names:
             found = [r for r in runs if r.bench == bench and r.corner == corner and r.sample is None]
-            cells.append(number(found[0].figures.get(name)) if found else "not run")
+            cells.append(number(found[0].value(name)) if found else "not run")
         out.append(f"| {words} | {limit} | {unit} | " + " | ".join(cells) + " |")
     wanted = {"resp": ["gain_1mhz", "droop_fs10_db", "f3db_rel"], "thd": ["thd_dbc"]}
-    out += ["", "## Failed runs", ""] + failures(runs, wanted)
+    out += ["", "## Failed runs", ""] + failures(runs, wanted, [(b, c) for b in wanted for c in names])
     return "\n".join(out) + "\n"
 
 
@@ -286,8 +301,8 @@ def mc_doc(args):
            "| Figure | Limit | Unit | Nominal | Samples | Mean | Sigma | Worst (sample) |", "|---|---|---|---|---|---|---|---|"]
     rows = FIGURES + [("resp", "offset_mv", "Output offset before the impulse", "mV")]
     for bench, name, words, unit in rows:
-        nominal = [r.figures.get(name) for r in runs if r.bench == bench and r.sample is None]
-        values = {r.sample: r.figures[name] for r in samples if r.bench == bench and name in r.figures}
+        nominal = [r.value(name) for r in runs if r.bench == bench and r.sample is None]
+        values = {r.sample: r.value(name) for r in samples if r.bench == bench and r.value(name) is not None}
         finite = [v for v in values.values() if not math.isnan(v)]
         if name == "offset_mv":
             limit, pick = "", (max(values.items(), key=lambda kv: abs(kv[1]))[::-1] if values else None)
@@ -300,13 +315,15 @@ def mc_doc(args):
         shown = f"{number(pick[0])} ({pick[1]})" if pick else "missing"
         out.append(f"| {words} | {limit} | {unit} | {number(nominal[0]) if nominal else 'not run'} | {len(values)} | "
                    f"{mean} | {sigma} | {shown} |")
-    offsets = sorted((r.sample, r.figures.get("offset_mv")) for r in samples if r.bench == "resp")
+    offsets = sorted((r.sample, r.value("offset_mv")) for r in samples if r.bench == "resp")
     if offsets:
         out += ["", "## Offset per sample", "",
                 "The mean differential output over the three samples before the impulse (bench resp, offset_mv):", "",
                 "| Sample | Offset (mV) |", "|---|---|"] + [f"| {s} | {number(v)} |" for s, v in offsets]
     wanted = {"resp": ["gain_1mhz", "droop_fs10_db", "f3db_rel", "offset_mv"], "thd": ["thd_dbc"]}
-    out += ["", "## Failed runs", ""] + failures(runs, wanted)
+    lost = [f"| {bench} | samples | {count} of {args.samples} samples have a run folder |" for bench in wanted
+            if (count := len({r.sample for r in samples if r.bench == bench})) != args.samples]
+    out += ["", "## Failed runs", ""] + failures(runs, wanted, [(b, "tt") for b in wanted], lost)
     return "\n".join(out) + "\n"
 
 
@@ -319,6 +336,7 @@ def main(argv=None):
     parser.add_argument("--log", default="build/results/crossings.log", help="signoff run's output (crossings)")
     parser.add_argument("--limits", default="signoff/cunbiq.limits.toml")
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold")
+    parser.add_argument("--samples", type=int, default=30, help="mismatch samples that the run made (mc)")
     parser.add_argument("--command", default="", help="the signoff command that made the runs")
     args = parser.parse_args(argv)
     try:
@@ -330,7 +348,7 @@ def main(argv=None):
     print(f"results: wrote {args.write}")
     incomplete = [line for line in text.split("## Failed runs", 1)[1].splitlines() if line.startswith("| ") and not line.startswith("| Bench")]
     if incomplete:
-        sys.exit(f"results: {len(incomplete)} runs failed or lack a figure; they are listed in {args.write}")
+        sys.exit(f"results: {len(incomplete)} failed or incomplete runs, listed in {args.write}")
 
 
 if __name__ == "__main__":

@@ -48,10 +48,20 @@ def test_unreadable_point_names_fail(name):
 
 
 def test_figures_and_failures_of_a_log():
-    figures, errors = results.read_figures("gain_1mhz = 0.9495\nf3db_rel = nan\nError: no CKOUT\nnot = a figure\n")
-    assert figures["gain_1mhz"] == 0.9495 and math.isnan(figures["f3db_rel"])
+    figures, errors = results.read_figures("gain_1mhz = 0.9495\nf3db_rel = nan\nError: no CKOUT\nnot = a figure\n"
+                                           "peak_db = 0.1\npeak_db = 0.2\n")
+    assert figures["gain_1mhz"] == [0.9495] and math.isnan(figures["f3db_rel"][0])
+    assert figures["peak_db"] == [0.1, 0.2]
     assert errors == ["Error: no CKOUT"]
     assert "not" not in figures
+
+
+def test_a_figure_printed_twice_is_a_failure_where_one_is_due():
+    run = results.Run("resp", Path("tt_spd_0.0"), "tt", {"spd": 0.0}, None)
+    run.figures = {"gain_1mhz": [0.95, 0.96]}
+    assert run.value("gain_1mhz") is None
+    assert "printed more than once" in results.failures([run], {"resp": ["gain_1mhz"]})[-1]
+    assert results.failures([run], {"resp": ["gain_1mhz"]}, single=False) == ["Every run finished and printed its figures."]
 
 
 def test_missing_folder_fails(tmp_path):
@@ -98,11 +108,11 @@ def test_corners_lists_values_and_every_failed_run(tmp_path):
     assert table_row(text, "resp")[1] == "ff_cold_fclk_100000000.0_spd_0.0"
     assert "Timestep too small" in table_row(text, "resp")[2]
     assert "the clock did not run" in table_row(text, "thd")[2]
-    assert code and "2 runs failed" in code
+    assert code and "2 failed or incomplete runs" in code
 
 
 def test_mc_statistics_and_worst(tmp_path):
-    text, code = write("mc", tmp_path)
+    text, code = write("mc", tmp_path, "--samples", "3")
     gain = table_row(text, "Gain at 1 MHz")
     assert gain[3] == "0.95" and gain[4] == "3"
     assert float(gain[5]) == pytest.approx(0.946, abs=1e-4)
@@ -118,6 +128,19 @@ def test_mc_statistics_and_worst(tmp_path):
     assert code is None
 
 
+def test_mc_with_samples_lost_fails(tmp_path):
+    text, code = write("mc", tmp_path, "--samples", "30")
+    assert table_row(text, "resp")[1:] == ["samples", "3 of 30 samples have a run folder"]
+    assert code and "2 failed or incomplete runs" in code
+
+
+def test_corners_with_a_bench_not_run_fails(tmp_path):
+    text, code = write("corners", tmp_path, "--corners", "tt,ss_hot,ss_cold,ff_cold,ff_hot")
+    assert table_row(text, "Gain at 1 MHz")[-1] == "not run"
+    assert "| resp | ff_hot | no run folder: the run was not made |" in text
+    assert code and "4 failed or incomplete runs" in code
+
+
 def test_crossings_keeps_failures(tmp_path):
     case = CASES / "crossings"
     text, code = write("crossings", tmp_path, "--config", str(case / "config.toml"), "--log", str(case / "signoff.log"))
@@ -127,5 +150,6 @@ def test_crossings_keeps_failures(tmp_path):
     assert table_row(text, "vgs_rating")[2:] == ["3.755", ""]
     device = [line for line in text.splitlines() if "xdut.xlrst.xmnxa" in line]
     assert device == ["| ss_cold_3v0 | lshift | 3.7548 | xdut.xlrst.xmnxa | sg13_hv_nmos | 0.45 | 75.20 |"]
+    assert table_row(text, "loop_peaking")[2:] == ["0.00041 / 0.0139", ""]
     assert "ERROR: ckout margin measure failed" in table_row(text, "clkgen")[2]
-    assert code and "1 runs failed" in code
+    assert code and "1 failed or incomplete runs" in code

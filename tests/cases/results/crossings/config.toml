@@ -36,3 +36,11 @@ max = 3.3
 unit = "V"
 corners = ["ss_cold_3v0"]
 reason = "one corner is enough for the test"
+
+[[spec]]
+name = "loop_peaking"
+figure = "loop.peak_db"
+max = 1.0
+unit = "dB"
+corners = ["ss_cold_3v0"]
+reason = "one corner is enough for the test"

@@ -4,6 +4,9 @@
 
 RESULTS_JOBS ?= 2
 RESULTS_DIR  := build/results
+# the commit that the runs are made on, kept beside signoff's folders (which it empties)
+RESULTS_COMMIT = git describe --always --dirty > $(RESULTS_DIR)/$(1).commit 2>/dev/null \
+                 || echo "unknown (not a git work tree)" > $(RESULTS_DIR)/$(1).commit
 
 CROSSINGS_CFG := signoff/crossings/crossings.toml
 CORNERS_CMD   := signoff sim signoff/cunbiq.toml resp thd --corner tt,ss_hot,ss_cold,ff_cold --at spd=0 \
@@ -16,20 +19,24 @@ MC_CMD        := signoff sim signoff/cunbiq.toml resp thd --corner tt --at spd=0
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
 crossings: build
 	@mkdir -p $(RESULTS_DIR)
+	@$(call RESULTS_COMMIT,crossings)
 	signoff run $(CROSSINGS_CFG) -j $(RESULTS_JOBS) > $(RESULTS_DIR)/crossings.log 2>&1 || true
 	@tail -1 $(RESULTS_DIR)/crossings.log
 	$(PYTHON) scripts/results.py crossings --config $(CROSSINGS_CFG) --out build/signoff/crossings \
-	  --log $(RESULTS_DIR)/crossings.log --write doc/results/crossings.md
+	  --log $(RESULTS_DIR)/crossings.log --commit $(RESULTS_DIR)/crossings.commit --write doc/results/crossings.md
 
 # The four figures of `make typ` at tt, ss_hot, ss_cold and ff_cold, SPD=0
 corners: build
 	@mkdir -p $(RESULTS_DIR)
+	@$(call RESULTS_COMMIT,corners)
 	$(CORNERS_CMD) > $(RESULTS_DIR)/corners.log 2>&1 || true
 	$(PYTHON) scripts/results.py corners --out $(RESULTS_DIR)/corners --command "$(CORNERS_CMD)" \
-	  --write doc/results/corners.md
+	  --commit $(RESULTS_DIR)/corners.commit --write doc/results/corners.md
 
 # The same figures over 30 fixed-seed mismatch samples at tt, SPD=0
 mc: build
 	@mkdir -p $(RESULTS_DIR)
+	@$(call RESULTS_COMMIT,mc)
 	$(MC_CMD) > $(RESULTS_DIR)/mc.log 2>&1 || true
-	$(PYTHON) scripts/results.py mc --out $(RESULTS_DIR)/mc --command "$(MC_CMD)" --write doc/results/mc.md
+	$(PYTHON) scripts/results.py mc --out $(RESULTS_DIR)/mc --command "$(MC_CMD)" \
+	  --commit $(RESULTS_DIR)/mc.commit --write doc/results/mc.md

@@ -11,7 +11,6 @@ import datetime
 import math
 import re
 import statistics
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -113,16 +112,21 @@ def signoff_table(spec):
     return path.read_text().strip()
 
 
-def provenance(runs):
-    """'commit abc1234' (plus local changes) and the span of the runs' times, UTC."""
+def provenance(runs, stamp=None):
+    """The commit that the runs were made on (from the file the make target wrote before them) and
+    the span of the runs' times, UTC."""
+    if stamp is None:
+        raise ResultsError("no commit file: the make target records the commit before the runs")
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown (not a git work tree)", ""
+        commit = Path(stamp).read_text().strip()
+    except OSError as error:
+        raise ResultsError(f"{stamp}: {error.strerror}: the commit of the runs is unknown") from None
+    if not commit:
+        raise ResultsError(f"{stamp} is empty: the commit of the runs is unknown")
     times = sorted(run.made for run in runs if run.made)
     span = "no run finished" if not times else (f"{times[0]:%Y-%m-%d %H:%M} to {times[-1]:%Y-%m-%d %H:%M} UTC")
-    return f"commit {commit}" + (" with local changes" if dirty else ""), span
+    dirty = commit.endswith("-dirty")
+    return f"commit {commit.removesuffix('-dirty')}" + (" with local changes" if dirty else ""), span
 
 
 def number(value, digits=4):
@@ -162,7 +166,7 @@ def crossings(args):
     spec = Path(args.out) / "spec"
     runs = collect(spec, corners)
     verdict = [line for line in Path(args.log).read_text(errors="replace").splitlines() if line.startswith("SIGNOFF ")] if Path(args.log).exists() else []
-    commit, span = provenance(runs)
+    commit, span = provenance(runs, args.commit)
     wanted = {}
     for row in config.get("spec", []):
         bench, name = row["figure"].split(".", 1)
@@ -211,7 +215,10 @@ def crossings(args):
             out.append(f"| {bench}.{name} | " + " | ".join(cells) + " |")
     notes = [(r.corner, note) for r in runs if r.bench == "vmax" for note in r.notes if note.startswith("worst vgs_max_v")]
     if notes:
-        out += ["", "## Device voltages", "", "The device with the highest gate to source or drain voltage in each block (bench vmax):", "",
+        out += ["", "## Device voltages", "", "The device with the highest gate to source or drain voltage in each block (bench vmax). The kit's "
+                "process specification rates the hv MOS at VGS of at most 3.3 V (at 27 C, for L of at least 0.6 um "
+                "NMOS and 0.5 um PMOS, sections 2.4 and 2.5) and gives no drain to source rating but the breakdown "
+                "BVDSS of at least 5.3 V.", "",
                 "| Corner | Block | Volts | Device | Model | L (um) | Time (ns) |", "|---|---|---|---|---|---|---|"]
         for corner, note in notes:
             match = re.match(r"worst vgs_max_v in (\S+): ([\d.]+) V at (\S+) \((\S+), L (\S+) um\) at ([\d.]+) ns", note)
@@ -272,7 +279,7 @@ def corners_doc(args):
     names = args.corners.split(",")
     runs = main_runs(collect(Path(args.out) / "spec", names))
     bounds = limits(args.limits)
-    commit, span = provenance(runs)
+    commit, span = provenance(runs, args.commit)
     out = [f"Written by `make corners` (scripts/results.py corners) from `{args.command}`.", "", "# Corners", "",
            f"Runs made {span}, on {commit}, from the schematic, at SPD=0 (50 MS/s). The corners are those of the "
            "limits file.", "", "| Figure | Limit | Unit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
@@ -292,7 +299,7 @@ def corners_doc(args):
 def mc_doc(args):
     runs = main_runs(collect(Path(args.out) / "spec", ["tt"]))
     bounds = limits(args.limits)
-    commit, span = provenance(runs)
+    commit, span = provenance(runs, args.commit)
     samples = [r for r in runs if r.sample is not None]
     out = [f"Written by `make mc` (scripts/results.py mc) from `{args.command}`.", "", "# Mismatch at typical", "",
            f"Runs made {span}, on {commit}, from the schematic, at tt and SPD=0 (50 MS/s), with fixed seeds. "
@@ -337,6 +344,7 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/cunbiq.limits.toml")
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold")
     parser.add_argument("--samples", type=int, default=30, help="mismatch samples that the run made (mc)")
+    parser.add_argument("--commit", help="file holding `git describe --always --dirty` as it was before the runs")
     parser.add_argument("--command", default="", help="the signoff command that made the runs")
     args = parser.parse_args(argv)
     try:

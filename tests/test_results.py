@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases" / "results"
 
 def write(kind, tmp_path, *extra):
     out = tmp_path / f"{kind}.md"
-    args = [kind, "--out", str(CASES / kind), "--write", str(out), *extra]
+    args = [kind, "--out", str(CASES / kind), "--write", str(out), "--commit", str(CASES / "commit"), *extra]
     try:
         results.main(args)
         code = None
@@ -64,6 +64,14 @@ def test_a_figure_printed_twice_is_a_failure_where_one_is_due():
     assert results.failures([run], {"resp": ["gain_1mhz"]}, single=False) == ["Every run finished and printed its figures."]
 
 
+def test_runs_of_no_known_commit_fail(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        results.main(["corners", "--out", str(CASES / "corners"), "--write", str(tmp_path / "x.md"),
+                      "--commit", str(tmp_path / "none.commit")])
+    assert "commit of the runs is unknown" in str(stop.value.code)
+    assert not (tmp_path / "x.md").exists()
+
+
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         results.main(["corners", "--out", str(tmp_path / "none"), "--write", str(tmp_path / "x.md")])
@@ -103,6 +111,7 @@ def test_limits_come_from_the_rows():
 def test_corners_lists_values_and_every_failed_run(tmp_path):
     text, code = write("corners", tmp_path)
     assert text.splitlines()[0].startswith("Written by `make corners`")
+    assert "on commit abc1234 with local changes" in text
     assert table_row(text, "Gain at 1 MHz")[3:] == ["0.9495", "0.9409", "nan", "missing"]
     assert table_row(text, "THD, 1 Vpp differential")[3:] == ["-61.8", "-69.4", "missing", "-65.3"]
     assert table_row(text, "resp")[1] == "ff_cold_fclk_100000000.0_spd_0.0"

@@ -4,7 +4,7 @@ value; the final value must be the DC gain times the input, within the gain's to
 import numpy as np
 from post_common import load, measure, run, sampled
 
-TREL = 1.2e-6       # reset release in benches/startup.sp (trel)
+TREL = 1.1e-6       # reset release in benches/startup.sp (trel)
 GAIN = 0.9434        # the specification's DC gain
 TOL = 0.03           # the passband gain's tolerance (gain_1mhz: 0.950 +-0.03)
 

@@ -1,6 +1,6 @@
 cunbiq startup: supplies ramp from zero, reset release, and a 0.5 V differential input
 * AVDD, DVDD, VCM, IREF and the input ramp together over 1 us; CLK starts at the ramp's end and
-* RST_N is released 200 ns later (1.2 us). The input
+* RST_N is released 100 ns later (1.1 us), when both buffers' currents have settled. The input
 * is 0.5 V DC differential (INP 2.05 V, INN 1.55 V) so the output must settle to the DC gain times
 * 0.5 V, about 0.47 V: a filter that never starts (PRSTQ stuck, buffers unbiased) stays at 0 V and
 * fails (a finding of the second review of the plan). benches/post_startup.py takes the time from
@@ -11,8 +11,8 @@ cunbiq startup: supplies ramp from zero, reset release, and a 0.5 V differential
 .param tclk = {1/fclk}
 .param ts = {spd > 0.5 ? 8/fclk : 2/fclk}
 .param tramp = 1u
-.param trel = {tramp + 200n}
-.param tend = {trel + 40*ts}
+.param trel = {tramp + 100n}
+.param tend = {trel + 28*ts}
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 vvcm vcm_s 0 pwl(0 0 {tramp} 1.8)
@@ -36,6 +36,12 @@ xlck ckout 0 cap_cmim w=11.4e-6 l=11.4e-6 m=1
 * The transient starts from every node at zero (uic), which is the true state with every supply off:
 * an operating point at t = 0 lands in a false solution of the kit's isolbox diode model (each
 * buffer's NS near -1.45 V, AVDD's branch current far from zero).
+* The isolbox's p-well diode (kit model dinner: 500 kohm in series, no capacitance at its inner
+* node, a breakdown with nbv = 0.1) stops a slow ramp with "timestep too small" at some corners
+* (ff_cold at 456 ns, and tt with some device orders). 10 pS across every junction (gmin, 1 pS by
+* default) and 1 Tohm from every node to ground (rshunt) carry that inner node; together they leak
+* under 40 pA at 3.6 V.
+.options gmin=1e-11 rshunt=1e12
 .tran 1n {tend} uic
 .control
 save v(outp) v(outn) v(ckout) v(inp) v(inn)

@@ -228,11 +228,13 @@ echo hd2_b_dbc = $&x
 * ---- start-up: AVDD (all three blocks), IREF and SPDQ ramp from 0 in 10 ns, IN at 1.80 V.
 * su_X_ns: the time after which the block's supply current stays within 1% of its value at 200 ns
 * (printed as i_X_su_ma, to compare with the operating point's i_X_ma). Full bias, then SPDQ high.
+* Each ramp starts from every node at zero (uic), since an operating point with the supplies at zero
+* can land in the isolbox model's false state.
 alterparam va=0
 alterparam su=1
 reset
 save i(vda) i(vdb)
-tran 0.1n 200n
+tran 0.1n 200n uic
 let ia = -i(vda)
 let ib = -i(vdb)
 let fa = ia[length(ia)-1]
@@ -250,7 +252,7 @@ echo i_b_su_ma = $&x
 alterparam spdq=1
 reset
 save i(vda) i(vdb)
-tran 0.1n 200n
+tran 0.1n 200n uic
 let ia = -i(vda)
 let ib = -i(vdb)
 let fa = ia[length(ia)-1]
@@ -273,7 +275,7 @@ alterparam spdq=0
 alterparam tr=1u
 reset
 save i(vda) i(vdb) v(outa) v(outb) v(in)
-tran 0.5n 1.4u
+tran 0.5n 1.4u uic
 let ia = -i(vda)
 let ib = -i(vdb)
 let fa = ia[length(ia)-1]

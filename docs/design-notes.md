@@ -146,9 +146,10 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   The level shifts before are from a scratch deck with the buf bench's operating point, since the
   bench had not run at those corners with the first-cut sizes.
 
-  The gains to OUT predict sqrt(2((0.94 x 1.43)^2 + (1.94 x 1.43)^2 + (0.3 x 1.86)^2)) = 4.4 mV
-  of differential sigma, 13.3 mV at 3 sigma. The same sum gives 29.8 mV for the first cut, against
-  the 29.6 mV that the offset bench measured. The level shift of ugb_buf now spreads over 50 mV
+  The offset row went from 29.6 mV to 10.9 mV at 3 sigma (sigma 3.63 mV, samples from -6.5 to
+  +8.0 mV; `signoff sim signoff/cunbiq.toml offset --corner tt --samples 30`, 77 minutes on two
+  cores). The gains to OUT predicted 13.3 mV from the buffers' sigmas, and 29.8 mV for the first
+  cut. The level shift of ugb_buf now spreads over 50 mV
   across the corners (35 mV before) but stays closer to zero at its worst (27 mV against 35).
   ugb_buf's gain rose by 0.4%, which the capacitor ratios must absorb: `signoff sim
   signoff/cunbiq.toml resp --corner tt --at spd=0` gives a DC gain of 0.951 (0.943 before),

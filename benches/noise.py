@@ -34,11 +34,11 @@ vspdqb spdqb 0 {{vdd}}
 vin in_s 0 dc 1.8 ac 1
 rin in_s in 1
 xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
-xd2 ib2 ib2 0 0 sg13_hv_nmos w=8u l=1u ng=2
-xd3 ib3 ib3 0 0 sg13_hv_nmos w=8u l=1u ng=2
-xd4 ib4 ib4 0 0 sg13_hv_nmos w=8u l=1u ng=2
-xd5 ib5 ib5 0 0 sg13_hv_nmos w=8u l=1u ng=2
-xd6 ib6 ib6 0 0 sg13_hv_nmos w=8u l=1u ng=2
+xd2 ib2 ib2 0 0 sg13_hv_nmos w=16u l=2u ng=4
+xd3 ib3 ib3 0 0 sg13_hv_nmos w=16u l=2u ng=4
+xd4 ib4 ib4 0 0 sg13_hv_nmos w=16u l=2u ng=4
+xd5 ib5 ib5 0 0 sg13_hv_nmos w=16u l=2u ng=4
+xd6 ib6 ib6 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xbuf avdd 0 in out ib1 {cell}
 xload out 0 cap_cmim w=12.9e-6 l=12.9e-6 m={load_units:.4f}
 .nodeset v(xbuf.ns)={ns_guess}

@@ -4,8 +4,26 @@ import numpy as np
 from post_common import env, load, measure, rawfile, run
 
 
-EARLY = 0.3e-9     # the X-side switches open at p1a's fall; values are read this much before it
-TREL = 80e-9        # reset release in benches/settle.sp: p1 is held through reset, so earlier spans don't count
+STRETCHED = 2       # benches/settle.sp stretches two transfer phases
+EARLY = 0.3e-9      # the nominal value is read this much before p1a would fall
+LATE = 2e-9         # the reference is read this much before the stretched p1a falls, clear of its kick
+DRIFT_SPAN = 10e-9  # the reference must be still over this span before it
+DRIFT_MAX = 0.01    # %: a reference still moving more than this has not settled itself
+
+
+def stretched_phases(t, p1, p1a, vdd, fs):
+    """(start, nominal end, stretched end) of each p1 that lasted more than 1.5 periods. The long p1 of
+    reset, before the first p1 of normal length, is not one of them."""
+    rises, falls = measure.rising_edges(t, p1, vdd / 2), measure.falling_edges(t, p1a, vdd / 2)
+    spans = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    normal = [rise for rise, fall in spans if 0.3 / fs < fall - rise < 0.6 / fs]
+    if not normal:
+        raise measure.MeasureError("the sample clock never ran")
+    phases = []
+    for rise, fall in spans:
+        if rise > normal[0] and fall - rise > 1.5 / fs:
+            phases.append((rise, falls[falls < rise][-1] + 1 / fs, fall))
+    return phases
 
 
 def main():
@@ -13,27 +31,28 @@ def main():
     t = rawfile.vector(table, "time")
     vdd = float(env("vdd"))
     fs = float(env("fclk")) / 2
-    p1, p1a = rawfile.vector(table, "xdut.xcore.xhp.p1"), rawfile.vector(table, "xdut.xcore.xhp.p1a")
-    rises, falls = measure.rising_edges(t, p1, vdd / 2), measure.falling_edges(t, p1a, vdd / 2)
-    # the stretched p1: the longest interval from a p1 rise to the next p1a fall
-    spans = [(r, falls[falls > r][0]) for r in rises if r > TREL and np.any(falls > r)]
-    if len(spans) < 3:
-        raise measure.MeasureError("fewer than three whole p1 phases")
-    start, end = max(spans, key=lambda s: s[1] - s[0])
-    if end - start < 1.5 / fs:
-        raise measure.MeasureError(f"no p1 was stretched: the longest lasted {(end - start) * 1e9:.1f} ns")
-    before = falls[falls < start]
-    if not len(before):
-        raise measure.MeasureError("no p1 before the stretched one")
-    nominal = before[-1] + 1 / fs
+    phases = stretched_phases(t, rawfile.vector(table, "xdut.xhp.p1"), rawfile.vector(table, "xdut.xhp.p1a"), vdd, fs)
+    if len(phases) != STRETCHED:
+        raise measure.MeasureError(f"{len(phases)} stretched p1 phases found, {STRETCHED} expected")
+
     out = {}
-    for name, v in (("int1", rawfile.vector(table, "xdut.xcore.xhp.v1") - rawfile.vector(table, "xdut.xcore.xhn.v1")),
+    for name, v in (("int1", rawfile.vector(table, "xdut.xhp.v1") - rawfile.vector(table, "xdut.xhn.v1")),
                     ("int2", rawfile.vector(table, "outp") - rawfile.vector(table, "outn"))):
-        # each value just before its p1a falls (the fall itself kicks the output)
-        v0, vn, vf = measure.sample_at(t, v, [start - 0.2e-9, nominal - EARLY, end - EARLY])
-        out[f"{name}_err_pct"] = measure.settling_error_pct(v0, vn, vf)
-        out[f"{name}_step_mv"] = (vf - v0) * 1e3
-    out["window_ns"] = (nominal - start) * 1e9
+        errors, steps, drifts = [], [], []
+        for start, nominal, end in phases:
+            v0, vn, vf, vd = measure.sample_at(t, v, [start - 0.2e-9, nominal - EARLY, end - LATE,
+                                                      end - LATE - DRIFT_SPAN])
+            errors.append(measure.settling_error_pct(v0, vn, vf))
+            steps.append((vf - v0) * 1e3)
+            drifts.append(100 * abs(vf - vd) / abs(vf - v0))
+        if max(drifts) > DRIFT_MAX:
+            raise measure.MeasureError(f"{name}'s reference still moves {max(drifts):.3g} % of its step in the last "
+                                       f"{DRIFT_SPAN * 1e9:.0f} ns of a stretched phase")
+        worst = int(np.argmax(errors))
+        out[f"{name}_err_pct"] = errors[worst]
+        out[f"{name}_step_mv"] = steps[worst]
+        out[f"{name}_drift_pct"] = max(drifts)
+    out["window_ns"] = (phases[0][1] - EARLY - phases[0][0]) * 1e9
     return out
 
 

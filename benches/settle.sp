@@ -1,32 +1,37 @@
-cunbiq settle: both integrators' settling within their phase, against a stretched phase
-* A 0.5 V differential input step (in the middle of a p2, through 50 ohm with 100 ps edges) makes
-* both integrators take large steps two samples later. That p1 is stretched from 20 ns to 50 ns by
-* holding CLK low for four of its rising edges (the bench gates its own clock source; the IP sees
-* only a late edge), so the value at the stretched phase's end is the settled reference. Each
-* integrator's error is the difference between its output at the time p1a would have fallen and at
-* the stretched fall, as a share of the phase's whole step (benches/post_settle.py).
-* CLK's rising edge j is at tclk/4 + j.tclk; with reset released at 80 ns the logic's first CKS
-* rise (start of p2) is edge 10, so p1 begins at the odd edges. The step comes in the p2 of edge 14;
-* the p1 of edge 17 is stretched to edge 22.
-.include ../spice/cunbiq.spice
+cunbiq settle: both integrators' settling within their transfer phase at 50 MS/s
+* The input steps from minus to plus full scale (1.055 V differential, through 50 ohm with 100 ps
+* edges) in a p2. Two transfer phases after it are stretched by nstr periods: the first holds
+* int_a's largest step, the second int_b's. In each, the value at the nominal end of the phase is
+* compared with the value at the stretched end (benches/post_settle.py).
+.include ../spice/cunbiq_core.spice
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
 .param trel = 80n
-.param tstep = {tclk/4 + 14*tclk + tclk/2}
-.param tg0 = {tclk/4 + 17*tclk + 0.6*tclk}
-.param tg1 = {tclk/4 + 21*tclk + 0.75*tclk}
-.param tend = {tclk/4 + 30*tclk}
-.include top_env.spice
-vclkr clk_r 0 pulse(0 {dvdd} {tclk/4} 100p 100p {tclk/2-100p} {tclk})
-vgate gate 0 pwl(0 1 {tg0} 1 {tg0+100p} 0 {tg1} 0 {tg1+100p} 1)
-bclk clk_s 0 v = v(clk_r) * v(gate)
-vinp inp_s cmi pwl(0 0 {tstep} 0 {tstep+100p} 0.25)
-vinn inn_s cmi pwl(0 0 {tstep} 0 {tstep+100p} -0.25)
+.param kstep = 8
+.param nstr = 5
+.param tstep = {tcks + kstep*ts + 0.4*ts}
+.param tg1 = {tcks + (kstep+1)*ts + 0.75*ts}
+.param tg2 = {tg1 + (nstr+1)*ts}
+.param tend = {tg2 + nstr*ts + 0.75*ts}
+.include core_env.spice
+
+* stretch gate: CKS held low through nstr periods, twice
+vgate gate 0 pwl(0 0 {tg1} 0 {tg1+tedge} 1 {tg1+nstr*ts} 1 {tg1+nstr*ts+tedge} 0
++ {tg2} 0 {tg2+tedge} 1 {tg2+nstr*ts} 1 {tg2+nstr*ts+tedge} 0)
+bgate cks_run 0 v = 1 - v(gate)
+
+* full-scale step, in antiphase
+vinp inp_s cmi pwl(0 0 {tramp} -0.2638 {tstep} -0.2638 {tstep+tedge} 0.2638)
+vinn inn_s cmi pwl(0 0 {tramp} 0.2638 {tstep} 0.2638 {tstep+tedge} -0.2638)
 rinp inp_s inp 50
 rinn inn_s inn 50
-.tran 1n {tend}
+
+* A 0.1 % figure of a 300 mV step is 300 uV, below what reltol 1e-3 resolves near 1.8 V, so the
+* deck tightens the global options; halving every one of them moves no figure by more than 0.01 %.
+.options reltol=1e-4 vntol=1e-6 abstol=1e-12
+.tran 0.1n {tend} 0 0.1n
 .control
-save v(outp) v(outn) v(ckout) v(xdut.xcore.xhp.p1) v(xdut.xcore.xhp.p1a) v(xdut.xcore.xhp.v1) v(xdut.xcore.xhn.v1)
+save v(outp) v(outn) v(ckout) v(xdut.xhp.p1) v(xdut.xhp.p1a) v(xdut.xhp.v1) v(xdut.xhn.v1)
 run
-write settle.raw v(outp) v(outn) v(ckout) v(xdut.xcore.xhp.p1) v(xdut.xcore.xhp.p1a) v(xdut.xcore.xhp.v1) v(xdut.xcore.xhn.v1)
+write settle.raw v(outp) v(outn) v(ckout) v(xdut.xhp.p1) v(xdut.xhp.p1a) v(xdut.xhp.v1) v(xdut.xhn.v1)
 .endc
 .end

@@ -202,8 +202,12 @@ def ncgen(s):
     tap = s["p1d_tap"]
     c = Cell("ncgen", ports,
              ["ncgen: two-phase non-overlapping clock generator (cunbiq), all on AVDD",
-              "p1 = NOR(CK, P2) -> e1, p2 = NOR(not CK, P1) -> e2: each phase rises only after the other's loaded "
+              "p1 = NOR(CKD, P2) -> e1, p2 = NOR(not CKD, P1) -> e2: each phase rises only after the other's loaded "
               "output has fallen.",
+              "CKD is CK with its rising edge delayed (CK AND CK through a chain of %d long inverters), so p1, "
+              "the transfer phase, ends later and p2 starts later:" % s["skew_stages"],
+              "p1 is longer than p2 by twice the chain's delay (about 2 ns at tt). The integrators' loops act only "
+              "in p1, while p2 samples open loop and needs less time.",
               "Per phase: l = e delayed two stages, l2 = l delayed two; the phase is l2 buffered, its advanced copy "
               "a = e AND l",
               "(falls with e, two stages early; rises with l2), each driven by INV+driver (true) and TG+driver "
@@ -214,8 +218,14 @@ def ncgen(s):
               "(>= 0.2 ns needed). A dummy on phase 2 keeps both phases' loads equal.",
               "Each output drives about five transmission-gate gates (hv W=20u)."])
     V, G = "VDD", "VSS"
-    c.inv("CK", "CK", "ckb", s["ckn"], s["ckp"], V, G, "not CK for branch 2; one stage, small")
-    for ph, other, ckin in (("1", "2", "CK"), ("2", "1", "ckb")):
+    chain = ["CK"] + ["sk%d" % k for k in range(1, s["skew_stages"] + 1)]
+    for k in range(1, len(chain)):
+        c.inv("SK%d" % k, chain[k - 1], chain[k], s["skn"], s["skp"], V, G,
+              "rise delay of CK, long L: sets how much longer p1 is than p2", ln=s["skl"], lp=s["skl"])
+    c.nand2("CKD", chain[-1], "CK", "ckb", s["ckdn"], s["ckdp"], V, G,
+            "not CKD for branch 2: rises with CK's fall at once, falls only after the delayed CK rises")
+    c.inv("CK", "ckb", "ckd", s["ckn"], s["ckp"], V, G, "CKD for branch 1; one stage, small")
+    for ph, other, ckin in (("1", "2", "ckd"), ("2", "1", "ckb")):
         e, i1, l, i2, l2, nd, a = ("e" + ph, "i1" + ph, "l" + ph, "i2" + ph, "l2" + ph, "nd" + ph, "a" + ph)
         P = "P" + ph
         c.nor2("NOR" + ph, "P" + other, ckin, e, s["norn"], s["norp"], V, G,

@@ -29,7 +29,8 @@ UNIT_F = CAREA * CU_W * CU_W + CPERIM * 4 * CU_W
 # Switch sizes (hv MOS, L = 0.45 um). Ron of an N 10u / P 10u gate at VCM = 1.8 V, 3.3 V tt: 320 ohm
 # (NMOS 500, PMOS 900); at 2.25 V the NMOS is nearly off and the PMOS carries it (717 ohm).
 SW = {
-    "big": (30, 40, "Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; "
+    "big": (30, 40, "Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where "
+                    "the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); "
                     "PMOS wider since it carries the top of the swing"),
     "mid": (12, 16, "Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series"),
     "th": (20, 28, "Ron ~160 ohm at VCM into C_H = 1 pF after the 50 ohm source: tau 0.2 ns, tracks in p1"),
@@ -144,12 +145,12 @@ def int_a():
     s.cap("CB", "CB_T", "CB_B", UNITS["cb"], "Cb: bottom plate samples OUT, top plate (on VCM in p2) meets X1 (-Cb.OUT)")
     s.tg("ca_vh", "VH", "CA_T", "P2", "P2B", "mid", "Ca samples Vh in p2")
     s.tg("ca_vcm", "CA_B", "VCM", "P2A", "P2AB", "mid", "Ca's VCM plate, opens first (bottom-plate sampling)")
-    s.tg("ca_x", "CA_T", "X1", "P1A", "P1AB", "mid", "Ca onto X1 in p1, opens first at p1's end")
-    s.tg("ca_y", "CA_B", "V1", "P1", "P1B", "mid", "Ca's other plate onto the buffer output in p1")
+    s.tg("ca_x", "CA_T", "X1", "P1A", "P1AB", "big", "Ca onto X1 in p1, opens first at p1's end")
+    s.tg("ca_y", "CA_B", "V1", "P1", "P1B", "big", "Ca's other plate onto the buffer output in p1")
     s.tg("cb_out", "CB_B", "OUT", "P2", "P2B", "mid", "Cb samples OUT in p2")
     s.tg("cb_vcm", "CB_T", "VCM", "P2A", "P2AB", "mid", "Cb's X-side plate at VCM in p2, opens first")
-    s.tg("cb_x", "CB_T", "X1", "P1A", "P1AB", "mid", "Cb's VCM plate onto X1 in p1: the minus sign")
-    s.tg("cb_y", "CB_B", "V1", "P1", "P1B", "mid", "Cb's OUT plate onto the buffer output in p1")
+    s.tg("cb_x", "CB_T", "X1", "P1A", "P1AB", "big", "Cb's VCM plate onto X1 in p1: the minus sign")
+    s.tg("cb_y", "CB_B", "V1", "P1", "P1B", "big", "Cb's OUT plate onto the buffer output in p1")
     s.tg("pre", "X1", "VCM", "PRST", "PRSTB", "pre", "preset X1 to VCM in reset")
     s.write([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VH"), ("ipin", "OUT"), ("opin", "V1"), ("iopin", "X1"),
              ("ipin", "VCM"), ("ipin", "IB")] + [("ipin", p) for p in PHASES] + [("ipin", "PRST"), ("ipin", "PRSTB")])

@@ -74,7 +74,7 @@ C {lab_pin.sym} 1580 910 0 0 {name=l26 sig_type=std_logic lab=V1}
 C {lab_pin.sym} 1540 940 0 0 {name=l27 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1580 970 0 0 {name=l28 sig_type=std_logic lab=CE1_T}
 C {lab_pin.sym} 1580 940 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {MN_e1_v1: 30/0.45: Ce1 samples V1 in p2; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 1620 920 0 0 0.25 0.25 {}
+T {MN_e1_v1: 30/0.45: Ce1 samples V1 in p2; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 1620 920 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 1200 0 0 {name=MP_e1_v1 l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1230 0 0 {name=l30 sig_type=std_logic lab=V1}
 C {lab_pin.sym} 20 1200 0 0 {name=l31 sig_type=std_logic lab=P2B}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 820 1170 0 0 {name=l34 sig_type=std_logic lab=CE1_B}
 C {lab_pin.sym} 780 1200 0 0 {name=l35 sig_type=std_logic lab=P2A}
 C {lab_pin.sym} 820 1230 0 0 {name=l36 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 820 1200 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {MN_e1_vcm: 30/0.45: Ce1's VCM plate, opens first; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 860 1180 0 0 0.25 0.25 {}
+T {MN_e1_vcm: 30/0.45: Ce1's VCM plate, opens first; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 860 1180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1200 0 0 {name=MP_e1_vcm l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1230 0 0 {name=l38 sig_type=std_logic lab=CE1_B}
 C {lab_pin.sym} 1540 1200 0 0 {name=l39 sig_type=std_logic lab=P2AB}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 60 1430 0 0 {name=l42 sig_type=std_logic lab=CE1_T}
 C {lab_pin.sym} 20 1460 0 0 {name=l43 sig_type=std_logic lab=P1A}
 C {lab_pin.sym} 60 1490 0 0 {name=l44 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 60 1460 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {MN_e1_x: 30/0.45: Ce1 onto X2 in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 100 1440 0 0 0.25 0.25 {}
+T {MN_e1_x: 30/0.45: Ce1 onto X2 in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 100 1440 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1460 0 0 {name=MP_e1_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1490 0 0 {name=l46 sig_type=std_logic lab=CE1_T}
 C {lab_pin.sym} 780 1460 0 0 {name=l47 sig_type=std_logic lab=P1AB}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1580 1430 0 0 {name=l50 sig_type=std_logic lab=CE1_B}
 C {lab_pin.sym} 1540 1460 0 0 {name=l51 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1580 1490 0 0 {name=l52 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1580 1460 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {MN_e1_y: 30/0.45: Ce1's other plate onto OUT in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 1620 1440 0 0 0.25 0.25 {}
+T {MN_e1_y: 30/0.45: Ce1's other plate onto OUT in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 1620 1440 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 1720 0 0 {name=MP_e1_y l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1750 0 0 {name=l54 sig_type=std_logic lab=CE1_B}
 C {lab_pin.sym} 20 1720 0 0 {name=l55 sig_type=std_logic lab=P1B}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 820 1690 0 0 {name=l58 sig_type=std_logic lab=CE2_T}
 C {lab_pin.sym} 780 1720 0 0 {name=l59 sig_type=std_logic lab=P2A}
 C {lab_pin.sym} 820 1750 0 0 {name=l60 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 820 1720 0 0 {name=l61 sig_type=std_logic lab=VSS}
-T {MN_e2_vcm: 30/0.45: Ce2's X-side plate at VCM in p2; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 860 1700 0 0 0.25 0.25 {}
+T {MN_e2_vcm: 30/0.45: Ce2's X-side plate at VCM in p2; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 860 1700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1720 0 0 {name=MP_e2_vcm l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1750 0 0 {name=l62 sig_type=std_logic lab=CE2_T}
 C {lab_pin.sym} 1540 1720 0 0 {name=l63 sig_type=std_logic lab=P2AB}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 60 1950 0 0 {name=l66 sig_type=std_logic lab=CE2_T}
 C {lab_pin.sym} 20 1980 0 0 {name=l67 sig_type=std_logic lab=P1A}
 C {lab_pin.sym} 60 2010 0 0 {name=l68 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 60 1980 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {MN_e2_x: 30/0.45: Ce2 onto X2 in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): int_b's Ce1, Ce2 need <= 120 ohm at VCM; PMOS wider since it carries the top of the swing} 100 1960 0 0 0.25 0.25 {}
+T {MN_e2_x: 30/0.45: Ce2 onto X2 in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 100 1960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1980 0 0 {name=MP_e2_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2010 0 0 {name=l70 sig_type=std_logic lab=CE2_T}
 C {lab_pin.sym} 780 1980 0 0 {name=l71 sig_type=std_logic lab=P1AB}

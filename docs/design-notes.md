@@ -98,3 +98,53 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   moment of forward bias between the follower's source (the isolated p-well) and AVDD during a slow
   ramp is the first suspect.
 - Done: `startup` ramps over 10 ns like the other benches. Open: a slow ramp, listed (startup_slow_ramp).
+
+## 15. The settle bench could not resolve 0.1 % (the first review's RV-3)
+- Seen: `settle` ran at signoff's global reltol 1e-3, which allows about 1.8 mV near 1.8 V, while
+  0.1 % of int_b's 93 mV step was 93 uV. It read its reference at the end of a 50 ns phase in which
+  the outputs were still moving by about 0.1 %, and its 0.5 V input step was half the full scale.
+- Fix: settle now clocks cunbiq_core at its level shifters from bench sources
+  (benches/core_env.spice) and steps the input from minus to plus full scale (1.055 V
+  differential). Two transfer phases are stretched by five periods each, the first holding int_a's
+  largest step (469 mV at tt) and the second int_b's (293 mV). The deck sets reltol 1e-4, vntol
+  1 uV, abstol 1 pA and a 0.1 ns maximum step on its own .options line, which overrides the global
+  reltol (ngspice's `option` listing of a deck with both lines shows reltol 0.0001). The post
+  script refuses a reference that still moves by more than 0.01 % of its step in the last 10 ns of
+  a stretched phase, and takes the worse of the two phases for each integrator.
+- Halving every tolerance (reltol 5e-5, vntol 0.5 uV, abstol 0.5 pA, maximum step 0.05 ns) at tt
+  moved int1_err_pct from 0.1309 to 0.1292 % and int2_err_pct from 0.3741 to 0.3726 %, well
+  inside the 0.01 % asked for (the deck of commit e0bbaba's successor with four-period stretches,
+  rerun by hand in a copy of its run folder).
+- Cost: about 2 minutes and 9,500 to 11,800 time points a run at tt on one core, without the
+  logic's 454 MOS.
+
+## 16. A slow tail from the buffers' cascode bias (open)
+- Seen: after each large step both integrator outputs keep moving for about 40 ns (60 ns at
+  ss_hot), by 0.1-0.4 % of the step, long after the loop itself has settled. At tt the tail is
+  0.34 % of int_b's step and 0.11-0.13 % of int_a's at the nominal end of the phase.
+- Cause: each buffer's cascode bias nodes VBPC and VBNC are kicked by the output step through the
+  wide cascodes (MP4c, 437.5 um in ugb_bufb, has OUT on its drain; MN4c has NS on its drain) and
+  recover through their small diode-connected branches, with a time constant of about 8 ns at tt.
+  The current sources' output conductance turns that into a change of level shift. The evidence:
+  the tail scales with the step and is opposite in the two halves (int_b's VBPC moves +16 mV in half
+  P and -14 mV in half N at tt); with VBPC and VBNC of every buffer held by 100 pF switched in after
+  start-up (a diagnostic in a scratch copy, not a design), int2_err_pct fell from 0.374 to 0.065 %
+  at tt, and tying each buffer's VBPC and VBNC to its twin in the other half through 1 ohm
+  (scratch) gave the same as holding them. Without the input step the tail shrinks with the phase's
+  step (0.36 mV for an 86 mV step, against 1.05 mV for 282 mV). It is not charge leaking from X1 or
+  X2, which would drift without end: the outputs are flat to 0.001 % after the tail. VCM is back at
+  1.800 V within 10 ns of the step.
+- Open: the fix belongs to the buffers. Sharing each pair's cascode bias nodes between the halves
+  cancels the differential kick at no cost in power; decoupling them to their rails costs start-up
+  time.
+
+## 17. Transfer phase longer than the sampling phase; int_a's transfer switches at the big size
+- Seen: with the tail of note 16 held off, int_a settled with a time constant of 1.21 ns and
+  int_b with 1.04 ns in a window of 8.7 ns at tt (phases of equal length).
+- Cause: the loop factor (2.1 for int_a, 2.7 for int_b) multiplies every time constant inside the
+  loop in p1, which includes int_a's mid-size switches (about 270 ohm). p2 samples open loop and
+  needs much less time.
+- Fix: ncgen delays CK's rising edge through four long inverters (L = 1.6 um) and a NAND, so p1
+  ends about 2.1 ns later at tt and p2 starts as much later; CKOUT still falls with p1 (P1D is
+  tapped at P1). int_a's four p1 switches (ca_x, ca_y, cb_x, cb_y) take the big size (30/40 um),
+  while its p2 switches stay mid. int_a's time constant falls to 0.90 ns.

@@ -204,10 +204,10 @@ def ncgen(s):
              ["ncgen: two-phase non-overlapping clock generator (cunbiq), all on AVDD",
               "p1 = NOR(CKD, P2) -> e1, p2 = NOR(not CKD, P1) -> e2: each phase rises only after the other's loaded "
               "output has fallen.",
-              "CKD is CK with its rising edge delayed (CK AND CK through a chain of %d long inverters), so p1, "
-              "the transfer phase, ends later and p2 starts later:" % s["skew_stages"],
-              "p1 is longer than p2 by twice the chain's delay (about 2 ns at tt). The integrators' loops act only "
-              "in p1, while p2 samples open loop and needs less time.",
+              "CKD is CK with its rising edge delayed: NAND of CK and CK through a chain of %d long inverters. "
+              "p1, the transfer phase, ends that much later" % s["skew_stages"],
+              "(about 2.1 ns at tt, 2.9 at ss_hot, 1.5 at ff_cold), so it lasts about 4 ns longer than p2 at tt. "
+              "The integrators' loops act only in p1; p2 samples open loop and needs less time.",
               "Per phase: l = e delayed two stages, l2 = l delayed two; the phase is l2 buffered, its advanced copy "
               "a = e AND l",
               "(falls with e, two stages early; rises with l2), each driven by INV+driver (true) and TG+driver "

@@ -145,12 +145,14 @@ def int_a():
     s.cap("CB", "CB_T", "CB_B", UNITS["cb"], "Cb: bottom plate samples OUT, top plate (on VCM in p2) meets X1 (-Cb.OUT)")
     s.tg("ca_vh", "VH", "CA_T", "P2", "P2B", "mid", "Ca samples Vh in p2")
     s.tg("ca_vcm", "CA_B", "VCM", "P2A", "P2AB", "mid", "Ca's VCM plate, opens first (bottom-plate sampling)")
-    s.tg("ca_x", "CA_T", "X1", "P1A", "P1AB", "big", "Ca onto X1 in p1, opens first at p1's end")
-    s.tg("ca_y", "CA_B", "V1", "P1", "P1B", "big", "Ca's other plate onto the buffer output in p1")
+    s.tg("ca_x", "CA_T", "X1", "P1A", "P1AB", "mid", "Ca onto X1 in p1, opens first at p1's end; mid, since its "
+         "junctions on Ca's X-side plate carry charge into X1 each period")
+    s.tg("ca_y", "CA_B", "V1", "P1", "P1B", "big", "Ca's other plate onto the buffer output in p1; big, since "
+         "it sits in the loop and its junctions hang on the buffer's output only")
     s.tg("cb_out", "CB_B", "OUT", "P2", "P2B", "mid", "Cb samples OUT in p2")
     s.tg("cb_vcm", "CB_T", "VCM", "P2A", "P2AB", "mid", "Cb's X-side plate at VCM in p2, opens first")
-    s.tg("cb_x", "CB_T", "X1", "P1A", "P1AB", "big", "Cb's VCM plate onto X1 in p1: the minus sign")
-    s.tg("cb_y", "CB_B", "V1", "P1", "P1B", "big", "Cb's OUT plate onto the buffer output in p1")
+    s.tg("cb_x", "CB_T", "X1", "P1A", "P1AB", "mid", "Cb's VCM plate onto X1 in p1: the minus sign; mid, as ca_x")
+    s.tg("cb_y", "CB_B", "V1", "P1", "P1B", "big", "Cb's OUT plate onto the buffer output in p1; big, as ca_y")
     s.tg("pre", "X1", "VCM", "PRST", "PRSTB", "pre", "preset X1 to VCM in reset")
     s.write([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VH"), ("ipin", "OUT"), ("opin", "V1"), ("iopin", "X1"),
              ("ipin", "VCM"), ("ipin", "IB")] + [("ipin", p) for p in PHASES] + [("ipin", "PRST"), ("ipin", "PRSTB")])

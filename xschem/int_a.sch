@@ -77,24 +77,24 @@ C {lab_pin.sym} 780 940 0 0 {name=l31 sig_type=std_logic lab=P2AB}
 C {lab_pin.sym} 820 910 0 0 {name=l32 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 820 940 0 0 {name=l33 sig_type=std_logic lab=VDD}
 T {MP_ca_vcm: 16/0.45: its PMOS half} 860 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 940 0 0 {name=MN_ca_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 940 0 0 {name=MN_ca_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 910 0 0 {name=l34 sig_type=std_logic lab=CA_T}
 C {lab_pin.sym} 1540 940 0 0 {name=l35 sig_type=std_logic lab=P1A}
 C {lab_pin.sym} 1580 970 0 0 {name=l36 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1580 940 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {MN_ca_x: 30/0.45: Ca onto X1 in p1, opens first at p1's end; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 1620 920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 1200 0 0 {name=MP_ca_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MN_ca_x: 12/0.45: Ca onto X1 in p1, opens first at p1's end; mid, since its junctions on Ca's X-side plate carry charge into X1 each period; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 1620 920 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 1200 0 0 {name=MP_ca_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1230 0 0 {name=l38 sig_type=std_logic lab=CA_T}
 C {lab_pin.sym} 20 1200 0 0 {name=l39 sig_type=std_logic lab=P1AB}
 C {lab_pin.sym} 60 1170 0 0 {name=l40 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 60 1200 0 0 {name=l41 sig_type=std_logic lab=VDD}
-T {MP_ca_x: 40/0.45: its PMOS half} 100 1180 0 0 0.25 0.25 {}
+T {MP_ca_x: 16/0.45: its PMOS half} 100 1180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MN_ca_y l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l42 sig_type=std_logic lab=CA_B}
 C {lab_pin.sym} 780 1200 0 0 {name=l43 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 820 1230 0 0 {name=l44 sig_type=std_logic lab=V1}
 C {lab_pin.sym} 820 1200 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {MN_ca_y: 30/0.45: Ca's other plate onto the buffer output in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 860 1180 0 0 0.25 0.25 {}
+T {MN_ca_y: 30/0.45: Ca's other plate onto the buffer output in p1; big, since it sits in the loop and its junctions hang on the buffer's output only; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 860 1180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1200 0 0 {name=MP_ca_y l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1230 0 0 {name=l46 sig_type=std_logic lab=CA_B}
 C {lab_pin.sym} 1540 1200 0 0 {name=l47 sig_type=std_logic lab=P1B}
@@ -125,24 +125,24 @@ C {lab_pin.sym} 20 1720 0 0 {name=l63 sig_type=std_logic lab=P2AB}
 C {lab_pin.sym} 60 1690 0 0 {name=l64 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 60 1720 0 0 {name=l65 sig_type=std_logic lab=VDD}
 T {MP_cb_vcm: 16/0.45: its PMOS half} 100 1700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1720 0 0 {name=MN_cb_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1720 0 0 {name=MN_cb_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1690 0 0 {name=l66 sig_type=std_logic lab=CB_T}
 C {lab_pin.sym} 780 1720 0 0 {name=l67 sig_type=std_logic lab=P1A}
 C {lab_pin.sym} 820 1750 0 0 {name=l68 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 820 1720 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {MN_cb_x: 30/0.45: Cb's VCM plate onto X1 in p1: the minus sign; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 860 1700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1720 0 0 {name=MP_cb_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MN_cb_x: 12/0.45: Cb's VCM plate onto X1 in p1: the minus sign; mid, as ca_x; Ron ~270 ohm at VCM: Ca, Cb, Cd are 0.55-0.61 pF, tau 0.3 ns with two in series} 860 1700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1720 0 0 {name=MP_cb_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1750 0 0 {name=l70 sig_type=std_logic lab=CB_T}
 C {lab_pin.sym} 1540 1720 0 0 {name=l71 sig_type=std_logic lab=P1AB}
 C {lab_pin.sym} 1580 1690 0 0 {name=l72 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1580 1720 0 0 {name=l73 sig_type=std_logic lab=VDD}
-T {MP_cb_x: 40/0.45: its PMOS half} 1620 1700 0 0 0.25 0.25 {}
+T {MP_cb_x: 16/0.45: its PMOS half} 1620 1700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 1980 0 0 {name=MN_cb_y l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 1950 0 0 {name=l74 sig_type=std_logic lab=CB_B}
 C {lab_pin.sym} 20 1980 0 0 {name=l75 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 60 2010 0 0 {name=l76 sig_type=std_logic lab=V1}
 C {lab_pin.sym} 60 1980 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {MN_cb_y: 30/0.45: Cb's OUT plate onto the buffer output in p1; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 100 1960 0 0 0.25 0.25 {}
+T {MN_cb_y: 30/0.45: Cb's OUT plate onto the buffer output in p1; big, as ca_y; Ron 107 ohm at VCM, 210 ohm at VCM+0.45 (tt): a switch inside an integrator's loop in p1, where the loop factor multiplies its time constant (int_b's Ce1, Ce2 need <= 120 ohm at VCM); PMOS wider since it carries the top of the swing} 100 1960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1980 0 0 {name=MP_cb_y l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2010 0 0 {name=l78 sig_type=std_logic lab=CB_B}
 C {lab_pin.sym} 780 1980 0 0 {name=l79 sig_type=std_logic lab=P1B}

@@ -106,17 +106,18 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Fix: settle now clocks cunbiq_core at its level shifters from bench sources
   (benches/core_env.spice) and steps the input from minus to plus full scale (1.055 V
   differential). Two transfer phases are stretched by five periods each, the first holding int_a's
-  largest step (469 mV at tt) and the second int_b's (293 mV). The deck sets reltol 1e-4, vntol
-  1 uV, abstol 1 pA and a 0.1 ns maximum step on its own .options line, which overrides the global
-  reltol (ngspice's `option` listing of a deck with both lines shows reltol 0.0001). The post
+  largest step (about 500 mV) and the second int_b's (about 300 mV). The deck sets reltol 1e-4,
+  vntol 1 uV, abstol 1 pA and a 0.1 ns maximum step on its own .options line, which overrides the
+  global reltol (ngspice's `option` listing of a deck with both lines shows reltol 0.0001). The post
   script refuses a reference that still moves by more than 0.01 % of its step in the last 10 ns of
-  a stretched phase, and takes the worse of the two phases for each integrator.
-- Halving every tolerance (reltol 5e-5, vntol 0.5 uV, abstol 0.5 pA, maximum step 0.05 ns) at tt
-  moved int1_err_pct from 0.1309 to 0.1292 % and int2_err_pct from 0.3741 to 0.3726 %, well
-  inside the 0.01 % asked for (the deck of commit e0bbaba's successor with four-period stretches,
-  rerun by hand in a copy of its run folder).
-- Cost: about 2 minutes and 9,500 to 11,800 time points a run at tt on one core, without the
-  logic's 454 MOS.
+  a stretched phase (at ss_hot four periods were too few), and takes the worse of the two phases
+  for each integrator.
+- Tolerance check: `signoff sim signoff/cunbiq.toml settle --corner tt`, then the same run.sp with
+  every tolerance halved (reltol 5e-5, vntol 0.5 uV, abstol 0.5 pA, maximum step 0.05 ns) rerun by
+  `ngspice -b` in a copy of the run folder. int1_err_pct went from 0.1269 to 0.1267 % and
+  int2_err_pct from 0.3395 to 0.3390 %, against the 0.01 % allowed.
+- Cost: 2 to 3.5 minutes and 11,800 time points a run at tt on one core of a busy machine, without
+  the logic's 454 MOS.
 
 ## 16. A slow tail from the buffers' cascode bias (open)
 - Seen: after each large step both integrator outputs keep moving for about 40 ns (60 ns at
@@ -127,24 +128,47 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   recover through their small diode-connected branches, with a time constant of about 8 ns at tt.
   The current sources' output conductance turns that into a change of level shift. The evidence:
   the tail scales with the step and is opposite in the two halves (int_b's VBPC moves +16 mV in half
-  P and -14 mV in half N at tt); with VBPC and VBNC of every buffer held by 100 pF switched in after
+  P and -14 mV in half N at tt). With VBPC and VBNC of every buffer held by 100 pF switched in after
   start-up (a diagnostic in a scratch copy, not a design), int2_err_pct fell from 0.374 to 0.065 %
   at tt, and tying each buffer's VBPC and VBNC to its twin in the other half through 1 ohm
-  (scratch) gave the same as holding them. Without the input step the tail shrinks with the phase's
+  (scratch) did as well as holding them. Without the input step the tail shrinks with the phase's
   step (0.36 mV for an 86 mV step, against 1.05 mV for 282 mV). It is not charge leaking from X1 or
   X2, which would drift without end: the outputs are flat to 0.001 % after the tail. VCM is back at
   1.800 V within 10 ns of the step.
+- At ss_hot the tail has the opposite sign to the loop's own slow settling and hides part of it:
+  with the bias nodes tied across the halves, int_b's time constant there is 1.75 ns (1.02 ns at tt)
+  and int2_err_pct is 0.33 % against 0.20 % with the tail.
 - Open: the fix belongs to the buffers. Sharing each pair's cascode bias nodes between the halves
   cancels the differential kick at no cost in power; decoupling them to their rails costs start-up
   time.
 
-## 17. Transfer phase longer than the sampling phase; int_a's transfer switches at the big size
+## 17. Transfer phase longer than the sampling phase; int_a's output-side switches at the big size
 - Seen: with the tail of note 16 held off, int_a settled with a time constant of 1.21 ns and
-  int_b with 1.04 ns in a window of 8.7 ns at tt (phases of equal length).
+  int_b with 1.04 ns in a window of 8.7 ns at tt, with phases of equal length.
 - Cause: the loop factor (2.1 for int_a, 2.7 for int_b) multiplies every time constant inside the
   loop in p1, which includes int_a's mid-size switches (about 270 ohm). p2 samples open loop and
   needs much less time.
 - Fix: ncgen delays CK's rising edge through four long inverters (L = 1.6 um) and a NAND, so p1
-  ends about 2.1 ns later at tt and p2 starts as much later; CKOUT still falls with p1 (P1D is
-  tapped at P1). int_a's four p1 switches (ca_x, ca_y, cb_x, cb_y) take the big size (30/40 um),
-  while its p2 switches stay mid. int_a's time constant falls to 0.90 ns.
+  ends 2.1 ns later at tt (2.9 ns at ss_hot, 1.5 ns at ff_cold) and p2 starts as much later. The
+  settle window grows from 8.7 to 10.7 ns at tt, and p2's window falls from 9.0 to 7.0 ns (5.7 ns
+  at ss_hot). CKOUT still falls with p1, 0.32 ns before p2 rises (`clkgen` at tt). int_a's two
+  output-side p1 switches (ca_y, cb_y) take the big size (30/40 um).
+- A first cut also made int_a's X-side p1 switches (ca_x, cb_x) big, which gave a time constant of
+  0.90 ns but moved the DC gain from 0.943 to 0.890 and gain_1mhz to 0.894 (`signoff sim
+  signoff/cunbiq.toml resp --corner tt`). Their junctions on Ca's and Cb's X-side plates are charged
+  in p2 and dumped into X1 in p1, a stray that the capacitor refit does not hold. The junctions of
+  ca_y and cb_y hang on V1 and the sampling sources only. With them alone, resp at 50 MS/s and tt
+  (a copy of the resp run folder with the new int_a) gave a DC gain of 0.9458, gain_1mhz 0.9527,
+  -3 dB at 0.1360 fs, +0.015 dB at fs/10, -23.95 dB at fs/4 and 16.12 mW.
+- Figures (int1_err_pct / int2_err_pct, %, limit 0.1): the first three columns are before this
+  change, the last is after it. Each is `signoff sim signoff/cunbiq.toml settle --corner C`.
+
+| Corner | Old bench (R1) | New bench, old design | First cut (four big switches) | Now (ca_y, cb_y big) |
+|---|---|---|---|---|
+| tt | 0.22 / 0.37 | 0.131 / 0.374 | 0.127 / 0.339 | 0.121 / 0.342 |
+| ss_hot | 2.01 / 2.95 | | 0.112 / 0.203 | 0.209 / 0.193 |
+| ss_cold | 0.67 / 1.47 | | 0.082 / 0.239 | 0.049 / 0.227 |
+| ff_cold | 0.17 / 0.38 | | 0.082 / 0.245 | 0.098 / 0.248 |
+
+- Open: int_b misses at every corner, mostly from the tail of note 16, and int_a misses at tt,
+  ss_hot and ff_cold. At ss_hot the loops themselves are too slow as well (note 16).

@@ -161,12 +161,14 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   (a copy of the resp run folder with the new int_a) gave a DC gain of 0.9458, gain_1mhz 0.9527,
   -3 dB at 0.1360 fs, +0.015 dB at fs/10, -23.95 dB at fs/4 and 16.12 mW.
 - Figures (int1_err_pct / int2_err_pct, %, limit 0.1): the first three columns are before this
-  change, the last is after it. Each is `signoff sim signoff/cunbiq.toml settle --corner C`.
+  change, the last is after it. Each is `signoff sim signoff/cunbiq.toml settle --corner C`, except
+  the second column: the same deck with the leaf netlists of the design before this change and
+  the corner's model sections, run by `ngspice -b` (tt and ss_hot only).
 
 | Corner | Old bench (R1) | New bench, old design | First cut (four big switches) | Now (ca_y, cb_y big) |
 |---|---|---|---|---|
-| tt | 0.22 / 0.37 | 0.131 / 0.374 | 0.127 / 0.339 | 0.121 / 0.342 |
-| ss_hot | 2.01 / 2.95 | | 0.112 / 0.203 | 0.209 / 0.193 |
+| tt | 0.22 / 0.37 | 0.124 / 0.388 | 0.127 / 0.339 | 0.121 / 0.342 |
+| ss_hot | 2.01 / 2.95 | 2.42 / 1.84 | 0.112 / 0.203 | 0.209 / 0.193 |
 | ss_cold | 0.67 / 1.47 | | 0.082 / 0.239 | 0.049 / 0.227 |
 | ff_cold | 0.17 / 0.38 | | 0.082 / 0.245 | 0.098 / 0.248 |
 

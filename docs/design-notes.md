@@ -157,9 +157,11 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   0.90 ns but moved the DC gain from 0.943 to 0.890 and gain_1mhz to 0.894 (`signoff sim
   signoff/cunbiq.toml resp --corner tt`). Their junctions on Ca's and Cb's X-side plates are charged
   in p2 and dumped into X1 in p1, a stray that the capacitor refit does not hold. The junctions of
-  ca_y and cb_y hang on V1 and the sampling sources only. With them alone, resp at 50 MS/s and tt
-  (a copy of the resp run folder with the new int_a) gave a DC gain of 0.9458, gain_1mhz 0.9527,
-  -3 dB at 0.1360 fs, +0.015 dB at fs/10, -23.95 dB at fs/4 and 16.12 mW.
+  ca_y and cb_y hang on V1 and the sampling sources only. With them alone, `signoff sim
+  signoff/cunbiq.toml resp --corner tt` gives at 50 MS/s a DC gain of 0.9458, gain_1mhz 0.9527,
+  -3 dB at 0.1360 fs, +0.015 dB at fs/10, -23.95 dB at fs/4 and 16.12 mW, and at 12.5 MS/s
+  0.1362 fs, +0.032 dB, -23.60 dB and 4.14 mW. The 100 MS/s stretch row falls to 0.1199 fs,
+  because p2 there is only about 3 ns long at tt.
 - Figures (int1_err_pct / int2_err_pct, %, limit 0.1): the first three columns are before this
   change, the last is after it. Each is `signoff sim signoff/cunbiq.toml settle --corner C`, except
   the second column: the same deck with the leaf netlists of the design before this change and

@@ -50,7 +50,8 @@ N -600 -350 -600 -400 {}
 N -600 -400 0 -400 {}
 
 T {ca_x: Ca onto X1 in p1, opens first
-Ron ~270 ohm at VCM} -210 -442 0 0 0.2 0.2 {}
+Ron ~270 ohm: mid, since its junctions
+on Ca's X plate carry charge into X1} -210 -442 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_ca_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_ca_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -500 0 0 {name=l5 lab=P1A}
@@ -106,9 +107,10 @@ N 700 -350 700 -380 {}
 C {lab_pin.sym} 700 -380 0 1 {name=l13 lab=VCM}
 
 T {ca_y: Ca's other plate onto V1 in p1
-Ron ~270 ohm at VCM} -210 -42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 -100 0 0 {name=MN_ca_y l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -100 2 0 {name=MP_ca_y l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+Ron 107 ohm: inside the loop in p1;
+junctions on V1 only} -210 -42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -100 0 0 {name=MN_ca_y l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -100 2 0 {name=MP_ca_y l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -100 0 0 {name=l14 lab=P1}
 C {lab_pin.sym} 160 -100 0 1 {name=l15 lab=P1B}
 C {lab_pin.sym} -50 -100 0 1 {name=l16 lab=VSS}
@@ -150,7 +152,7 @@ N 1200 -250 1200 -200 {}
 N 1200 -200 1800 -200 {}
 
 T {cb_x: Cb's VCM plate onto X1 in p1
-(the minus sign); Ron ~270 ohm} 1590 -442 0 0 0.2 0.2 {}
+(the minus sign); Ron ~270 ohm: mid, as ca_x} 1590 -442 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_cb_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_cb_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -500 0 0 {name=l22 lab=P1A}
@@ -206,9 +208,10 @@ N 2500 -550 2500 -580 {}
 C {lab_pin.sym} 2500 -580 0 1 {name=l30 lab=VCM}
 
 T {cb_y: Cb's OUT plate onto V1 in p1
-Ron ~270 ohm at VCM} 1590 -42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MN_cb_y l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -100 2 0 {name=MP_cb_y l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+Ron 107 ohm: inside the loop in p1;
+junctions on V1 only} 1590 -42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MN_cb_y l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -100 2 0 {name=MP_cb_y l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -100 0 0 {name=l31 lab=P1}
 C {lab_pin.sym} 1960 -100 0 1 {name=l32 lab=P1B}
 C {lab_pin.sym} 1750 -100 0 1 {name=l33 lab=VSS}

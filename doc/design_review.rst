@@ -1,31 +1,216 @@
-Second review of the cunbiq plan
-================================
+cunbiq design review
+====================
 
-Cases found by reading the plan and the specification (the person's second review, issue 4), that
-held for the plan as it was, each in brief with what the project did. The project's own review
-table (docs/review.md) carries the runs and results.
+Every case found so far in the plan or in the built circuit, with its severity, what was done about
+it (or why nothing was), and the test or run that covers it. Figures are from the schematic (the
+xschem netlists with estimated wire loads) at typical unless a corner is named. Runs are named as
+in the README: R3 is the whole sign-off of this cut, ``signoff run signoff/cunbiq.toml``.
 
-1. Level shift when NMOS and PMOS do not track
-   The buffer's level shift is Vsg(p) - Vgs(n); it cancels at tt, ss and ff, where both thresholds
-   move together, but not at mos_sf or mos_fs, which no planned run covered for the buffers or the
-   whole filter. Amplified about 2.9 times to the output common mode, a skew of 120 mV would put
-   X2 outside the buffers' input range at 3.0 V, cold, while every row still passes. Held: the plan
-   had no such run. The shortest run that shows it, the `buf` bench by hand at 3.0 V with the MOS
-   section swapped (a scratch copy of the tt deck, not a project run), gave a level shift of
-   -78 mV (ugb_buf) and -83 mV (ugb_bufb) at mos_sf, 85 C, and +75 mV and +72 mV at mos_fs, -20 C;
-   at mos_sf, 85 C ugb_bufb's gain at VCM + 0.45 V fell to 0.893. The case holds for this design
-   too. Status: still open, listed (crossing_sf_fs on signoff/pending); the fix (a replica that sets
-   the common mode, or a re-balanced follower pair) and the rows wait for `make crossings`.
+Severity: *high* means a row of the specification fails or a figure is wrong without it, *medium*
+that a corner, crossing or bench is left uncovered, *low* that only the documentation or the time
+suffers.
 
-2. CKOUT fell after p1, so the ADC could sample while p2 disturbs OUT
-   p2 connects Cb and Ce2 to OUT 0.4 to 1 ns after p1 falls; a CKOUT made from p1 plus two
-   inverters and the ADC's own delay would fall inside that dip. Held for the plan. Fixed in the
-   circuit: ncgen gives an early tap P1D, and dshift shifts it down, so CKOUT falls before p2
-   rises with a margin for the ADC's delay (the clkgen bench prints ckout_margin_ns); the slow-DVDD
-   crossing (AVDD 3.6 V, DVDD 1.08 V, slow, cold) is owed to `make crossings`.
+The plan
+--------
 
-3. The start-up row passed a filter that never starts
-   With zero input and matched halves, the differential output is 0 V before and after the
-   release, so "within 1% of its settled value" held at once even for a dead filter. Held for the
-   plan. Fixed in the bench: `startup` applies 0.5 V differential DC, takes the time to settle
-   within 1% of the final value, and refuses a final value whose gain is outside 0.943 +-0.03.
+Found by reading the plan against the specification and the thesis "High-Speed Switched-Capacitor
+Filters Based On Unity-Gain Buffers" before any circuit existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 22 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR-1
+     - Charge equations had both Ca and Cb negative into int_a: DC gain -0.943, +4.5 dB at fs/10, while gain_1mhz alone still passed.
+     - high
+     - int_a integrates +Ca.Vh - Cb.OUT; int_b +Ce1.V1 - Ce2.OUT + Cd.Vh, Cc unswitched.
+     - pytest tests/test_charge.py (eq. 3.42 to 1e-3, the crossed-Cb slip caught); resp prints a signed DC gain; the planted fault cb_plates_crossed.
+     - R3: DC gain @GDC@ at tt, main_typ met; the fault is caught by main_typ.
+   * - DR-2
+     - Settling ignored the loop factor 1/(1 - A.beta) of a capacitor across a buffer (int_b 2.8, int_a 2.0).
+     - high
+     - Each buffer sized from its own loop factor and load; later p1 longer than p2, int_a's output-side switches big, and twin buffers sharing their cascode bias (design notes 20, 21).
+     - settle at the four corners; noise prints the loop factors.
+     - R3: settle_int1 @S1@, settle_int2 @S2@: missed, pending with three recorded attempts; loop factors 2.29 and 2.97 at tt.
+   * - DR-3
+     - CKOUT was CKS, ahead of lshift and ncgen: the ADC sampled OUT 1-3 ns before p1 ended.
+     - high
+     - CKOUT is half P's early p1 tap shifted down to DVDD (dshift); every bench samples OUT at CKOUT's fall.
+     - clkgen prints ckout_margin_ns; make crossings judges it at every crossing.
+     - X1: margin 0.254 ns or more against the ADC's 0.2 ns (lowest ff, -20 C, 3.6 V).
+   * - DR-4
+     - Follower headroom at ss_cold, 3.0 V: with the NMOS bulk at VSS the gain fell to about 0.81.
+     - high
+     - NMOS follower in an isolbox, VCM at 1.80 V, input range VCM +-0.45 V.
+     - buf prints the gain at VCM +-0.45 V; make crossings judges it; tests/extract for the isolbox.
+     - X1: at least 0.979 at VCM - 0.45 V everywhere; at VCM + 0.45 V ugb_bufb 0.893 at mos_sf, 85 C (pending, buffer_level_shift); isolbox extraction is a 'tool:' row.
+   * - DR-5
+     - The offset budget took every buffer at gain 1 to OUT; int_a's buffer reaches OUT x1.94.
+     - high
+     - int_a's buffer at sigma 1.0-1.6 mV: mirror units of four times the area, ugb_buf's PMOS follower at L = 0.6 um (design note 16).
+     - offset (30 fixed-seed samples at tt, 3 sigma); buf --samples 30.
+     - R3: 3 sigma @OFF@ mV (limit 15); B2: 1.43 and 1.86 mV sigma.
+   * - DR-6
+     - A non-overlap gap of 0.5-1.0 ns at every corner cannot hold; a delay-set gap grows 2.4x to ss_hot.
+     - medium
+     - Gap as a minimum (0.4 ns) at ff_cold; windows budgeted at ss_hot.
+     - clkgen prints gap12_ns, gap21_ns; make crossings judges them.
+     - X1: 0.59 ns or more (ff, -20 C, 3.6 V).
+   * - DR-7
+     - Clock and switch-gate power was under-counted: power_50 20.1-20.7 mW.
+     - high
+     - ncgen costed from the switch list, asymmetric switch sizing.
+     - resp prints power at both speeds; clkgen prints ncgen's power.
+     - R3: power_50 @P50@ mW, power_12 @P12@ mW at tt.
+   * - DR-8
+     - The level shifter's worst crossing (mos_sf, AVDD 3.6 V, DVDD 1.08 V, -20 C) was in no run.
+     - medium
+     - lshift sized at that point.
+     - make crossings: clkgen at mos_sf and mos_ss with 3.6 / 1.08 V, -20 C.
+     - X1: duty error -0.066 to +0.080 ns; delay 0.51-0.97 ns against a 0.1 ns budget if read literally (pending, lshift_delay).
+   * - DR-9
+     - loop and noise need an operating point, and the presets were X's only DC path.
+     - medium
+     - Those benches run with presets off and a bench-only 1 Gohm DC path at X1, X2.
+     - loop at every corner, both bias settings.
+     - R3: peaking at most @PK@ dB.
+   * - DR-10
+     - At AVDD 3.6 V the hv devices carry 3.6 V, and no bench looked.
+     - high
+     - None yet: the hv inverters of ncgen, lshift and dshift see the whole supply by construction.
+     - make crossings, bench vmax: the highest terminal voltages of every MOS at 3.6 V.
+     - X1: up to 4.09 V gate to drain in lshift and 4.00 V in ncgen against the 3.3 V VGS rating; pending, crossing_vgs_rating.
+   * - DR-11
+     - The noise estimate dropped kT/C of Cd, Ce1, Ce2 and the loop factor on buffer noise.
+     - high
+     - Every term in benches/noise.py (see also RV-2).
+     - noise at every corner, every term printed.
+     - R3: @NZ@ uVrms at tt, ss_hot, ss_cold, ff_cold (limit 500).
+   * - DR-12
+     - CI time of 300-700 core-minutes against 120 minutes on two cores.
+     - high
+     - Short benches, the core without the logic where no figure depends on it (design note 22).
+     - scripts/ci_cost.py on R3's logs; the README's table.
+     - R3: @CORE@ core-minutes, longest run @LONG@ minutes.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 22 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R2-1
+     - The buffer's level shift does not cancel when NMOS and PMOS do not track (mos_sf, mos_fs): -78 to +75 mV at 3.0 V, about 2.9 times that on OUT's common mode.
+     - high
+     - None yet: a replica buffer that sets the plate and preset reference is proposed (design note 11).
+     - make crossings: buf and thd at mos_sf and mos_fs, 3.0 V, hot and cold.
+     - X1: level shift missed (pending, buffer_level_shift); thd met there (-64.8 dBc or better).
+   * - R2-2
+     - CKOUT fell after p1, so the ADC could sample while p2 disturbs OUT.
+     - high
+     - ncgen's early tap P1D through dshift, whose first stage is on AVDD.
+     - clkgen's ckout_margin_ns; make crossings.
+     - X1: 0.254 ns or more.
+   * - R2-3
+     - The start-up row passed a filter that never starts (zero input, matched halves).
+     - high
+     - startup applies 0.5 V differential and refuses a final gain outside 0.943 +-0.03.
+     - startup at the four corners.
+     - R3: @SU@ ns (limit 2000).
+
+Review of the first cut
+-----------------------
+
+Found by reading the landed netlists and benches and running short benches at tt and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 22 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - RV-1
+     - The buffers' second operating point is a false DC solution of the kit's isolbox diode model (NS at 0.48 V, 4.6 mA circulating, gain 0.929); the noise bench and the loop factors ran in it. A 200 ns supply ramp stopped ngspice in the same diode.
+     - high
+     - A nodeset on NS and a guard (NS - IN, supply current) in buf, loop, strays and noise; startup ramps over 1 us from all nodes at zero, with gmin 10 pS and rshunt 1 Tohm carrying the diode's inner node (design notes 15, 17).
+     - buf --samples 30 with the guard; startup at the four corners.
+     - B2: all 30 samples biased; R3: startup @SU@ ns.
+   * - RV-2
+     - The noise estimate could be 100 uV off: the false operating point, a charge model without the fitted strays, the buffers' noise sampled in p2 left out, int_b's buffer under-loaded.
+     - high
+     - Each term mended and printed (design note 22 of the noise terms).
+     - noise at the four corners.
+     - R3: @NZ@ uVrms.
+   * - RV-3
+     - settle could not resolve 0.1 % at reltol 1e-3, and a slow wave moved its reference.
+     - high
+     - The core clocked by bench sources, a full-scale step, reltol 1e-4 with a 0.1 ns step, a reference checked to stay within 0.01 %; the slow wave is the buffers' cascode-bias tail, now shared between the halves (design notes 18, 19, 21).
+     - The tolerance-halving run below; settle at the four corners.
+     - Halving moved no settle figure by more than 0.0005 %; thd moved @THDH@ dB (pending, thd_tolerance).
+   * - RV-4
+     - Offset came from the small mirrors MN1, MP1 that set the PMOS follower's current.
+     - high
+     - Mirror units at four times the area and half the gm/I; ugb_buf's PMOS follower at L = 0.6 um.
+     - offset, 30 samples; buf --samples 30.
+     - R3: 3 sigma @OFF@ mV; B2: 1.43 / 1.86 mV.
+   * - RV-5
+     - At AVDD 3.6 V every hv inverter sees Vgs = Vds = 3.6 V against the kit's 3.3 V VGS rating.
+     - high
+     - None yet; listed.
+     - make crossings, bench vmax.
+     - X1: 3.75 V at tt (edge overshoot) to 4.09 V at 3.6 V; pending, crossing_vgs_rating.
+   * - RV-6
+     - CI took about 305 core-minutes, thd 18.8 minutes a run and resp at 12.5 MS/s up to 12.6; a busy machine ran thd past signoff's 30-minute limit.
+     - high
+     - The analog core with bench clock sources for thd, offset and resp at 12.5 MS/s; shorter runs (design note 22).
+     - scripts/ci_cost.py on R3.
+     - R3: @CORE@ core-minutes, longest run @LONG@ minutes.
+
+Tolerance-halving run
+---------------------
+
+The settle deck at tt, rerun by ``ngspice -b`` in a copy of its run folder with every tolerance
+halved (reltol 1e-4 to 5e-5, vntol 1 uV to 0.5 uV, abstol 1 pA to 0.5 pA, maximum step 0.1 ns to
+0.05 ns), on the design before the bias sharing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As run
+     - Tolerances halved
+     - Move
+     - Allowed (a tenth of the limit)
+   * - settle_int1
+     - 0.12689 %
+     - 0.12671 %
+     - 0.0002 %
+     - 0.01 %
+   * - settle_int2
+     - 0.33945 %
+     - 0.33903 %
+     - 0.0004 %
+     - 0.01 %
+   * - thd at tt (reltol 1e-3 to 5e-4, abstol and vntol halved, 0.5 ns step)
+     - -64.34 dBc
+     - -66.23 dBc
+     - 1.9 dB
+     - 1 dB (not met; pending, thd_tolerance)
+

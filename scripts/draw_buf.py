@@ -12,7 +12,7 @@ wide-swing cascodes, biased locally from the one reference current at IB:
 - VBPC: the plain NMOS mirror MN3 into the narrow PMOS diode MPB. It depends on IB only.
 - VBNC: MP2, a copy of MPB on VBPC, into the narrow NMOS diode MNB. It depends on VBPC only, so no
   loop of the cascode biases can rest in an all-off state (the first cut fed MP2 from VGP, which
-  needs VBNC: a second, all-off, operating point; see docs/design-notes.md).
+  needs VBNC: a second, all-off, operating point; see doc/design-notes.md).
 - VGP, the PMOS gate line: MN1/MN1c sink k1 IB units from the wide-swing PMOS reference MP1/MP1c.
 - Start-up accelerators (none is needed for a unique operating point; they only make power-up fast):
   - IB kick: CK lifts KN with the supply ramp; MNKI charges the IB line, MNKV lifts VBNC (so that MN0c

@@ -251,3 +251,33 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 
 - Open: int_b misses at every corner, mostly from the tail of note 19, and int_a misses at tt,
   ss_hot and ff_cold. At ss_hot the loops themselves are too slow as well (note 19).
+
+## 22. The noise estimate's terms and loads
+- Seen: the estimate ran the buffers in the isolbox model's false state (note 15), took its noise
+  gains from a charge model without the strays the capacitor units were fitted to (+1.35 dB of
+  peaking against the built filter's +0.50 dB), left out each buffer's noise that a capacitor
+  samples in p2, and loaded int_b's buffer with 6 units whatever the phase.
+- Fix: benches/noise.py sets a nodeset on NS and stops unless NS - IN lies between -1.05 and
+  -0.45 V; the charge model carries the strays and the fitted gain of cunbiq/capacitors.py; each
+  buffer is loaded as in the phase whose noise is frozen (int_a 2.5 units in p1 and 5.1 in p2,
+  int_b 6.8 and 10.3, th 6.6); int_a's p2 noise sampled onto Ce1 and int_b's onto Cb and Ce2 at
+  once are new terms, and every term is printed. With the first-cut buffers this gave 451 uV at tt
+  and 491 at ss_hot (`signoff sim signoff/cunbiq.toml noise --corner C`), against 378 and 529
+  before; with the buffers of note 16, 374, 404, 337 and 349 uV at tt, ss_hot, ss_cold and ff_cold.
+
+## 23. CI within 150 core-minutes
+- Seen: about 305 core-minutes for a whole run (note 12), thd at 18.8 minutes a run, resp at
+  12.5 MS/s at 9.8 minutes at tt (12.6 at its slowest corner).
+- Cause: the logic's 454 kit-cell MOS, which switch at every CLK edge: at 12.5 MS/s a resp run
+  held 20751 time points for 2.8 us. A larger maximum step (5 ns) changed nothing (19834 points,
+  11.8 against 11.4 minutes). The logic in ngspice's digital co-simulation (d_cosim with Icarus,
+  the kit's Verilog cell models) halved the cost of each iteration but doubled the time points
+  (offset at tt: 16990 against 7845) and saved 12% only, so it is not used.
+- Fix: thd, offset and resp at 12.5 MS/s run the analog core clocked at its level shifters by
+  bench sources (benches/core_env.spice), since none of their figures depends on the logic's
+  analog behaviour and both halves share one CK33; resp at 50 MS/s, startup and the planted fault
+  keep the kit cells. thd settles over 24 samples (40 before), offset averages 4 samples after 14,
+  resp takes 24 samples at both speeds, startup 28 samples after a release 100 ns after its ramp.
+  resp at 12.5 MS/s on the core: 2.5 minutes (9.8), figures within 2e-4 of the kit-cell run, and
+  power 4.059 mW against 4.088: the logic's own 0.029 mW is the one thing it leaves out. thd at tt:
+  5.3 minutes (18.8), -61.9 dBc as before. offset: 1.6 minutes a sample (4.1).

@@ -17,10 +17,11 @@ cunbiq resp: impulse response of the whole filter on transistors over 24 samples
 * 24 samples after the impulse: the poles' radius 0.675 leaves 0.675^24 = 8e-5 of the peak
 .param nimp = 24
 .param tend = {timp + (nimp + 3)*ts}
-* At 12.5 MS/s the logic's kit cells, which switch at every CLK edge, would hold a run past 10
-* minutes: there the analog core is clocked by bench sources at its level shifters (core_env.spice),
-* and the power figure leaves out the logic's own (see the README).
-.if (spd > 0.5)
+* The kit-cell logic switches at every CLK edge and would hold a 12.5 MS/s run past 10 minutes, so
+* at 12.5 MS/s and in the 100 MS/s stretch setting the analog core is clocked by bench sources at
+* its level shifters (core_env.spice), and the power figure leaves out the logic's own (see the
+* README). 50 MS/s from the 100 MHz CLK, the setting of power_50 and main_typ, keeps the kit cells.
+.if ((spd > 0.5) || (fclk > 1.5e8))
 .include core_env.spice
 vrun cks_run 0 1
 .else

@@ -29,7 +29,8 @@ wide-swing cascodes, biased locally from the one reference current at IB:
 The drawing runs in signal-flow order: the IB kick, the IB reference, the cascode biases VBPC and
 VBNC, the PMOS reference (VGP), the VGP kick, then the NMOS follower on its sink and the PMOS
 follower under its source. VDD runs along the top and VSS along the bottom; the gate lines VGP,
-VBPC, VBNC and IB run as buses between the device rows.
+VBPC, VBNC and IB run as buses between the device rows. VBPC and VBNC are also ports, so that the
+core can join each buffer's cascode biases to its twin's in the other half.
 """
 
 import sys
@@ -360,10 +361,15 @@ def buf(name, P):
     b.bus(Y_VBPC, vbpc)
     b.bus(Y_VBNC, vbnc)
     b.bus(Y_IB, ib)
-    for y, net in ((Y_VGP, "VGP"), (Y_VBPC, "VBPC"), (Y_VBNC, "VBNC"), (Y_IB, "IB")):
-        b.label((min({Y_VGP: vgp, Y_VBPC: vbpc, Y_VBNC: vbnc, Y_IB: ib}[y]), y), net, left=True)
+    for y, net in ((Y_VGP, "VGP"), (Y_IB, "IB")):
+        b.label((min({Y_VGP: vgp, Y_IB: ib}[y]), y), net, left=True)
+
+    # cascode biases as ports, placed last to follow IB in the .subckt
+    b.port("iopin", "VBPC", (min(vbpc), Y_VBPC))
+    b.port("iopin", "VBNC", (min(vbnc), Y_VBNC))
     s.write(OUT / f"{name}.sch")
-    sym(OUT / f"{name}.sym", ["VDD", "VSS", "IN", "OUT", "IB"], ["inout", "inout", "in", "out", "in"])
+    sym(OUT / f"{name}.sym", ["VDD", "VSS", "IN", "OUT", "IB", "VBPC", "VBNC"],
+        ["inout", "inout", "in", "out", "in", "inout", "inout"])
 
 
 # ---- Bias: IREF (20 uA drawn out of the pin) on a PMOS diode; six outputs of 4 equal 2.5 uA units,

@@ -251,3 +251,30 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 
 - Open: int_b misses at every corner, mostly from the tail of note 19, and int_a misses at tt,
   ss_hot and ff_cold. At ss_hot the loops themselves are too slow as well (note 19).
+
+## 21. Twin buffers share their cascode biases across the halves
+- Seen: the slow tail of note 19 dominated int_b's settling error at every corner (int2_err_pct
+  0.342 % at tt against 0.1 %).
+- Cause: the output step kicks each buffer's VBPC and VBNC through its wide cascodes, and the
+  kick is opposite in half P and half N (note 19).
+- Fix: ugb_buf and ugb_bufb have VBPC and VBNC as two more ports after IB (scripts/draw_buf.py).
+  th, int_a and int_b pass them out as their last two ports, cunbiq_half passes the three pairs
+  out as BPC_TH, BNC_TH, BPC_A, BNC_A, BPC_B and BNC_B, and cunbiq_core joins each of them between
+  the halves. Each pair of twin buffers then shares one VBPC and one VBNC, on which the two kicks
+  cancel. The power does not change. Every bench with one buffer leaves the two pins on their own
+  nets, so the buffer biases them itself as before.
+- Figures (int1_err_pct / int2_err_pct, %, limit 0.1), each from `signoff sim
+  signoff/cunbiq.toml settle --corner C`:
+
+| Corner | Before (note 20) | Biases shared |
+|---|---|---|
+| tt | 0.121 / 0.342 | 0.0055 / 0.0213 |
+| ss_hot | 0.209 / 0.193 | 0.210 / 0.256 |
+| ss_cold | 0.049 / 0.227 | 0.092 / 0.230 |
+| ff_cold | 0.098 / 0.248 | 0.0054 / 0.0072 |
+
+- At the slow corners the tail had the opposite sign to the loop's own slow settling and hid part
+  of it (note 19). With the tail gone, ss_hot and ss_cold show the loop alone, and int_b still
+  misses there (int_a too at ss_hot). The loop's speed at ss is still open.
+- Unchanged: `signoff sim signoff/cunbiq.toml noise --corner tt` gives 373.9 uVrms, and `signoff
+  sim signoff/cunbiq.toml offset --corner tt --samples 0` gives -0.0005 mV.

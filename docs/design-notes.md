@@ -276,5 +276,6 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - At the slow corners the tail had the opposite sign to the loop's own slow settling and hid part
   of it (note 19). With the tail gone, ss_hot and ss_cold show the loop alone, and int_b still
   misses there (int_a too at ss_hot). The loop's speed at ss is still open.
-- Unchanged: `signoff sim signoff/cunbiq.toml noise --corner tt` gives 373.9 uVrms, and `signoff
-  sim signoff/cunbiq.toml offset --corner tt --samples 0` gives -0.0005 mV.
+- Other rows: the noise bench simulates each buffer alone, with the new pins on their own nets,
+  and `signoff sim signoff/cunbiq.toml noise --corner tt` gives 373.9 uVrms. The nominal offset
+  (`signoff sim signoff/cunbiq.toml offset --corner tt --samples 0`) is -0.0005 mV.

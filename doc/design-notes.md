@@ -48,7 +48,7 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   MIM side (1.14 um). Since th, int_a and int_b are drawn, that check is in tests/test_generated.py,
   which also holds every drawn capacitor to its units in cunbiq/capacitors.py.
 
-## 8. The buffers' second cut: start-up at 38-56 ns, not 30 ns (open)
+## 8. The buffers' second cut: start-up at 38-56 ns, not 30 ns (closed: the target is the whole filter's start-up row, 2 us; note 17)
 - Cause of failure 2: the cascode bias loop VBNC -> MN1c -> VGP -> MP2 -> VBNC. Fix: MP2's gate
   moved to VBPC, which comes from IB alone, so no all-off state is left; the leak device is gone.
 - Even without the deadlock the power-up was slow: VGP's gate capacitance (0.9 pF in ugb_buf, about
@@ -58,12 +58,12 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Still open: 30 ns is not reached; the whole-filter benches hold reset for 70 ns after the ramp
   (150 ns at quarter bias), which the start-up row's 2 us easily covers.
 
-## 9. Buffer offset sigma 3.2 / 3.0 mV against 1.0 mV (open)
+## 9. Buffer offset sigma 3.2 / 3.0 mV against 1.0 mV (fixed in note 16)
 - Cause: the mirror and reference devices' mismatch (MN1 and MP1 dominate), not the followers. The
   longer mirrors that would reach 1 mV multiply the gate-line capacitance and undo the start-up fix.
 - Open: a trim, or a bias scheme whose offset does not reach the level shift; listed.
 
-## 10. Settling 0.22% and 0.37% in a 9 ns window (open)
+## 10. Settling 0.22% and 0.37% in a 9 ns window (first attempt; notes 18 to 21 follow)
 - Seen: `settle` at tt: int1_err_pct 0.22, int2_err_pct 0.37 against 0.1. The outputs overshoot by
   about 0.4% and settle with a few ns of tail: tau_buf (0.67 ns, 0.50 ns into their loads) times the
   loop factors (2.0 and 2.6) leaves 1.3-1.4 ns, against about 1 ns that 0.1% in 9 ns needs.
@@ -75,13 +75,13 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   at mos_fs, -20 C; ugb_bufb's gain at VCM + 0.45 V 0.893 at mos_sf, 85 C.
 - Open: the fix waits for `make crossings`; listed.
 
-## 12. CI cost: about three times the 150 core-minute aim (DR-12; open)
+## 12. CI cost: about three times the 150 core-minute aim (fixed in note 23)
 - Cause: about 850 MOS in each whole-filter transient, of which 454 are the logic's kit cells, at
   about 6 us a device evaluation; 1 us of active filter takes 5-13 core-minutes.
 - Done: reltol 1e-3 (from 1e-4) and a 1 ns print step, which roughly halved the time; 24 samples
   of impulse response at 12.5 MS/s instead of 40. Open: the README's table has each bench's cost.
 
-## 13. ugb_buf's operating point has a second solution in mismatch samples (open)
+## 13. ugb_buf's operating point has a second solution in mismatch samples (explained in note 15)
 - Seen: `signoff sim signoff/cunbiq.toml buf --corner tt --samples 30`: in 12 of 30 samples the
   operating point (.op) put ugb_buf's NMOS follower source at 0.49 V instead of about 1.3 V, with a
   level shift near -600 mV; ugb_bufb was normal in all 30. The same sample (9) run as a transient
@@ -91,7 +91,7 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   bench's mismatch figures are (its sigma is quoted from the other 18 samples, and says so).
 - Open: find the second state's cause and remove it; listed (ugb_buf_second_op).
 
-## 14. A 200 ns supply ramp stops ngspice in the isolbox's diode model (open)
+## 14. A 200 ns supply ramp stops ngspice in the isolbox's diode model (fixed in note 17)
 - Seen: `startup` with AVDD, DVDD, IREF and the inputs ramped together over 200 ns stopped at
   111 ns with "Timestep too small", in the p-well to n-well diode (dinner) of th's buffer's isolbox;
   the 10 ns ramp of every other bench runs at all four corners.
@@ -173,6 +173,14 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   with uic, so it starts from every node at zero as a real power-up does. `signoff sim
   signoff/cunbiq.toml startup --corner tt` then gives settle_ns 264.9 (final gain 0.951) in
   8.2 minutes of one core.
+- Seen after: with reset at 1.1 us and 28 samples after it (to keep the run short), the same deck
+  stopped with "timestep too small" in the isolbox's p-well diode (dinner) at 538 ns at tt, and
+  with gmin 10 pS alone at 456 ns at ff_cold. The diode model puts 500 kohm in series with a
+  junction that has no capacitance and a breakdown with nbv = 0.1, so its inner node has nothing
+  to hold it, and whether Newton finds it depends on the corner and on the device order.
+- Fix: startup sets gmin 10 pS (1 pS by default) and rshunt 1 Tohm, which leak under 40 pA at
+  3.6 V. `signoff sim signoff/cunbiq.toml startup --corner tt,ss_hot,ss_cold,ff_cold` then ran at
+  every corner: 264.8, 266.0, 265.5 and 264.2 ns, 5.5 to 5.9 minutes a run.
 
 ## 18. The settle bench could not resolve 0.1 %
 - Seen: `settle` ran at signoff's global reltol 1e-3, which allows about 1.8 mV near 1.8 V, while

@@ -276,6 +276,13 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - At the slow corners the tail had the opposite sign to the loop's own slow settling and hid part
   of it (note 19). With the tail gone, ss_hot and ss_cold show the loop alone, and int_b still
   misses there (int_a too at ss_hot). The loop's speed at ss is still open.
+- Response: `signoff sim signoff/cunbiq.toml resp --corner tt --at spd=0` gives a DC gain of
+  0.9576, gain_1mhz 0.9648, -3 dB at 0.1361 fs, +0.064 dB at fs/10, -24.09 dB at fs/4 and
+  17.76 mW at 50 MS/s. The same run.sp with half N's six bias pins renamed apart, run by `ngspice
+  -b` in a copy of the run folder and measured by benches/post_resp.py, gives 0.9556, 0.9627,
+  0.1366 fs, +0.093 dB, -24.05 dB and 17.76 mW. Sharing the biases moves the gain by 0.2 % and
+  leaves the power as it was. Note 20's 16.12 mW and gain_1mhz of 0.9527 were taken before the
+  buffers' bias branch merged, so they are not the baseline here.
 - Other rows: the noise bench simulates each buffer alone, with the new pins on their own nets,
   and `signoff sim signoff/cunbiq.toml noise --corner tt` gives 373.9 uVrms. The nominal offset
   (`signoff sim signoff/cunbiq.toml offset --corner tt --samples 0`) is -0.0005 mV.

@@ -253,8 +253,9 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   ss_hot and ff_cold. At ss_hot the loops themselves are too slow as well (note 19).
 
 ## 21. Twin buffers share their cascode biases across the halves
-- Seen: the slow tail of note 19 dominated int_b's settling error at every corner (int2_err_pct
-  0.342 % at tt against 0.1 %).
+- Seen: the slow tail of note 19 dominated the settling error. On the design as merged (the
+  buffers' new mirror units included), int1_err_pct / int2_err_pct were 0.461 / 0.324 % at tt
+  against 0.1 %.
 - Cause: the output step kicks each buffer's VBPC and VBNC through its wide cascodes, and the
   kick is opposite in half P and half N (note 19).
 - Fix: ugb_buf and ugb_bufb have VBPC and VBNC as two more ports after IB (scripts/draw_buf.py).
@@ -264,25 +265,28 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   cancel. The power does not change. Every bench with one buffer leaves the two pins on their own
   nets, so the buffer biases them itself as before.
 - Figures (int1_err_pct / int2_err_pct, %, limit 0.1), each from `signoff sim
-  signoff/cunbiq.toml settle --corner C`:
+  signoff/cunbiq.toml settle --corner C`. Note 20's figures were taken before the buffers' new
+  mirror units were merged. The "Split" column is the merged design before this change, run from
+  a working copy whose cunbiq_core gave half N its own six bias nets.
 
-| Corner | Before (note 20) | Biases shared |
-|---|---|---|
-| tt | 0.121 / 0.342 | 0.0055 / 0.0213 |
-| ss_hot | 0.209 / 0.193 | 0.210 / 0.256 |
-| ss_cold | 0.049 / 0.227 | 0.092 / 0.230 |
-| ff_cold | 0.098 / 0.248 | 0.0054 / 0.0072 |
+| Corner | Note 20 | Split | Shared |
+|---|---|---|---|
+| tt | 0.121 / 0.342 | 0.461 / 0.324 | 0.0055 / 0.0213 |
+| ss_hot | 0.209 / 0.193 | 0.351 / 0.127 | 0.210 / 0.256 |
+| ss_cold | 0.049 / 0.227 | 0.348 / 0.096 | 0.092 / 0.230 |
+| ff_cold | 0.098 / 0.248 | 0.349 / 0.261 | 0.0054 / 0.0072 |
 
 - At the slow corners the tail had the opposite sign to the loop's own slow settling and hid part
-  of it (note 19). With the tail gone, ss_hot and ss_cold show the loop alone, and int_b still
-  misses there (int_a too at ss_hot). The loop's speed at ss is still open.
+  of it (note 19). With the tail gone, ss_hot and ss_cold show the loop alone. int_b misses there
+  by more than with the tail (0.256 against 0.127 % at ss_hot), and int_a still misses at ss_hot.
+  The loop's speed at ss is still open.
 - Response: `signoff sim signoff/cunbiq.toml resp --corner tt --at spd=0` gives a DC gain of
   0.9576, gain_1mhz 0.9648, -3 dB at 0.1361 fs, +0.064 dB at fs/10, -24.09 dB at fs/4 and
   17.76 mW at 50 MS/s. The same run.sp with half N's six bias pins renamed apart, run by `ngspice
   -b` in a copy of the run folder and measured by benches/post_resp.py, gives 0.9556, 0.9627,
   0.1366 fs, +0.093 dB, -24.05 dB and 17.76 mW. Sharing the biases moves the gain by 0.2 % and
   leaves the power as it was. Note 20's 16.12 mW and gain_1mhz of 0.9527 were taken before the
-  buffers' bias branch merged, so they are not the baseline here.
+  buffers' new mirror units were merged, so they are not the baseline here.
 - Other rows: the noise bench simulates each buffer alone, with the new pins on their own nets,
   and `signoff sim signoff/cunbiq.toml noise --corner tt` gives 373.9 uVrms. The nominal offset
   (`signoff sim signoff/cunbiq.toml offset --corner tt --samples 0`) is -0.0005 mV.

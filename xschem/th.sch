@@ -49,6 +49,7 @@ N 0 100 400 100 {}
 N 400 100 400 170 {}
 N 400 230 400 260 {}
 N 400 100 880 100 {}
+C {lab_pin.sym} 400 100 0 0 {name=l10 lab=CH}
 
 T {xbuf: 0.4 mA buffer, open loop into
 Ca + Cc + Cd (1.4 pF); offset sigma

@@ -6,7 +6,7 @@ cunbiq settle: both integrators' settling within their transfer phase at 50 MS/s
 .include ../spice/cunbiq_core.spice
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
 .param trel = 80n
-.param kstep = 8
+.param kstep = 5
 .param nstr = 5
 .param tstep = {tcks + kstep*ts + 0.4*ts}
 .param tg1 = {tcks + (kstep+1)*ts + 0.75*ts}

@@ -12,7 +12,7 @@ cunbiq startup: supplies ramp from zero, reset release, and a 0.5 V differential
 .param ts = {spd > 0.5 ? 8/fclk : 2/fclk}
 .param tramp = 1u
 .param trel = {tramp + 100n}
-.param tend = {trel + 28*ts}
+.param tend = {trel + 24*ts}
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 vvcm vcm_s 0 pwl(0 0 {tramp} 1.8)
@@ -38,10 +38,10 @@ xlck ckout 0 cap_cmim w=11.4e-6 l=11.4e-6 m=1
 * buffer's NS near -1.45 V, AVDD's branch current far from zero).
 * The isolbox's p-well diode (kit model dinner: 500 kohm in series, no capacitance at its inner
 * node, a breakdown with nbv = 0.1) stops a slow ramp with "timestep too small" at some corners
-* (ff_cold at 456 ns, and tt with some device orders). 10 pS across every junction (gmin, 1 pS by
-* default) and 1 Tohm from every node to ground (rshunt) carry that inner node; together they leak
-* under 40 pA at 3.6 V.
-.options gmin=1e-11 rshunt=1e12
+* and device orders (ff_cold near 456 ns). 100 pS across every junction (gmin, 1 pS by default)
+* and 10 Gohm from every node to ground (rshunt) carry that inner node; each leaks under 0.4 nA
+* at 3.6 V, against microamps of bias.
+.options gmin=1e-10 rshunt=1e10
 .tran 1n {tend} uic
 .control
 save v(outp) v(outn) v(ckout) v(inp) v(inn)

@@ -9,7 +9,7 @@ cunbiq thd: coherent fs/64 sine, 1 Vpp differential out, one whole period after 
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
 .param trel = {spd > 0.5 ? 160n : 80n}
 .param fsig = {1/(64*ts)}
-.param tsig = {trel + 4*ts}
+.param tsig = {trel + 3*ts}
 .param tend = {tsig + 90*ts}
 .include core_env.spice
 vrun cks_run 0 1

@@ -178,9 +178,12 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   with gmin 10 pS alone at 456 ns at ff_cold. The diode model puts 500 kohm in series with a
   junction that has no capacitance and a breakdown with nbv = 0.1, so its inner node has nothing
   to hold it, and whether Newton finds it depends on the corner and on the device order.
-- Fix: startup sets gmin 10 pS (1 pS by default) and rshunt 1 Tohm, which leak under 40 pA at
-  3.6 V. `signoff sim signoff/cunbiq.toml startup --corner tt,ss_hot,ss_cold,ff_cold` then ran at
-  every corner: 264.8, 266.0, 265.5 and 264.2 ns, 5.5 to 5.9 minutes a run.
+- Fix: startup sets gmin 100 pS (1 pS by default) and rshunt 10 Gohm, each leaking under 0.4 nA
+  at 3.6 V against microamps of bias. gmin 10 pS with rshunt 1 Tohm had run at every corner until
+  the bias sharing of note 21 changed the netlist, and then stopped at ff_cold again (455 ns);
+  method=trap stopped too, while a 0.2 ns maximum step or reltol 1e-4 got past it at a higher cost.
+  `signoff sim signoff/cunbiq.toml startup --corner tt,ss_hot,ss_cold,ff_cold` then ran at every
+  corner: 267.0, 269.1, 267.7 and 265.8 ns, about 5 minutes a run.
 
 ## 18. The settle bench could not resolve 0.1 %
 - Seen: `settle` ran at signoff's global reltol 1e-3, which allows about 1.8 mV near 1.8 V, while
@@ -202,7 +205,7 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Cost: 2 to 3.5 minutes and 11,800 time points a run at tt on one core of a busy machine, without
   the logic's 454 MOS.
 
-## 19. A slow tail from the buffers' cascode bias (open)
+## 19. A slow tail from the buffers' cascode bias (fixed in note 21)
 - Seen: after each large step both integrator outputs keep moving for about 40 ns (60 ns at
   ss_hot), by 0.1-0.4 % of the step, long after the loop itself has settled. At tt the tail is
   0.34 % of int_b's step and 0.11-0.13 % of int_a's at the nominal end of the phase.
@@ -298,6 +301,13 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Other rows: the noise bench simulates each buffer alone, with the new pins on their own nets,
   and `signoff sim signoff/cunbiq.toml noise --corner tt` gives 373.9 uVrms. The nominal offset
   (`signoff sim signoff/cunbiq.toml offset --corner tt --samples 0`) is -0.0005 mV.
+
+- Offset after: the whole sign-off on this design gave 3 sigma about the mean of -15.23 / +14.33 mV
+  over the 30 samples at tt (sigma 4.93 mV), against 10.9 mV (sigma 3.63) before the sharing. The
+  spread of 29 samples stays between -9.5 and +8.7 mV, and sample 12 alone moved to +15.6 mV.
+  A likely cause, not yet checked by a run: with shared cascode gates, each buffer's mirror Vds
+  depends on its twin's bias devices as well as its own. The buffers' own sigmas (note 16) predict
+  13.3 mV, so the row was marginal before and misses now. It stays pending with its three attempts (notes 9, 16 and this one).
 
 ## 22. The noise estimate's terms and loads
 - Seen: the estimate ran the buffers in the isolbox model's false state (note 15), took its noise

@@ -31,13 +31,13 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - high
      - int_a integrates +Ca.Vh - Cb.OUT; int_b +Ce1.V1 - Ce2.OUT + Cd.Vh, Cc unswitched.
      - pytest tests/test_charge.py (eq. 3.42 to 1e-3, the crossed-Cb slip caught); resp prints a signed DC gain; the planted fault cb_plates_crossed.
-     - R3: DC gain @GDC@ at tt, main_typ met; the fault is caught by main_typ.
+     - R3: DC gain +0.958 at tt, main_typ met; the fault is caught by main_typ.
    * - DR-2
      - Settling ignored the loop factor 1/(1 - A.beta) of a capacitor across a buffer (int_b 2.8, int_a 2.0).
      - high
      - Each buffer sized from its own loop factor and load; later p1 longer than p2, int_a's output-side switches big, and twin buffers sharing their cascode bias (design notes 20, 21).
      - settle at the four corners; noise prints the loop factors.
-     - R3: settle_int1 @S1@, settle_int2 @S2@: missed, pending with three recorded attempts; loop factors 2.29 and 2.97 at tt.
+     - R3: settle_int1 0.0057 % at tt, 0.214 at ss_hot, 0.092 at ss_cold, 0.0053 at ff_cold, settle_int2 0.021, 0.246, 0.214 and 0.0072 %: missed, pending with three recorded attempts; loop factors 2.29 and 2.97 at tt.
    * - DR-3
      - CKOUT was CKS, ahead of lshift and ncgen: the ADC sampled OUT 1-3 ns before p1 ended.
      - high
@@ -55,7 +55,7 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - high
      - int_a's buffer at sigma 1.0-1.6 mV: mirror units of four times the area, ugb_buf's PMOS follower at L = 0.6 um (design note 16).
      - offset (30 fixed-seed samples at tt, 3 sigma); buf --samples 30.
-     - R3: 3 sigma @OFF@ mV (limit 15); B2: 1.43 and 1.86 mV sigma.
+     - R3: 3 sigma -15.23 / +14.33 mV (limit 15); B2: 1.43 and 1.86 mV sigma.
    * - DR-6
      - A non-overlap gap of 0.5-1.0 ns at every corner cannot hold; a delay-set gap grows 2.4x to ss_hot.
      - medium
@@ -67,7 +67,7 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - high
      - ncgen costed from the switch list, asymmetric switch sizing.
      - resp prints power at both speeds; clkgen prints ncgen's power.
-     - R3: power_50 @P50@ mW, power_12 @P12@ mW at tt.
+     - R3: power_50 17.76 mW, power_12 4.52 (the logic left out) mW at tt.
    * - DR-8
      - The level shifter's worst crossing (mos_sf, AVDD 3.6 V, DVDD 1.08 V, -20 C) was in no run.
      - medium
@@ -79,7 +79,7 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - medium
      - Those benches run with presets off and a bench-only 1 Gohm DC path at X1, X2.
      - loop at every corner, both bias settings.
-     - R3: peaking at most @PK@ dB.
+     - R3: peaking at most 0.005 dB.
    * - DR-10
      - At AVDD 3.6 V the hv devices carry 3.6 V, and no bench looked.
      - high
@@ -91,13 +91,13 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - high
      - Every term in benches/noise.py (see also RV-2).
      - noise at every corner, every term printed.
-     - R3: @NZ@ uVrms at tt, ss_hot, ss_cold, ff_cold (limit 500).
+     - R3: 374, 404, 337 and 349 uVrms at tt, ss_hot, ss_cold, ff_cold (limit 500).
    * - DR-12
      - CI time of 300-700 core-minutes against 120 minutes on two cores.
      - high
-     - Short benches, the core without the logic where no figure depends on it (design note 22).
+     - Short benches, the core without the logic where no figure depends on it (design note 23).
      - scripts/ci_cost.py on R3's logs; the README's table.
-     - R3: @CORE@ core-minutes, longest run @LONG@ minutes.
+     - R3: 143.4 core-minutes, longest run 8.5 minutes.
 
 Second review of the plan
 -------------------------
@@ -129,7 +129,7 @@ Second review of the plan
      - high
      - startup applies 0.5 V differential and refuses a final gain outside 0.943 +-0.03.
      - startup at the four corners.
-     - R3: @SU@ ns (limit 2000).
+     - R3: 265.8 to 269.1 ns (limit 2000).
 
 Review of the first cut
 -----------------------
@@ -151,25 +151,25 @@ Found by reading the landed netlists and benches and running short benches at tt
      - high
      - A nodeset on NS and a guard (NS - IN, supply current) in buf, loop, strays and noise; startup ramps over 1 us from all nodes at zero, with gmin 10 pS and rshunt 1 Tohm carrying the diode's inner node (design notes 15, 17).
      - buf --samples 30 with the guard; startup at the four corners.
-     - B2: all 30 samples biased; R3: startup @SU@ ns.
+     - B2: all 30 samples biased; R3: startup 265.8 to 269.1 ns.
    * - RV-2
      - The noise estimate could be 100 uV off: the false operating point, a charge model without the fitted strays, the buffers' noise sampled in p2 left out, int_b's buffer under-loaded.
      - high
-     - Each term mended and printed (design note 22 of the noise terms).
+     - Each term mended and printed (design note 22).
      - noise at the four corners.
-     - R3: @NZ@ uVrms.
+     - R3: 374, 404, 337 and 349 uVrms.
    * - RV-3
      - settle could not resolve 0.1 % at reltol 1e-3, and a slow wave moved its reference.
      - high
      - The core clocked by bench sources, a full-scale step, reltol 1e-4 with a 0.1 ns step, a reference checked to stay within 0.01 %; the slow wave is the buffers' cascode-bias tail, now shared between the halves (design notes 18, 19, 21).
      - The tolerance-halving run below; settle at the four corners.
-     - Halving moved no settle figure by more than 0.0005 %; thd moved @THDH@ dB (pending, thd_tolerance).
+     - Halving moved no settle figure by more than 0.0005 %; thd moved 0.09 dB with reltol halved, 1.9 dB on the earlier design with every tolerance halved (pending, thd_tolerance).
    * - RV-4
      - Offset came from the small mirrors MN1, MP1 that set the PMOS follower's current.
      - high
      - Mirror units at four times the area and half the gm/I; ugb_buf's PMOS follower at L = 0.6 um.
      - offset, 30 samples; buf --samples 30.
-     - R3: 3 sigma @OFF@ mV; B2: 1.43 / 1.86 mV.
+     - R3: 3 sigma -15.23 / +14.33 mV; B2: 1.43 / 1.86 mV.
    * - RV-5
      - At AVDD 3.6 V every hv inverter sees Vgs = Vds = 3.6 V against the kit's 3.3 V VGS rating.
      - high
@@ -179,9 +179,9 @@ Found by reading the landed netlists and benches and running short benches at tt
    * - RV-6
      - CI took about 305 core-minutes, thd 18.8 minutes a run and resp at 12.5 MS/s up to 12.6; a busy machine ran thd past signoff's 30-minute limit.
      - high
-     - The analog core with bench clock sources for thd, offset and resp at 12.5 MS/s; shorter runs (design note 22).
+     - The analog core with bench clock sources for thd, offset and resp at 12.5 MS/s; shorter runs (design note 23).
      - scripts/ci_cost.py on R3.
-     - R3: @CORE@ core-minutes, longest run @LONG@ minutes.
+     - R3: 143.4 core-minutes, longest run 8.5 minutes.
 
 Tolerance-halving run
 ---------------------
@@ -208,9 +208,14 @@ halved (reltol 1e-4 to 5e-5, vntol 1 uV to 0.5 uV, abstol 1 pA to 0.5 pA, maximu
      - 0.33903 %
      - 0.0004 %
      - 0.01 %
-   * - thd at tt (reltol 1e-3 to 5e-4, abstol and vntol halved, 0.5 ns step)
+   * - thd at tt, design before note 20 (reltol 1e-3 to 5e-4, abstol and vntol halved, 0.5 ns step)
      - -64.34 dBc
      - -66.23 dBc
      - 1.9 dB
      - 1 dB (not met; pending, thd_tolerance)
+   * - thd at tt, this design (reltol 1e-3 to 5e-4; a further halving to 2.5e-4 gives -61.79)
+     - -60.97 dBc
+     - -61.06 dBc
+     - 0.09 dB
+     - 1 dB
 

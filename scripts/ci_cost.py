@@ -15,8 +15,16 @@ def runs(folder):
         log = cmd.with_suffix("")
         if not log.exists():
             raise SystemExit(f"ci_cost: {cmd} has no {log.name}: a run did not finish")
+        # a fault's whole run wraps the bench runs logged below it: count those once
+        if cmd.name == "run.log.cmd" and any((cmd.parent / "run").rglob("*.log.cmd")):
+            continue
         parts = cmd.relative_to(folder).parts
-        group = parts[1] if parts[0] == "spec" and len(parts) > 2 else "/".join(parts[:-2]) or parts[0]
+        if parts[0] == "spec" and len(parts) > 2:
+            group = parts[1]
+        elif parts[0] == "faults" and len(parts) > 2:
+            group = f"fault {parts[1]}"
+        else:
+            group = "/".join(parts[:-1]) or parts[0]
         yield group, log.stat().st_mtime - cmd.stat().st_mtime, cmd.parent
 
 
@@ -31,7 +39,7 @@ def main():
     if not table:
         raise SystemExit("ci_cost: no run logs found")
     total = 0.0
-    print("| Configuration | Bench | Runs | Core-minutes | Longest run (min) |")
+    print("| Configuration | Bench | Logged steps (runs and post scripts) | Core-minutes | Longest step (min) |")
     print("|---|---|---|---|---|")
     for (cfg, group), items in sorted(table.items()):
         minutes = sum(s for s, _ in items) / 60

@@ -8,8 +8,8 @@ follower) in place of op-amps. It realises
     H(z) = (0.1596 z^2 + 0.0695 z + 0.1596) / (z^2 - 1.043 z + 0.455)
 
 flat to fs/10 at 50 MS/s, -3 dB at 0.136 fs, with SPD selecting 50 MS/s (low) or 12.5 MS/s (high,
-same capacitors, a quarter of the bias). Status: first cut on transistors, whole filter at
-typical; nothing is drawn yet; the figures below are from the schematic.
+same capacitors, a quarter of the bias). Status: second cut on transistors, every block as a
+schematic; nothing is drawn yet, so every figure below is from the schematic.
 
 ```
                 +------------- Cc, Cd: Vh into X2 --------------+
@@ -18,7 +18,9 @@ typical; nothing is drawn yet; the figures below are from the schematic.
                          ^                                                           |   0.5 pF
                          +---------------- Cb: OUT into X1 --------------------------+
  INN --[th]-- the same half, mirrored -----------------------------------------------+--> OUTN
- each half has its own [ncgen]: CK33 -> p1, p2, advanced p1a, p2a, their complements, and P1D
+ each half has its own [ncgen]: CK33 -> p1, p2, advanced p1a, p2a, their complements, and P1D;
+ p1 (transfer) is about 2 ns longer than p2 (sampling); twin buffers of the two halves share
+ their cascode bias
 
  DVDD 1.2 V:  CLK, RST_N, SPD --> [clkctl] --CKS, SPDB, PRST--> [lshift] x3 --> CK33, SPDQ, PRSTQ
  AVDD 3.3 V:  ncgen(P).P1D --> [dshift] --> CKOUT (DVDD): OUT is valid at its falling edge
@@ -28,72 +30,89 @@ typical; nothing is drawn yet; the figures below are from the schematic.
 
 ## Results
 
-All figures are from the **schematic** (the xschem netlists with estimated wire loads, the logic as
-its Yosys netlist of kit cells), whole filter on transistors unless a block is named. Runs:
-**R1** = `signoff run signoff/cunbiq.toml` on commit 3a035f6 (a clean clone, `bash .ci/run`), corners
-tt / ss_hot / ss_cold / ff_cold as the limits file defines them; **S1** = `signoff sim
-signoff/cunbiq.toml startup --corner C` at each corner, after the start-up bench's ramp was made
-10 ns (R1's 200 ns ramp stopped ngspice: design note 14); **B1** = `signoff sim
-signoff/cunbiq.toml buf --corner tt` and `... --samples 30` (block bench). The same whole run on
-commit 9af2575 (R2, `bash .ci/run` in a clean clone, 46 minutes for `make test`) gave the same
-figures, and the start-up row as S1, and ended **SIGNOFF OPEN** with the planted fault caught.
-Nothing here is from an extracted layout or from the model: neither exists yet.
+All figures are from the **schematic**: the xschem netlists with estimated wire loads, the logic as
+its Yosys netlist of kit cells where a bench includes it. None is from an extracted layout or from
+the model, since neither exists yet. The runs:
+
+- **R3**: `signoff run signoff/cunbiq.toml` in a clean clone of commit 25492a7 (`bash .ci/run`, 8 cores),
+  at the corners of the limits file (tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -20 C;
+  ff_cold: ff, 3.6 V, -20 C). Its verdict: SIGNOFF OPEN, with every failure on signoff/pending.
+- **B2**: `signoff sim signoff/cunbiq.toml buf --corner tt` and `... --samples 30` (block bench).
+- **X1**: `make crossings`, whose figures are in doc/results/crossings.md; **C1** and **M1**:
+  `make corners` and `make mc` (doc/results/corners.md, doc/results/mc.md).
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB, 50 MS/s (main_typ, cutoff) | 0.1224-0.1496 fs | 0.1361 (6.81 MHz) | 0.1335 | 0.1348 | 0.1355 | R1 resp | met |
-| -3 dB, 12.5 MS/s (cutoff) | 0.1224-0.1496 fs | 0.1362 | 0.1355 | 0.1358 | 0.1357 | R1 resp | met |
-| gain at 1 MHz, 50 MS/s (gain_1mhz) | 0.92-0.98 | 0.9495 | 0.9409 | 0.9426 | 0.9467 | R1 resp | met |
-| gain at fs/10 - DC, 50 MS/s (flat_fs10) | +-0.5 dB | +0.022 dB | -0.093 | -0.005 | -0.071 | R1 resp | met |
-| gain at fs/10 - DC, 12.5 MS/s (flat_fs10) | +-0.5 dB | +0.033 dB | +0.044 | +0.068 | -0.053 | R1 resp | met |
-| gain at fs/4 - DC, both speeds (stopband) | <= -20 dB | -24.0 / -23.7 | -25.4 / -24.4 | -25.1 / -24.4 | -23.6 / -23.3 | R1 resp | met |
-| THD, 1 Vpp diff., fs/64 (thd; thd_60 stretch) | <= -50 dBc | -61.8 | -69.4 | -62.4 | -65.3 | R1 thd | met |
-| int_a settling in its phase (settle_int1) | <= 0.1 % | 0.22 % | 2.01 % | 0.67 % | 0.17 % | R1 settle | **missed**, pending |
-| int_b settling in its phase (settle_int2) | <= 0.1 % | 0.37 % | 2.95 % | 1.47 % | 0.38 % | R1 settle | **missed**, pending |
-| offset, 3 sigma of 30 samples (offset) | +-15 mV | 29.6 mV (sigma 9.87, mean -1.13) | | | | R1 offset | **missed**, pending |
-| noise estimate, diff., Nyquist band (noise) | <= 500 uVrms | 378 | 529 | 441 | 449 | R1 noise | **missed at ss_hot**, pending |
-| power, 50 MS/s (power_50) | <= 20 mW | 15.9 mW | (14.1) | (14.0) | (17.9) | R1 resp | met |
-| power, 12.5 MS/s (power_12) | <= 6 mW | 4.09 mW | (3.62) | (3.60) | (4.61) | R1 resp | met |
-| loop peaking, both bias settings (loop_peaking) | <= 1 dB | 0.016 / 0.011 dB | 0.012 / 0.011 | 0.014 / 0.009 | 0.017 / 0.011 | R1 loop | met |
-| start-up to 1% of DC gain x 0.5 V (startup) | <= 2000 ns | 264.9 ns (gain 0.943) | 266.0 (0.936) | 265.5 (0.938) | 264.2 (0.942) | S1 startup | met |
+| -3 dB, 50 MS/s (main_typ, cutoff) | 0.1224-0.1496 fs | 0.1361 | 0.1351 | 0.1358 | 0.1358 | R3 | met |
+| -3 dB, 12.5 MS/s (cutoff) | 0.1224-0.1496 fs | 0.1366 | 0.1361 | 0.1362 | 0.1365 | R3 | met |
+| gain at 1 MHz, 50 MS/s (gain_1mhz) | 0.92-0.98 | 0.9648 | 0.9457 | 0.9550 | 0.9604 | R3 | met |
+| gain at fs/10 less DC, 50 MS/s (flat_fs10) | +-0.5 dB | 0.0642 | 0.0362 | 0.0999 | -0.0159 | R3 | met |
+| gain at fs/10 less DC, 12.5 MS/s (flat_fs10) | +-0.5 dB | 0.0960 | 0.1086 | 0.1233 | 0.0362 | R3 | met |
+| gain at fs/4 less DC, 50 MS/s (stopband) | <= -20 dB | -24.1 | -25.9 | -25.2 | -23.6 | R3 | met |
+| gain at fs/4 less DC, 12.5 MS/s (stopband) | <= -20 dB | -23.7 | -24.5 | -24.5 | -23.2 | R3 | met |
+| THD, 1 Vpp diff., fs/64 (thd) | <= -50 dBc | -60.9 | -69.9 | -63.3 | -64.1 | R3 | met |
+| int_a settling in its phase (settle_int1) | <= 0.1 % | 0.00574 | 0.214 | 0.0916 | 0.00534 | R3 | **missed**, pending |
+| int_b settling in its phase (settle_int2) | <= 0.1 % | 0.021 | 0.246 | 0.214 | 0.00724 | R3 | **missed**, pending |
+| offset, 30 samples at tt (offset) | +-15 mV | -15.23 / +14.33 mV (3 sigma about the mean) | | | | R3 | **missed**, pending |
+| noise estimate, diff., Nyquist band (noise) | <= 500 uVrms | 373.9 | 403.6 | 337.1 | 349.0 | R3 | met |
+| power, 50 MS/s (power_50) | <= 20 mW | 17.76 mW | (15.72) | (15.68) | (19.97) | R3 | met |
+| power, 12.5 MS/s, logic left out (power_12) | <= 6 mW | 4.52 mW | (4.01) | (3.99) | (5.07) | R3 | met |
+| loop peaking, both bias settings (loop_peaking) | <= 1 dB | 0.004 | 0.003 | 0.004 | 0.005 | R3 | met |
+| start-up to 1% after reset, 1 us ramp (startup) | <= 2000 ns | 267.0 | 269.1 | 267.7 | 265.8 | R3 | met |
 | model magnitude at fs/10 (model_agree) | +-0.3 dB | | | | | | not built, pending |
 
-DC gain at tt 0.9425 (0.9434 the target), 0.9705 at 12.5 MS/s. The noise figure is an **estimate**
-(ngspice has no periodic noise analysis): .noise of each loaded buffer through its integrating loop
-plus sampled kT/C of each switched capacitor, each through the charge model (benches/noise.py,
-which prints every contribution). Power is AVDD and DVDD together, over whole periods.
+Values in parentheses are not judged at that corner. What is open: settling at ss_hot and ss_cold,
+where the loops' own time constants are too slow once the bias tail is gone (design notes 19 to
+21); offset, whose 3 sigma sits at the limit (design note 21); the buffers' level shift over
+corners and at the mos_sf / mos_fs crossings; the hv devices' gate voltage at AVDD 3.6 V. Each is a
+row of signoff/pending with its figures.
 
-The buffers (DR-2, DR-5), as simulated at tt:
+Which benches include what: resp at 50 MS/s, startup and the planted fault run the logic as kit
+cells. thd, offset, settle and resp at 12.5 MS/s run the analog core alone, with CKS, SPDB and PRST
+from bench sources at the level shifters' DVDD inputs (benches/core_env.spice), because none of
+their figures depends on the logic's analog behaviour and both halves share one CK33. So power at
+12.5 MS/s leaves out the logic's own, which was 0.029 mW at tt (4.088 mW with the kit cells, 4.059
+without, before the bias sharing).
 
-| Buffer | Used in | Supply current | Gain | Output-follower gm | -3 dB into its load | Loop factor 1/(1-A.beta) | Offset sigma (level shift) |
+The noise figure is an **estimate** (ngspice has no periodic noise analysis): .noise of each
+loaded buffer and sampled kT/C of each switched capacitor, each through the charge model with the
+fitted strays. benches/noise.py prints every term, the buffers' guard figures and the loop factors.
+Power is AVDD and DVDD together, over whole periods.
+
+The buffers (B2, at tt):
+
+| Buffer | Used in | Supply current | Gain | Output gm | -3 dB into its load | Loop factor 1/(1-A.beta) | Level-shift sigma (mean), 30 samples |
 |---|---|---|---|---|---|---|---|
-| ugb_buf | th, int_a | 0.40 mA | 0.983 | 3.23 mS | 237 MHz into 1.5 pF | int_a: 2.11 | 3.19 mV (18 of 30 samples; see below) |
-| ugb_bufb | int_b | 1.14 mA | 0.983 | 9.35 mS | 321 MHz into 2.5 pF | int_b: 2.65 | 3.01 mV (30 samples) |
+| ugb_buf | th, int_a | 0.497 mA | 0.987 | 3.36 mS | 239 MHz into 1.5 pF | int_a: 2.29 | 1.43 mV (-4.3 mV) |
+| ugb_bufb | int_b | 1.194 mA | 0.983 | 9.33 mS | 322 MHz into 2.5 pF | int_b: 2.97 | 1.86 mV (-0.4 mV) |
 
-Gain, gm, bandwidth and sigma from B1; loop factors from R1's noise bench at tt (A from .ac of the
-loaded buffer, beta from the capacitor units). In 12 of B1's 30 samples ugb_buf's operating point
-took a second state (follower source at 0.49 V, level shift near -600 mV) that the same sample
-started from a supply ramp does not reach; those 12 are left out of its sigma, and the case is
-listed (docs/design-notes.md, note 13). Both sigmas are three times the architecture's 1.0 mV
-budget for int_a's buffer, which is why the offset row misses.
+The loop factors come from R3's noise bench at tt (A from .ac of the loaded buffer, beta from the
+capacitor units and fitted strays). Every bench that starts from an operating point sets a nodeset
+on each buffer's follower source and stops if it sits outside the biased state, because the kit's
+isolbox diode model has a false DC solution there (design note 15).
 
-CI cost per bench, from the start and end times of each run's logs in R1 (S1 for startup); each run
-takes one core, and R1 ran on 8 (DR-12 aims at 150 core-minutes in all):
+## CI cost
 
-| Bench | Runs | Core-minutes | Longest run |
-|---|---|---|---|
-| resp (40 samples at 50 MS/s, 24 at 12.5 MS/s, and the 100 MS/s stretch row) | 12 | 99 | 12.6 min |
-| thd (40 samples of settling, then one fs/64 period) | 4 | 61 | 18.8 min |
-| offset (30 mismatch samples at tt) | 30 | 108 | 4.1 min |
-| startup | 4 | 23 | 7.2 min |
-| settle | 4 | 5 | 1.7 min |
-| loop, noise (.ac, .noise) | 8, 4 | under 1 | |
-| the planted fault (main_typ at tt, faulty copy) | 1 | about 6 | 5.8 min (R2) |
-| **all** | | **about 305** | R1's sign-off took 41 minutes of wall time for the rows, plus the fault |
+Core-minutes per bench of R3, from the start and end times of each run's logs
+(`python3 scripts/ci_cost.py build/signoff/cunbiq`); each run takes one core:
 
-That is about twice DR-12's aim: each whole-filter transient holds about 850 MOS, 454 of them the
-logic's kit cells (design note 12); it is listed.
+| Configuration | Bench | Logged steps (runs and post scripts) | Core-minutes | Longest step (min) |
+|---|---|---|---|---|
+| cunbiq | fault cb_plates_crossed | 4 | 6.3 | 6.3 |
+| cunbiq | loop | 8 | 0.2 | 0.0 |
+| cunbiq | noise | 4 | 0.3 | 0.1 |
+| cunbiq | offset | 60 | 39.7 | 1.7 |
+| cunbiq | resp | 24 | 44.5 | 6.7 |
+| cunbiq | settle | 8 | 7.9 | 2.5 |
+| cunbiq | startup | 8 | 17.9 | 4.9 |
+| cunbiq | thd | 8 | 26.7 | 8.5 |
+| all | | 124 | 143.4 | |
 
+`make test` took 1510 s of wall time in R3 on an 8-core machine, of which the sign-off's rows took
+1121 s and the planted fault 381 s; pytest and the isolbox test cell take seconds. No run took
+more than 10 minutes. The logic's kit cells cost about half of each whole-filter run and the
+points it adds at every CLK edge (design note 23), which is why only resp at 50 MS/s, startup and
+the planted fault keep them.
 
 ## Set-up and test
 
@@ -109,18 +128,27 @@ reader; `make extract-iso`: the isolbox test cell) and then `signoff run` whole 
 configuration in signoff/. **`signoff` is a tool this project needs**: it is the project's
 sign-off, installed on the machine, and it judges what the project builds. Its last line is the
 verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
-signoff/pending, which CI prints; this first cut ends OPEN.
+signoff/pending, which CI prints; this cut ends OPEN.
+
+Outside CI, `make crossings` runs each block's shortest bench once at the crossings that the
+specification's ranges allow (signoff/crossings/crossings.toml): MOS ss cold and ff hot at 3.0 V,
+ff with wcs passives and ss with bcs passives, mos_sf and mos_fs at 3.0 V hot and cold, lshift and
+ncgen at mos_sf and mos_ss with AVDD 3.6 V, DVDD 1.08 V, -20 C, and every MOS terminal voltage at
+3.6 V (bench vmax). `make corners` gives the four figures of `make typ` at the four corners and
+`make mc` over 30 fixed-seed mismatch samples at tt. Each writes its summary under doc/results/,
+failures included.
 
 ## What is where
 
 | Path | What |
 |---|---|
-| xschem/*.sch | leaf cells: ugb_buf, ugb_bufb, bias, th, int_a, int_b, ncgen, lshift, dshift. th, int_a and int_b are drawn, with each size's reason beside its device, and tests/test_generated.py holds their netlists to tests/cases/sc_cells/; the others say which script draws them (scripts/draw_buf.py, draw_clk.py) from their size tables |
-| spice/cunbiq_half.spice, spice/cunbiq.spice | the levels above, hand-written SPICE; spice/wl/ the estimated wire loads (kit cparasitic), one file a leaf |
+| xschem/*.sch | leaf cells: ugb_buf, ugb_bufb, bias, th, int_a, int_b, ncgen, lshift, dshift. The buffers, th, int_a and int_b are drawn, with each size's reason beside its device (tests/test_generated.py holds th, int_a and int_b to the netlists in tests/cases/sc_cells/); bias and the clock chains say which script types them out (scripts/draw_buf.py, draw_clk.py) |
+| spice/cunbiq_half.spice, spice/cunbiq_core.spice, spice/cunbiq.spice | the levels above, hand-written SPICE (cunbiq_core is everything below the logic); spice/wl/ the estimated wire loads (kit cparasitic), one file a leaf |
 | rtl/clkctl.sv, mk/clkctl.mk, scripts/clkctl_spice.py | the clock and mode logic, synthesised by Yosys to kit cells and turned into SPICE (build/clkctl/) |
 | cunbiq/charge.py, cunbiq/capacitors.py | the charge/phase equations of both integrators (the seed of the model) and the capacitor units with their refit |
 | cunbiq/measure.py, cunbiq/rawfile.py | the measurements of the benches (sampling at CKOUT, impulse-response figures, THD, settling, worst-of) and the raw-file reader |
-| benches/ | ngspice decks and their post scripts; benches/noise.py is a command bench |
-| signoff/ | cunbiq.toml (the configuration), cunbiq.limits.toml (the locked limits), pending |
+| benches/ | ngspice decks and their post scripts; benches/noise.py is a command bench; top_env.spice and core_env.spice the surroundings of the whole filter and of the core |
+| signoff/ | cunbiq.toml (the configuration), cunbiq.limits.toml and int_a.limits.toml (the locked limits), pending; crossings/ the configuration of `make crossings` |
+| mk/results.mk, scripts/results.py, doc/results/ | `make crossings`, `make corners`, `make mc` and their committed summaries |
 | tests/ | pytest; tests/cases/ inputs the project wrote; tests/faults/ planted faults; tests/extract/ the isolbox test cell |
-| docs/ | review.md (the review table), design-notes.md (design failures, cause and fix); doc/design_review.rst (the second review's cases) |
+| doc/ | design_review.rst (every case found in the plan and the built circuit, with its test or run), design-notes.md (design failures, cause and fix) |

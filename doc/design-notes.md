@@ -337,4 +337,9 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   resp takes 24 samples at both speeds, startup 28 samples after a release 100 ns after its ramp.
   resp at 12.5 MS/s on the core: 2.5 minutes (9.8), figures within 2e-4 of the kit-cell run, and
   power 4.059 mW against 4.088: the logic's own 0.029 mW is the one thing it leaves out. thd at tt:
-  5.3 minutes (18.8), -61.9 dBc as before. offset: 1.6 minutes a sample (4.1).
+  5.3 minutes (18.8), -61.9 dBc as before. offset: 1.6 minutes a sample (4.1). The 100 MS/s
+  stretch setting of resp runs on the core as well; settle steps after 5 periods and startup takes
+  24 samples after its release.
+- After: the whole sign-off of a clean clone (run R3 of the README) took 143.4 core-minutes, the
+  longest run 8.5 minutes (thd at ss_cold), and `make test` 1510 s on 8 cores
+  (`python3 scripts/ci_cost.py build/signoff/cunbiq` gives the table per bench).

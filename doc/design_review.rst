@@ -49,7 +49,7 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - high
      - NMOS follower in an isolbox, VCM at 1.80 V, input range VCM +-0.45 V.
      - buf prints the gain at VCM +-0.45 V; make crossings judges it; tests/extract for the isolbox.
-     - X1: at least 0.979 at VCM - 0.45 V everywhere; at VCM + 0.45 V ugb_bufb 0.893 at mos_sf, 85 C (pending, buffer_level_shift); isolbox extraction is a 'tool:' row.
+     - X1: 0.983 or more at VCM +-0.45 V at every crossing (the first cut's 0.893 at mos_sf, 85 C is gone); isolbox extraction is a 'tool:' row.
    * - DR-5
      - The offset budget took every buffer at gain 1 to OUT; int_a's buffer reaches OUT x1.94.
      - high
@@ -73,7 +73,7 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - medium
      - lshift sized at that point.
      - make crossings: clkgen at mos_sf and mos_ss with 3.6 / 1.08 V, -20 C.
-     - X1: duty error -0.066 to +0.080 ns; delay 0.51-0.97 ns against a 0.1 ns budget if read literally (pending, lshift_delay).
+     - X1: duty error -0.066 to +0.075 ns; delay 0.51-0.96 ns against a 0.1 ns budget if read literally (pending, lshift_delay).
    * - DR-9
      - loop and noise need an operating point, and the presets were X's only DC path.
      - medium
@@ -85,7 +85,7 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - high
      - None yet: the hv inverters of ncgen, lshift and dshift see the whole supply by construction.
      - make crossings, bench vmax: the highest terminal voltages of every MOS at 3.6 V.
-     - X1: up to 4.09 V gate to drain in lshift and 4.00 V in ncgen against the 3.3 V VGS rating; pending, crossing_vgs_rating.
+     - X1: up to 4.14 V gate to drain or source at 3.6 V (lshift, ncgen) against the 3.3 V VGS rating; pending, crossing_vgs_rating.
    * - DR-11
      - The noise estimate dropped kT/C of Cd, Ce1, Ce2 and the loop factor on buffer noise.
      - high
@@ -117,7 +117,7 @@ Second review of the plan
      - high
      - None yet: a replica buffer that sets the plate and preset reference is proposed (design note 11).
      - make crossings: buf and thd at mos_sf and mos_fs, 3.0 V, hot and cold.
-     - X1: level shift missed (pending, buffer_level_shift); thd met there (-64.8 dBc or better).
+     - X1: level shift -90.5 to +71.9 mV, missed (pending, buffer_level_shift); thd met there (-61.5 dBc or better).
    * - R2-2
      - CKOUT fell after p1, so the ADC could sample while p2 disturbs OUT.
      - high
@@ -175,7 +175,7 @@ Found by reading the landed netlists and benches and running short benches at tt
      - high
      - None yet; listed.
      - make crossings, bench vmax.
-     - X1: 3.75 V at tt (edge overshoot) to 4.09 V at 3.6 V; pending, crossing_vgs_rating.
+     - X1: 3.76 V at tt (edge overshoot) to 4.14 V at 3.6 V; pending, crossing_vgs_rating.
    * - RV-6
      - CI took about 305 core-minutes, thd 18.8 minutes a run and resp at 12.5 MS/s up to 12.6; a busy machine ran thd past signoff's 30-minute limit.
      - high

@@ -65,7 +65,9 @@ Values in parentheses are not judged at that corner. What is open: settling at s
 where the loops' own time constants are too slow once the bias tail is gone (design notes 19 to
 21); offset, whose 3 sigma sits at the limit (design note 21); the buffers' level shift over
 corners and at the mos_sf / mos_fs crossings; the hv devices' gate voltage at AVDD 3.6 V. Each is a
-row of signoff/pending with its figures.
+row of signoff/pending with its figures. Under mismatch (M1) the resp bench gives no response
+figures in 29 of 30 samples, because its baseline is taken while the output still settles to its
+offset (listed as resp_under_mismatch); THD over the same samples is -60.73 dBc on average.
 
 Which benches include what: resp at 50 MS/s, startup and the planted fault run the logic as kit
 cells. thd, offset, settle and resp at 12.5 MS/s run the analog core alone, with CKS, SPDB and PRST

@@ -25,18 +25,19 @@ crossings: build
 	$(PYTHON) scripts/results.py crossings --config $(CROSSINGS_CFG) --out build/signoff/crossings \
 	  --log $(RESULTS_DIR)/crossings.log --commit $(RESULTS_DIR)/crossings.commit --write doc/results/crossings.md
 
+# A signoff sim run ($(2)) and its summary, kind $(1), under doc/results/$(1).md
+define RESULTS_SIM
+	@mkdir -p $(RESULTS_DIR)
+	@$(call RESULTS_COMMIT,$(1))
+	$(2) > $(RESULTS_DIR)/$(1).log 2>&1 || true
+	$(PYTHON) scripts/results.py $(1) --out $(RESULTS_DIR)/$(1) --command "$(2)" \
+	  --commit $(RESULTS_DIR)/$(1).commit --write doc/results/$(1).md
+endef
+
 # The four figures of `make typ` at tt, ss_hot, ss_cold and ff_cold, SPD=0
 corners: build
-	@mkdir -p $(RESULTS_DIR)
-	@$(call RESULTS_COMMIT,corners)
-	$(CORNERS_CMD) > $(RESULTS_DIR)/corners.log 2>&1 || true
-	$(PYTHON) scripts/results.py corners --out $(RESULTS_DIR)/corners --command "$(CORNERS_CMD)" \
-	  --commit $(RESULTS_DIR)/corners.commit --write doc/results/corners.md
+	$(call RESULTS_SIM,corners,$(CORNERS_CMD))
 
 # The same figures over 30 fixed-seed mismatch samples at tt, SPD=0
 mc: build
-	@mkdir -p $(RESULTS_DIR)
-	@$(call RESULTS_COMMIT,mc)
-	$(MC_CMD) > $(RESULTS_DIR)/mc.log 2>&1 || true
-	$(PYTHON) scripts/results.py mc --out $(RESULTS_DIR)/mc --command "$(MC_CMD)" \
-	  --commit $(RESULTS_DIR)/mc.commit --write doc/results/mc.md
+	$(call RESULTS_SIM,mc,$(MC_CMD))

@@ -11,8 +11,9 @@ SPD        ?= 0
 .PHONY: all build netlists typ test pytest signoff schematics
 all: build
 
-# Everything the benches simulate, built from source: the leaf cells' netlists and the logic.
-build: netlists clkctl
+# Everything the benches simulate, built from source: the leaf cells' netlists, the logic, and
+# int_a's drawing with its extracted netlist.
+build: netlists clkctl layout-files
 
 # Leaf cells: xschem schematics netlisted for ngspice (build/ is never committed).
 netlists: $(NETLISTS)

@@ -56,4 +56,5 @@ def main():
     return out
 
 
-run(main)
+if __name__ == "__main__":
+    run(main)

@@ -54,12 +54,13 @@ COMMON = dict(
     wnb=2, lnb=2,              # VBNC diode MNB (1 x IB)
     wpb=5, lpb=2,              # VBPC diode MPB and its copy MP2 (1 x IB each)
     k3=1,                      # MN3: IB units into MPB
-    ck=3, wki=0.5, lki=0.4, wkn=8,  # IB kick: CK side (um), MNKI (W, L), MNKN W (L = 1)
+    ck=3, wki=0.5, lki=0.45, wkn=8,  # IB kick: CK side (um), MNKI (W, L; the hv minimum), MNKN W (L = 1)
     wnk=0.8, lnk=1, wpks=2.2, wpk=1.5, lpk=0.5,  # VGP kick: MNK (W, L), MPKS width (L = lp), MPK (W, L)
 )
 A = dict(COMMON, about="0.49 mA at IB = 10 uA: th and int_a, into 1.4 pF",
          kn=15, kp=28, k1=4, k3=0.5,
-         wnf=100, lnf=0.75, fnf=4,
+         wnf=100, lnf=0.75, fnf=5,
+         iso=(16.12, 17.16),        # drawn isolbox, outer l x w (layout/ugb_buf.tcl)
          nnf="NMOS follower, 150 uA, W.L = 75 um2; the current and W/L set Vgs(n) = Vsg(p) at VCM",
          wpf=560, lpf=0.6, fpf=5,
          npf="PMOS follower, 280 uA, gm 3.2 mS; L = 0.6u because the kit's 3 nm length mismatch gave "
@@ -276,9 +277,13 @@ def buf(name, P):
     x = 2320
     mnf = b.dev("nmos", "MNF", x, -160, {"w": um(P["wnf"]), "l": um(P["lnf"]), "ng": round(P["wnf"] / P["fnf"])},
                 P["nnf"])
-    isow = iso_side(P["wnf"], P["lnf"])
-    iso = b.dev("iso", "DISO", x + 200, -100, {"w": um(isow), "l": um(isow)},
-                "isolbox of MNF, bulk = source NS; side estimated from MNF's fingers")
+    if "iso" in P:
+        isol, isow = P["iso"]
+        about = "isolbox of MNF, bulk = source NS; its drawn size"
+    else:
+        isol = isow = iso_side(P["wnf"], P["lnf"])
+        about = "isolbox of MNF, bulk = source NS; side estimated from MNF's fingers"
+    iso = b.dev("iso", "DISO", x + 200, -100, {"w": um(isow), "l": um(isol)}, about)
     mn4c, mn4 = stack(x, [
         ("nmos", "MN4c", Y_N2, mos(P["kn"], wnc, lnc, fn),
          "sink cascode, half width for less capacitance at NS; wide swing for the low end of IN"),
@@ -328,7 +333,7 @@ def buf(name, P):
                  "lifts VBNC with IB, so that MN0c conducts and IB cannot overshoot")
     mnkp = b.dev("nmos", "MNKP", -700, -60, mos(1, P["wki"], P["lki"], 99),
                  "pulls VBPC down, so that the PMOS cascodes conduct early")
-    mnkn = b.dev("nmos", "MNKN", -500, Y_N1, mos(1, P["wkn"], 1, 99),
+    mnkn = b.dev("nmos", "MNKN", -500, Y_N1, mos(1, P["wkn"], 1, 4),
                  "ends the kick once IB passes Vt and holds KN at VSS at bias")
     to_rail(ck["c0"], Y_VDD, vdd)
     b.wire(ck["c1"], (-1700, -140))

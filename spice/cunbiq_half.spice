@@ -1,6 +1,5 @@
 * cunbiq_half: one half of the biquad, with its own clock generator and estimated wire loads
 .include wl/th.spice
-.include wl/int_a.spice
 .include wl/int_b.spice
 .include wl/ncgen.spice
 
@@ -11,7 +10,6 @@ xia  AVDD VSS VH OUT V1 X1 VCM IB_A P1 P1B P1A P1AB P2 P2B P2A P2AB PRSTQ PRSTQB
 xib  AVDD VSS VH V1 OUT X2 VCM IB_B P1 P1B P1A P1AB P2 P2B P2A P2AB PRSTQ PRSTQB BPC_B BNC_B int_b
 xnc  AVDD VSS CK33 P1 P1B P1A P1AB P2 P2B P2A P2AB P1D ncgen
 xwth VSS IN VH wl_th
-xwia VSS X1 V1 wl_int_a
 xwib VSS X2 OUT V1 VH wl_int_b
 xwnc VSS P1 P1B P1A P1AB P2 P2B P2A P2AB wl_ncgen
 .ends cunbiq_half

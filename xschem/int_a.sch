@@ -30,8 +30,8 @@ T {Switch sizes: w of each device (hv MOS, L = 0.45 um). Caps: m units of Cu = 1
 
 T {ca_vh: Ca samples Vh in p2
 Ron ~270 ohm at VCM: tau 0.3 ns} -810 -242 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -740 -300 2 1 {name=MN_ca_vh l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -460 -300 0 1 {name=MP_ca_vh l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -740 -300 2 1 {name=MN_ca_vh l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -460 -300 0 1 {name=MP_ca_vh l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -760 -300 0 0 {name=l1 lab=P2}
 C {lab_pin.sym} -440 -300 0 1 {name=l2 lab=P2B}
 C {lab_pin.sym} -650 -300 0 1 {name=l3 lab=VSS}
@@ -52,10 +52,10 @@ N -600 -350 -600 -400 {}
 N -600 -400 0 -400 {}
 
 T {ca_x: Ca onto X1 in p1, opens first
-Ron ~270 ohm: mid, since its junctions
-on Ca's X plate carry charge into X1} -210 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_ca_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_ca_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+Ron ~180 ohm: in the loop in p1; at 12/16
+int_a alone missed 0.1 % at ss_cold} -210 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_ca_x l=0.45u w=18u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_ca_x l=0.45u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -500 0 0 {name=l5 lab=P1A}
 C {lab_pin.sym} 160 -500 0 1 {name=l6 lab=P1AB}
 C {lab_pin.sym} -50 -500 0 1 {name=l7 lab=VSS}
@@ -88,8 +88,8 @@ N 280 -200 700 -200 {}
 
 T {ca_vcm: Ca's VCM plate in p2,
 opens first (bottom-plate sampling)} 490 -242 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 -300 2 1 {name=MN_ca_vcm l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 0 1 {name=MP_ca_vcm l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -300 2 1 {name=MN_ca_vcm l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 0 1 {name=MP_ca_vcm l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -300 0 0 {name=l9 lab=P2A}
 C {lab_pin.sym} 860 -300 0 1 {name=l10 lab=P2AB}
 C {lab_pin.sym} 650 -300 0 1 {name=l11 lab=VSS}
@@ -111,8 +111,8 @@ C {lab_pin.sym} 700 -380 0 1 {name=l13 lab=VCM}
 T {ca_y: Ca's other plate onto V1 in p1
 Ron 107 ohm: inside the loop in p1;
 junctions on V1 only} -210 -42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 -100 0 0 {name=MN_ca_y l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -100 2 0 {name=MP_ca_y l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -100 0 0 {name=MN_ca_y l=0.45u w=30u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -100 2 0 {name=MP_ca_y l=0.45u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -100 0 0 {name=l14 lab=P1}
 C {lab_pin.sym} 160 -100 0 1 {name=l15 lab=P1B}
 C {lab_pin.sym} -50 -100 0 1 {name=l16 lab=VSS}
@@ -132,8 +132,8 @@ N 0 -50 0 0 {}
 
 T {cb_out: Cb samples OUT in p2
 Ron ~270 ohm at VCM} 990 -242 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -300 2 1 {name=MN_cb_out l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -300 0 1 {name=MP_cb_out l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -300 2 1 {name=MN_cb_out l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -300 0 1 {name=MP_cb_out l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 -300 0 0 {name=l18 lab=P2}
 C {lab_pin.sym} 1360 -300 0 1 {name=l19 lab=P2B}
 C {lab_pin.sym} 1150 -300 0 1 {name=l20 lab=VSS}
@@ -154,9 +154,9 @@ N 1200 -250 1200 -200 {}
 N 1200 -200 1800 -200 {}
 
 T {cb_x: Cb's VCM plate onto X1 in p1
-(the minus sign); Ron ~270 ohm: mid, as ca_x} 1590 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_cb_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_cb_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+(the minus sign); Ron ~180 ohm, as ca_x} 1590 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_cb_x l=0.45u w=18u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_cb_x l=0.45u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -500 0 0 {name=l22 lab=P1A}
 C {lab_pin.sym} 1960 -500 0 1 {name=l23 lab=P1AB}
 C {lab_pin.sym} 1750 -500 0 1 {name=l24 lab=VSS}
@@ -189,8 +189,8 @@ N 2080 -200 1800 -200 {}
 
 T {cb_vcm: Cb's top plate at VCM
 in p2, opens first} 2290 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2360 -500 2 1 {name=MN_cb_vcm l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -500 0 1 {name=MP_cb_vcm l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 -500 2 1 {name=MN_cb_vcm l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -500 0 1 {name=MP_cb_vcm l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 -500 0 0 {name=l26 lab=P2A}
 C {lab_pin.sym} 2660 -500 0 1 {name=l27 lab=P2AB}
 C {lab_pin.sym} 2450 -500 0 1 {name=l28 lab=VSS}
@@ -212,8 +212,8 @@ C {lab_pin.sym} 2500 -580 0 1 {name=l30 lab=VCM}
 T {cb_y: Cb's OUT plate onto V1 in p1
 Ron 107 ohm: inside the loop in p1;
 junctions on V1 only} 1590 -42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MN_cb_y l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -100 2 0 {name=MP_cb_y l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MN_cb_y l=0.45u w=30u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -100 2 0 {name=MP_cb_y l=0.45u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -100 0 0 {name=l31 lab=P1}
 C {lab_pin.sym} 1960 -100 0 1 {name=l32 lab=P1B}
 C {lab_pin.sym} 1750 -100 0 1 {name=l33 lab=VSS}

@@ -1,0 +1,33 @@
+# int_a drawn in Magic Tcl (layout/), checked, extracted and resimulated. Included by the top Makefile.
+#   make layout-files   draw build/layout/int_a.gds and write the netlist that signoff simulates,
+#                       build/layout/int_a_extracted.spice (Magic's extraction, isolbox added)
+#   make layout         the same, then `signoff run signoff/int_a.toml`: DRC, LVS, extraction and
+#                       int_a's settling bench on the extracted netlist at every corner
+# signoff's own LVS of int_a stops at the isolbox (signoff/pending, isolbox_extract); the match that
+# stands in is `signoff extract` of the same drawing against the schematic without it.
+
+MAGIC_RC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_TCL  := $(wildcard layout/*.tcl)
+
+.PHONY: layout layout-files
+layout-files: build/layout/int_a_extracted.spice
+
+build/layout/int_a.gds: $(LAYOUT_TCL)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/int_a.tcl > magic.log 2>&1 < /dev/null
+	@if grep -n -i -E '^error|error parsing|invalid command|can.t read' build/layout/magic.log; then \
+	  echo "layout: Magic reported errors (build/layout/magic.log)" >&2; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "layout: Magic wrote no $@ (build/layout/magic.log)" >&2; exit 1; }
+
+build/layout/int_a_mos.spice: build/xschem/int_a.spice
+	@mkdir -p build/layout
+	grep -v -i -E '^X\S*\s.*\bisolbox\b' $< > $@
+
+build/layout/int_a_extracted.spice: build/layout/int_a.gds build/layout/int_a_mos.spice scripts/extracted_netlist.py
+	rm -rf build/layout/magic
+	signoff extract layout/int_a_magic.toml int_a --to build/layout/magic | tee build/layout/extract.log
+	@grep -q '^wrote build/layout/magic/int_a.spice' build/layout/extract.log
+	$(PYTHON) scripts/extracted_netlist.py build/layout/magic/int_a.spice build/xschem/int_a.spice $@
+
+layout: layout-files
+	signoff run signoff/int_a.toml

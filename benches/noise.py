@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cunbiq import charge  # noqa: E402
-from cunbiq.capacitors import CU_F, REFIT_FROM, UNITS  # noqa: E402
+from cunbiq.capacitors import CU_F, DRAWN, REFIT_FROM  # noqa: E402
 
 K = 1.380649e-23
 
@@ -107,7 +107,7 @@ def main():
     kt = K * (float(env("TEMP")) + 273.15)
 
     # the filter as fitted to the transistors: capacitor units, strays at X and at the plates
-    u = {k: v for k, v in UNITS.items() if k != "ch"}
+    u = {k: v for k, v in DRAWN.items() if k != "ch"}
     fit = {k: v for k, v in REFIT_FROM.items() if k != "run"}
     biq = charge.Biquad(**u, **fit)
     int_a, int_b = biq.integrators()
@@ -145,7 +145,7 @@ def main():
     parts = {
         "ktc_ca": ktq(u["ca"]) * g("q1"), "ktc_cb": ktq(u["cb"]) * g("q1"),
         "ktc_ce1": ktq(u["ce1"]) * g("q2"), "ktc_ce2": ktq(u["ce2"]) * g("q2"), "ktc_cd": ktq(u["cd"]) * g("q2"),
-        "ktc_ch": kt / (UNITS["ch"] * CU_F) * g("vh"), "ktc_x1": ktq(cx1) * g("q1"), "ktc_x2": ktq(cx2) * g("q2"),
+        "ktc_ch": kt / (DRAWN["ch"] * CU_F) * g("vh"), "ktc_x1": ktq(cx1) * g("q1"), "ktc_x2": ktq(cx2) * g("q2"),
         "buf_th": var["th"] * g("vh"),
         "buf_int_a_p1": var["int_a_p1"] * held_on_x(int_a, a1) * g("q1"),
         "buf_int_a_p2": var["int_a_p2"] * g({"q2": u["ce1"] + plate["Ce1"]}),

@@ -3,9 +3,10 @@
 Units of Cu = 251.7 fF (cap_cmim, 12.9 um square). NOMINAL are the coefficient-matching values of
 "High-Speed Switched-Capacitor Filters Based On Unity-Gain Buffers" (ch. 3.3, eqs. 3.44-3.49)
 scaled for dynamic range (ch. 6, Table 6.4): Cc = 1 unit, and V1's peak gain equal to OUT's, which
-makes Ci1 and Ce1 0.730 of Ci2 and Ce2. UNITS are what the schematics draw: NOMINAL refitted by
+makes Ci1 and Ce1 0.730 of Ci2 and Ce2. UNITS are NOMINAL refitted by
 `refit` at the buffer gain and strays found at typical (ch. 4, eqs. 4.1-4.4; ch. 5), keeping Ci1,
-the ratio Ce1/Ci1 and the sum Ci2 + Cc. The figures that made UNITS are in REFIT_FROM. C_H (ch) is
+the ratio Ce1/Ci1 and the sum Ci2 + Cc. The figures that made UNITS are in REFIT_FROM. DRAWN are
+what the schematics draw: UNITS with int_a's two trims from its extracted layout. C_H (ch) is
 4 units, 1 pF, chosen by the noise estimate.
 """
 
@@ -33,6 +34,12 @@ REFIT_FROM = dict(a_th=0.99906, a1=0.99906, a2=0.99906, stray1=0.3412, stray2=0.
 
 # refit(**REFIT_FROM without run), rounded to 1e-3 unit (tests/test_charge.py checks it).
 UNITS = dict(ca=2.505, cb=2.526, cc=1.341, cd=2.854, ce1=4.375, ce2=5.620, ci1=3.843, ci2=4.923, ch=4.0)
+
+# int_a drawn (layout/int_a.tcl) and extracted: Ci1 gives up the 35 fF (0.139 Cu) of wiring that
+# Magic finds at X1 to VSS, VDD, VCM and the clocks beyond the 8 fF estimated before layout; Ca is
+# 2.3 % larger because the whole filter with the extracted int_a and int_a's X-side switches at
+# 18/24 um read 0.934 at 1 MHz (resp at tt, 50 MS/s), and the DC gain is Ca/Cb.
+DRAWN = dict(UNITS, ca=2.562, ci1=3.704)
 
 
 def refit(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0, plate=None, start=NOMINAL):

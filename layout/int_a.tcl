@@ -9,6 +9,11 @@
 # crossing. The preset switch (X1 to VCM) sits apart at the left and reaches its nets on Metal4.
 
 set here [file dirname [file normalize [info script]]]
+
+# fractional units, as in the schematic (Ca trimmed for the gain, Ci1 less X1's extracted strays)
+set ca_fraction_l 7.23
+set cb_fraction_l 6.76
+set ci1_fraction_l 9.08
 source [file join $here ugb_buf.tcl]
 source [file join $here int_a_caps.tcl]
 

@@ -73,11 +73,12 @@ N 120 -450 120 -470 {}
 N 0 -550 0 -650 {}
 N 0 -450 0 -400 {}
 
-T {Ca = 2.505 Cu: its top plate
-takes Vh in p2 and meets X1
-in p1 (+Ca.Vh)} -370 -330 0 0 0.2 0.2 {}
+T {Ca = 2.562 Cu (2.505 refit, +2.3 %
+for the DC gain of the extracted
+int_a): its top plate takes Vh in p2
+and meets X1 in p1 (+Ca.Vh)} -370 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CA model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CAf model=cap_cmim w=12.9e-6 l=6.49e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CAf model=cap_cmim w=12.9e-6 l=7.23e-6 m=1 spiceprefix=X}
 N 0 -400 0 -330 {}
 N 0 -400 280 -400 {}
 N 280 -400 280 -330 {}
@@ -231,10 +232,11 @@ N 1920 -50 1920 -70 {}
 N 1800 -200 1800 -150 {}
 N 1800 -50 1800 0 {}
 
-T {Ci1 = 3.843 Cu, top plate on X1,
-its bottom-plate stray on VCM} 2725 -560 0 0 0.2 0.2 {}
+T {Ci1 = 3.704 Cu: 3.843 less the 35 fF
+that extraction finds at X1 beyond the 8 fF
+estimated; top plate on X1, bottom on VCM} 2725 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 -500 0 0 {name=CI1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=3 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3280 -500 0 0 {name=CI1f model=cap_cmim w=12.9e-6 l=10.87e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3280 -500 0 0 {name=CI1f model=cap_cmim w=12.9e-6 l=9.08e-6 m=1 spiceprefix=X}
 N 3000 -650 3000 -530 {}
 N 3280 -650 3280 -530 {}
 N 3000 -470 3000 -400 {}

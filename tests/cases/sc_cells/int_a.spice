@@ -23,9 +23,9 @@
 *.iopin VBNC
 xbuf VDD VSS X1 V1 IB VBPC VBNC ugb_buf
 XCI1 X1 VCM cap_cmim w=12.9e-6 l=12.9e-6 m=3
-XCI1f X1 VCM cap_cmim w=12.9e-6 l=10.87e-6 m=1
+XCI1f X1 VCM cap_cmim w=12.9e-6 l=9.08e-6 m=1
 XCA CA_T CA_B cap_cmim w=12.9e-6 l=12.9e-6 m=2
-XCAf CA_T CA_B cap_cmim w=12.9e-6 l=6.49e-6 m=1
+XCAf CA_T CA_B cap_cmim w=12.9e-6 l=7.23e-6 m=1
 XCB CB_T CB_B cap_cmim w=12.9e-6 l=12.9e-6 m=2
 XCBf CB_T CB_B cap_cmim w=12.9e-6 l=6.76e-6 m=1
 XMN_ca_vh VH P2 CA_T VSS sg13_hv_nmos w=12u l=0.45u ng=2 m=1

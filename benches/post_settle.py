@@ -26,25 +26,31 @@ def stretched_phases(t, p1, p1a, vdd, fs):
     return phases
 
 
+def phases_in(table, p1, p1a, count):
+    """(time, the stretched phases) of a run, which must hold count of them."""
+    t = rawfile.vector(table, "time")
+    phases = stretched_phases(t, rawfile.vector(table, p1), rawfile.vector(table, p1a), float(env("vdd")),
+                              float(env("fclk")) / 2)
+    if len(phases) != count:
+        raise measure.MeasureError(f"{len(phases)} stretched p1 phases found, {count} expected")
+    return t, phases
+
+
+def settling(t, v, phase):
+    """(error in %, step in mV, drift of the reference in % of the step) of v over one stretched phase."""
+    start, nominal, end = phase
+    v0, vn, vf, vd = measure.sample_at(t, v, [start - 0.2e-9, nominal - EARLY, end - LATE, end - LATE - DRIFT_SPAN])
+    return measure.settling_error_pct(v0, vn, vf), (vf - v0) * 1e3, 100 * abs(vf - vd) / abs(vf - v0)
+
+
 def main():
     table = load("settle.raw")
-    t = rawfile.vector(table, "time")
-    vdd = float(env("vdd"))
-    fs = float(env("fclk")) / 2
-    phases = stretched_phases(t, rawfile.vector(table, "xdut.xhp.p1"), rawfile.vector(table, "xdut.xhp.p1a"), vdd, fs)
-    if len(phases) != STRETCHED:
-        raise measure.MeasureError(f"{len(phases)} stretched p1 phases found, {STRETCHED} expected")
+    t, phases = phases_in(table, "xdut.xhp.p1", "xdut.xhp.p1a", STRETCHED)
 
     out = {}
     for name, v in (("int1", rawfile.vector(table, "xdut.xhp.v1") - rawfile.vector(table, "xdut.xhn.v1")),
                     ("int2", rawfile.vector(table, "outp") - rawfile.vector(table, "outn"))):
-        errors, steps, drifts = [], [], []
-        for start, nominal, end in phases:
-            v0, vn, vf, vd = measure.sample_at(t, v, [start - 0.2e-9, nominal - EARLY, end - LATE,
-                                                      end - LATE - DRIFT_SPAN])
-            errors.append(measure.settling_error_pct(v0, vn, vf))
-            steps.append((vf - v0) * 1e3)
-            drifts.append(100 * abs(vf - vd) / abs(vf - v0))
+        errors, steps, drifts = zip(*(settling(t, v, phase) for phase in phases))
         if max(drifts) > DRIFT_MAX:
             raise measure.MeasureError(f"{name}'s reference still moves {max(drifts):.3g} % of its step in the last "
                                        f"{DRIFT_SPAN * 1e9:.0f} ns of a stretched phase")

@@ -229,6 +229,16 @@ set buf_pins {IN 4.975 OUT 25.28}
 set buf_left {IB 11.4 VBPC 12.4 VBNC 13.4}
 set buf_size {119.18 58.02}
 
+# A net from its line along a Metal4 track to a pin: Metal3 from y_line to the track at y on each
+# side, a via3 at each end of the track.
+proc jog {x_line y_line y x_pin y_pin} {
+    vline metal3 $x_line $y_line $y
+    via via3 $x_line $y
+    hline metal4 $y $x_line $x_pin
+    via via3 $x_pin $y
+    vline metal3 $x_pin $y $y_pin
+}
+
 proc draw_int_a {} {
     load int_a_sw
     set sw [draw_switches 0]
@@ -255,13 +265,8 @@ proc draw_int_a {} {
     # top channel: each plate net up its line, along its track and up to its pin
     set y [expr {$top + 1.0}]
     foreach net $::tracks {
-        set x_line [dict get $line $net]
         set x_pin [dict get $::cap_pins $net]
-        vline metal3 $x_line $top $y
-        via via3 $x_line $y
-        hline metal4 $y $x_line $x_pin
-        via via3 $x_pin $y
-        vline metal3 $x_pin $y [expr {$y_caps + 0.3}]
+        jog [dict get $line $net] $top $y $x_pin [expr {$y_caps + 0.3}]
         via via3 $x_pin [expr {$y_caps + 0.3}]
         set y [expr {$y + $::track_pitch}]
     }
@@ -272,13 +277,7 @@ proc draw_int_a {} {
     # bottom channel: X1 and V1 down their lines and along a track to the buffer's IN and OUT
     set y [expr {$buf_h + 1.0}]
     foreach {net pin} {V1 OUT X1 IN} {
-        set x_line [dict get $line $net]
-        set x_pin [dict get $::buf_pins $pin]
-        vline metal3 $x_line $bottom $y
-        via via3 $x_line $y
-        hline metal4 $y $x_line $x_pin
-        via via3 $x_pin $y
-        vline metal3 $x_pin [expr {$buf_h - 0.5}] $y
+        jog [dict get $line $net] $bottom $y [dict get $::buf_pins $pin] [expr {$buf_h - 0.5}]
         set y [expr {$y + $::track_pitch}]
     }
 

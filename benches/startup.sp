@@ -38,10 +38,13 @@ xlck ckout 0 cap_cmim w=11.4e-6 l=11.4e-6 m=1
 * buffer's NS near -1.45 V, AVDD's branch current far from zero).
 * The isolbox's p-well diode (kit model dinner: 500 kohm in series, no capacitance at its inner
 * node, a breakdown with nbv = 0.1) stops a slow ramp with "timestep too small" at some corners
-* and device orders (ff_cold near 456 ns). 100 pS across every junction (gmin, 1 pS by default)
-* and 10 Gohm from every node to ground (rshunt) carry that inner node; each leaks under 0.4 nA
-* at 3.6 V, against microamps of bias.
-.options gmin=1e-10 rshunt=1e10
+* and device orders (ff_cold near 456 ns, ss_cold near 705 ns, in th's buffer). 100 pS across
+* every junction (gmin, 1 pS by default) and 1 Gohm from every node to ground (rshunt) carry
+* that inner node; each leaks under 4 nA at 3.6 V, against microamps of bias. 10 Gohm carried
+* every corner until the buffers took their drawn form (MNF in 20 fingers, the isolbox at its drawn
+* size); then ff_cold and ss_cold stopped, and gmin at 1 nS alone did not carry ff_cold (design
+* note 29).
+.options gmin=1e-10 rshunt=1e9
 .tran 1n {tend} uic
 .control
 save v(outp) v(outn) v(ckout) v(inp) v(inn)

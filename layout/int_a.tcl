@@ -1,5 +1,5 @@
-# int_a: the first integrator drawn in Magic with the kit's device generators. Run by `make layout`
-# (scripts/layout.sh) from build/layout; writes int_a.mag and int_a.gds there.
+# int_a: the first integrator drawn in Magic with the kit's device generators. Run by `make layout-files`
+# (mk/layout.mk) from build/layout; writes int_a.mag and int_a.gds there.
 #
 # Floorplan, bottom to top: ugb_buf (layout/ugb_buf.tcl); a channel where X1 and V1 jog onto the
 # buffer's IN and OUT; the PMOS row of the switches under the complement clock buses; the NMOS row
@@ -46,8 +46,8 @@ proc pin {name layer x1 y1 x2 y2} {
 # source/drain Metal1 stripes at x = 0.83 (i - nf/2) (drains on even i) over |y| < wf/2 - 0.07, gate
 # pads with Metal2 at y = +-(wf/2 + 0.22), and a Metal1 guard ring whose outer edge is
 # 0.83 nf/2 + 0.59 and wf/2 + 0.67 from the centre. A gate contacted at one end only leaves its far
-# end too close to the ring's implant (pSD.i, pSD.j). Source and drain vias are left out: we strap
-# the stripes on Metal2 ourselves, drains and sources at different heights.
+# end too close to the ring's implant (pSD.i, pSD.j). Source and drain vias are left out: this file straps
+# the stripes on Metal2 itself, drains and sources at different heights.
 set finger_pitch 0.83
 
 # Place a device with the outer corner of its guard ring at (x, y).

@@ -3,13 +3,16 @@
 #                       build/layout/int_a_extracted.spice (Magic's extraction, isolbox added)
 #   make layout         the same, then `signoff run signoff/int_a.toml`: DRC, LVS, extraction and
 #                       int_a's settling bench on the extracted netlist at every corner
-# signoff's own LVS of int_a stops at the isolbox (signoff/pending, isolbox_extract); the match that
-# stands in is `signoff extract` of the same drawing against the schematic without it.
+#   make layout-png     doc/int_a_layout.png from the drawing (scripts/layout_png.py, KLayout)
+# signoff's own LVS of int_a stops at the isolbox (signoff/pending, int_a:lvs:int_a); the match that
+# stands in is `signoff extract` of the same drawing against the schematic without it, which
+# compares wiring, device kinds and sizes.
 
 MAGIC_RC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_TCL  := $(wildcard layout/*.tcl)
+PYTHON_EXE  ?= python3
 
-.PHONY: layout layout-files
+.PHONY: layout layout-files layout-png
 layout-files: build/layout/int_a_extracted.spice
 
 build/layout/int_a.gds: $(LAYOUT_TCL)
@@ -31,3 +34,6 @@ build/layout/int_a_extracted.spice: build/layout/int_a.gds build/layout/int_a_mo
 
 layout: layout-files
 	signoff run signoff/int_a.toml
+
+layout-png: build/layout/int_a.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/int_a.gds doc/int_a_layout.png

@@ -127,4 +127,7 @@ def main(magic_path, schematic_path, out_path):
 if __name__ == "__main__":
     if len(sys.argv) != 4:
         raise SystemExit(__doc__)
-    main(*sys.argv[1:])
+    try:
+        main(*sys.argv[1:])
+    except OSError as error:
+        raise SystemExit(f"extracted_netlist: cannot read or write {error.filename}: {error.strerror}")

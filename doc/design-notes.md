@@ -343,3 +343,85 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - After: the whole sign-off of a clean clone (run R3 of the README) took 143.4 core-minutes, the
   longest run 8.5 minutes (thd at ss_cold), and `make test` 1510 s on 8 cores
   (`python3 scripts/ci_cost.py build/signoff/cunbiq` gives the table per bench).
+
+## 24. int_a's X-side switches: 12/16 um too slow at ss_cold, 24/32 um cost the gain
+- Seen: with int_a drawn and extracted, int_a's own settling bench (benches/int_a_settle.sp, one
+  full-scale step in p2, `signoff run signoff/int_a.toml`) missed 0.1 % at ss_cold with the
+  X-side switches ca_x and cb_x at 12/16 um (NMOS/PMOS): 0.112 %.
+- Cause: ca_x and cb_x sit in int_a's loop in p1, in series with the buffer's input; their
+  resistance adds to the loop's time constant, and at ss_cold (3.0 V, -20 C) the TGs are slowest
+  at VCM.
+- Tried: 24/32 um met the settling, but the extra junction and overlap capacitance on X1 cut the
+  gain at 1 MHz to 0.921 (limit 0.92 to 0.98), with no margin left for the corners.
+- Fix: 18/24 um (3 fingers of 6 and 8 um). Result in `signoff run signoff/int_a.toml`:
+  int_a_settle 0.029 / 0.090 / 0.059 / 0.020 % at tt / ss_hot / ss_cold / ff_cold.
+
+## 25. X1's extracted wiring, and the trims of Ci1 and Ca
+- Seen: the schematic's wire-load estimate put 8 fF on X1; the extraction gives about 35 fF more:
+  20.7 fF to the follower's source NS (the buffer's input runs beside it), 18.5 to VSS, 12.5 to
+  VDD, 6.9 to VCM, 4.4 and 3.4 to Ca's and Cb's X-side plates. X1's stray is part of int_a's
+  integrating capacitance, so the pole and the gain moved.
+- Fix: Ci1 gives up those 35 fF (3.843 to 3.704 units, fraction 10.87 to 9.08 um). Ca is then
+  trimmed up by 2.3 % (2.505 to 2.562 units, fraction 6.49 to 7.23 um) to bring the gain at
+  1 MHz back from the drop of note 24. cunbiq/capacitors.py holds the drawn values (DRAWN), which
+  the tests and the noise estimate use.
+- Result: resp at tt with int_a extracted (`signoff sim signoff/cunbiq.toml resp --corner tt`):
+  gain at 1 MHz 0.9507, -3 dB at 0.1402 fs (50 MS/s) and 0.1408 fs (12.5 MS/s), 17.77 mW.
+
+## 26. The kit's MOS generator and the rules it leaves to the caller
+- Seen: Magic's DRC of the first switch rows reported pSD.i and pSD.j at the far end of each
+  hv MOS gate, and M2.d (Metal2 area) on lone gate pads.
+- Cause: a gate contacted at one end only leaves its other end too close to the guard ring's
+  implant; a single via's Metal2 pad is below the minimum area.
+- Fix: every device is generated with gate contacts at both ends (topc 1 botc 1) and each gate
+  strap is at least 0.6 um long. DRC in `signoff run signoff/int_a.toml` passes.
+
+## 27. No isolbox in Magic: extraction against the schematic without it
+- Seen: signoff's lvs of int_a stops at the schematic's isolbox ("neither a defined subcircuit
+  nor a device of the kit"), and Magic extracts the follower's isolated p-well as a plain net.
+- Fix: `make layout-files` matches the drawing against the schematic with the isolbox line left
+  out (`signoff extract layout/int_a_magic.toml`, which compares wiring, device kinds and sizes),
+  then scripts/extracted_netlist.py puts the schematic's isolbox back on the extracted nets and
+  merges each transistor's parallel fingers (429 instances to 43, with their junction areas
+  summed), so a whole-filter run costs about what the schematic did. signoff's lvs stays open on
+  a 'tool:' row (int_a:lvs:int_a); the isolbox's drawn size (16.12 x 17.16 um) is the schematic's.
+- Checked by hand on copies: a Cb bottom plate dropped onto CAY's track, and Cb's fraction drawn
+  at 7.40 um instead of 6.76, each make `make layout-files` fail ("the layout does not match the
+  schematic"; the second as "XCB is cap_cmim area=420.02 in the schematic and area=428.28 in the
+  layout"). The first is the planted layout fault of signoff/int_a.toml.
+
+## 28. The planted faults after int_a was drawn (CI failure of the tenth stop)
+- Seen: CI failed. The DR-1 fault (Cb's plates crossed in int_a's schematic) made spec:main_typ
+  give no value: signoff refused build/layout/int_a_extracted.spice as "not an extraction of this
+  cell", since the patched schematic no longer matched the drawing. The first layout fault patch
+  (a Cb unit renamed to Ca in the array's slot map) changed nothing in the drawing: the map sets
+  only each unit's size, and the wiring is drawn from explicit coordinates.
+- Cause: the filter simulates int_a's extraction, so a slip in int_a's schematic alone is never
+  simulated; the map letter was not the wiring.
+- Fix: DR-1's slip is planted in int_b, whose schematic the filter simulates: Ce1's plates crossed
+  (tests/faults/ce1_plates_crossed.patch), caught by main_typ. The layout fault is a wiring slip
+  in the drop list (tests/faults/cb_drop_on_cay.patch), caught by `make layout-files`.
+
+## 29. startup stopped again in the isolbox's diode
+- Seen: in the first whole run with int_a drawn, startup stopped at ff_cold (456 ns into the
+  1 us ramp) and ss_cold (705 ns) with "timestep too small" in th's buffer's isolbox diode
+  (dinrevl, dinner); tt and ss_hot ran (267.0 and 269.1 ns).
+- Cause: the kit's p-well diode model of note 17, whose inner node has no capacitance. R3's aid
+  (gmin 100 pS, rshunt 10 Gohm) carried every corner until the buffers took their drawn form (MNF
+  in 20 fingers of 5 um, the isolbox at its drawn 16.12 x 17.16 um); which of the two changes
+  moved the stop was not run apart.
+- Tried, on copies of the two run folders (`ngspice -b`): gmin 1 nS with rshunt 10 Gohm still
+  stopped at ff_cold (456 ns); a maximum step of 1 ns stopped at both; rshunt 1 Gohm ran both.
+- Fix: rshunt 1 Gohm (each node leaks under 4 nA at 3.6 V). On the copies: 265.8 ns at ff_cold
+  and 267.7 ns at ss_cold, final gains 0.939 and 0.940.
+
+## 30. CI cost with int_a extracted, and the KLU solver
+- Seen: the first whole run with int_a extracted (before the start-up fix) took 150.7
+  core-minutes for its spec check alone, against 143.4 for the whole of R3: offset 50.5 (39.7),
+  thd 32.0 (26.7), resp 47.5 (44.5). The time points are the same as R3's (offset sample 1: 5040
+  against 5114, thd at tt 22954 against 22829), so the extra time is the cost of each point,
+  with the machine loaded by eight runs at once.
+- Fix: ngspice-45 here is built with the KLU solver but uses Sparse 1.3 unless told (`klu`).
+  Run by hand on copies of run folders of that run: thd at tt 335 s of CPU against 385
+  (-65.0652 against -65.0651 dBc), offset sample 1 at tt 76 s against 82 (0.987 against
+  0.990 mV). Both configurations set `klu` in their [spice] options.

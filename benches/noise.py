@@ -25,6 +25,8 @@ def env(name):
 DECK = """cunbiq noise: one loaded buffer
 .include "{header}"
 .include "{netlist}"
+* .noise runs only on ngspice's Sparse solver, and the configuration's options select KLU
+.option sparse
 vavdd avdd 0 {{vdd}}
 vvcm vcm 0 1.8
 iiref iref 0 20u

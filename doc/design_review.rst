@@ -2,9 +2,11 @@ cunbiq design review
 ====================
 
 Every case found so far in the plan or in the built circuit, with its severity, what was done about
-it (or why nothing was), and the test or run that covers it. Figures are from the schematic (the
-xschem netlists with estimated wire loads) at typical unless a corner is named. Runs are named as
-in the README: R3 is the whole sign-off of this cut, ``signoff run signoff/cunbiq.toml``.
+it (or why nothing was), and the test or run that covers it. Figures are at typical unless a corner
+is named. Runs are named as in the README: R3 is the whole sign-off on the schematic (the xschem
+netlists with estimated wire loads); R4 is the whole sign-off of this cut, ``signoff run
+signoff/cunbiq.toml``, with int_a simulated from its extracted layout and every other block from
+its schematic; L1 is ``signoff run signoff/int_a.toml`` (int_a drawn, alone in its bench).
 
 Severity: *high* means a row of the specification fails or a figure is wrong without it, *medium*
 that a corner, crossing or bench is left uncovered, *low* that only the documentation or the time
@@ -30,14 +32,14 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - Charge equations had both Ca and Cb negative into int_a: DC gain -0.943, +4.5 dB at fs/10, while gain_1mhz alone still passed.
      - high
      - int_a integrates +Ca.Vh - Cb.OUT; int_b +Ce1.V1 - Ce2.OUT + Cd.Vh, Cc unswitched.
-     - pytest tests/test_charge.py (eq. 3.42 to 1e-3, the crossed-Cb slip caught); resp prints a signed DC gain; the planted fault cb_plates_crossed.
-     - R3: DC gain +0.958 at tt, main_typ met; the fault is caught by main_typ.
+     - pytest tests/test_charge.py (eq. 3.42 to 1e-3, the crossed-Cb slip caught); resp prints a signed DC gain; the planted fault ce1_plates_crossed (the same slip in int_b's Ce1; design note 28).
+     - R4: main_typ met (0.1402 fs at tt); the fault is caught by main_typ. R3 caught the slip in int_a's Cb, whose schematic the filter no longer simulates.
    * - DR-2
      - Settling ignored the loop factor 1/(1 - A.beta) of a capacitor across a buffer (int_b 2.8, int_a 2.0).
      - high
      - Each buffer sized from its own loop factor and load; later p1 longer than p2, int_a's output-side switches big, and twin buffers sharing their cascode bias (design notes 20, 21).
      - settle at the four corners; noise prints the loop factors.
-     - R3: settle_int1 0.0057 % at tt, 0.214 at ss_hot, 0.092 at ss_cold, 0.0053 at ff_cold, settle_int2 0.021, 0.246, 0.214 and 0.0072 %: missed, pending with three recorded attempts; loop factors 2.29 and 2.97 at tt.
+     - R4: settle_int1 0.029 % at tt, 0.123 at ss_hot, 0.056 at ss_cold, 0.021 at ff_cold, settle_int2 0.021, 0.247, 0.211 and 0.0072 %: missed, pending with three recorded attempts; loop factors 2.34 and 2.97 at tt.
    * - DR-3
      - CKOUT was CKS, ahead of lshift and ncgen: the ADC sampled OUT 1-3 ns before p1 ended.
      - high
@@ -49,13 +51,13 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - high
      - NMOS follower in an isolbox, VCM at 1.80 V, input range VCM +-0.45 V.
      - buf prints the gain at VCM +-0.45 V; make crossings judges it; tests/extract for the isolbox.
-     - X1: 0.983 or more at VCM +-0.45 V at every crossing (the first cut's 0.893 at mos_sf, 85 C is gone); isolbox extraction is a 'tool:' row.
+     - X1: 0.983 or more at VCM +-0.45 V at every crossing (the first cut's 0.893 at mos_sf, 85 C is gone). With int_a drawn, signoff's lvs stops at the isolbox (the 'tool:' row int_a:lvs:int_a); ``make layout-files`` matches the drawing without it and puts the box back (design note 27).
    * - DR-5
      - The offset budget took every buffer at gain 1 to OUT; int_a's buffer reaches OUT x1.94.
      - high
      - int_a's buffer at sigma 1.0-1.6 mV: mirror units of four times the area, ugb_buf's PMOS follower at L = 0.6 um (design note 16).
      - offset (30 fixed-seed samples at tt, 3 sigma); buf --samples 30.
-     - R3: 3 sigma -15.23 / +14.33 mV (limit 15); B2: 1.43 and 1.86 mV sigma.
+     - R4: 3 sigma -13.59 / +12.47 mV (limit 15; R3 -15.23 / +14.33 with other draws); B3: 1.61 and 2.33 mV sigma.
    * - DR-6
      - A non-overlap gap of 0.5-1.0 ns at every corner cannot hold; a delay-set gap grows 2.4x to ss_hot.
      - medium
@@ -67,7 +69,7 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - high
      - ncgen costed from the switch list, asymmetric switch sizing.
      - resp prints power at both speeds; clkgen prints ncgen's power.
-     - R3: power_50 17.76 mW, power_12 4.52 (the logic left out) mW at tt.
+     - R4: power_50 17.77 mW, power_12 4.52 (the logic left out) mW at tt.
    * - DR-8
      - The level shifter's worst crossing (mos_sf, AVDD 3.6 V, DVDD 1.08 V, -20 C) was in no run.
      - medium
@@ -79,7 +81,7 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - medium
      - Those benches run with presets off and a bench-only 1 Gohm DC path at X1, X2.
      - loop at every corner, both bias settings.
-     - R3: peaking at most 0.005 dB.
+     - R4: peaking at most 0.005 dB.
    * - DR-10
      - At AVDD 3.6 V the hv devices carry 3.6 V, and no bench looked.
      - high
@@ -91,13 +93,13 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - high
      - Every term in benches/noise.py (see also RV-2).
      - noise at every corner, every term printed.
-     - R3: 374, 404, 337 and 349 uVrms at tt, ss_hot, ss_cold, ff_cold (limit 500).
+     - R4: 379.5, 409.4, 342.2 and 354.3 uVrms at tt, ss_hot, ss_cold, ff_cold (limit 500).
    * - DR-12
      - CI time of 300-700 core-minutes against 120 minutes on two cores.
      - high
      - Short benches, the core without the logic where no figure depends on it (design note 23).
-     - scripts/ci_cost.py on R3's logs; the README's table.
-     - R3: 143.4 core-minutes, longest run 8.5 minutes.
+     - scripts/ci_cost.py on each whole run's logs; the README's table.
+     - R4 and L1: 124.3 core-minutes, longest run 5.2 minutes (R3: 143.4, 8.5).
 
 Second review of the plan
 -------------------------
@@ -129,7 +131,7 @@ Second review of the plan
      - high
      - startup applies 0.5 V differential and refuses a final gain outside 0.943 +-0.03.
      - startup at the four corners.
-     - R3: 265.8 to 269.1 ns (limit 2000).
+     - R4: 265.8 to 269.1 ns (limit 2000).
 
 Review of the first cut
 -----------------------
@@ -151,13 +153,13 @@ Found by reading the landed netlists and benches and running short benches at tt
      - high
      - A nodeset on NS and a guard (NS - IN, supply current) in buf, loop, strays and noise; startup ramps over 1 us from all nodes at zero, with gmin 10 pS and rshunt 1 Tohm carrying the diode's inner node (design notes 15, 17).
      - buf --samples 30 with the guard; startup at the four corners.
-     - B2: all 30 samples biased; R3: startup 265.8 to 269.1 ns.
+     - B3: all 30 samples biased; R4: startup 265.8 to 269.1 ns.
    * - RV-2
      - The noise estimate could be 100 uV off: the false operating point, a charge model without the fitted strays, the buffers' noise sampled in p2 left out, int_b's buffer under-loaded.
      - high
      - Each term mended and printed (design note 22).
      - noise at the four corners.
-     - R3: 374, 404, 337 and 349 uVrms.
+     - R4: 379.5, 409.4, 342.2 and 354.3 uVrms.
    * - RV-3
      - settle could not resolve 0.1 % at reltol 1e-3, and a slow wave moved its reference.
      - high
@@ -169,7 +171,7 @@ Found by reading the landed netlists and benches and running short benches at tt
      - high
      - Mirror units at four times the area and half the gm/I; ugb_buf's PMOS follower at L = 0.6 um.
      - offset, 30 samples; buf --samples 30.
-     - R3: 3 sigma -15.23 / +14.33 mV; B2: 1.43 / 1.86 mV.
+     - R4: 3 sigma -13.59 / +12.47 mV; B3: 1.61 / 2.33 mV.
    * - RV-5
      - At AVDD 3.6 V every hv inverter sees Vgs = Vds = 3.6 V against the kit's 3.3 V VGS rating.
      - high
@@ -182,6 +184,52 @@ Found by reading the landed netlists and benches and running short benches at tt
      - The analog core with bench clock sources for thd, offset and resp at 12.5 MS/s; shorter runs (design note 23).
      - scripts/ci_cost.py on R3.
      - R3: 143.4 core-minutes, longest run 8.5 minutes.
+
+Drawing int_a
+-------------
+
+Found while drawing int_a in Magic, extracting it and running the whole filter on its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 22 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - LA-1
+     - With int_a drawn, its X-side switches at 12/16 um left int_a's own settling at 0.112 % at ss_cold; at 24/32 um the gain at 1 MHz fell to 0.921.
+     - high
+     - ca_x and cb_x at 18/24 um (design note 24).
+     - int_a's own bench in L1 at four corners; resp in R4.
+     - L1: int_a_settle 0.029 / 0.090 / 0.059 / 0.020 %; R4: gain_1mhz 0.9353 to 0.9507.
+   * - LA-2
+     - X1's extracted wiring is about 35 fF more than the schematic's 8 fF estimate, which moves int_a's pole and the gain.
+     - high
+     - Ci1 less 35 fF (3.704 units), Ca trimmed up 2.3 % (2.562 units) (design note 25).
+     - resp in R4 at every corner, both speeds.
+     - R4: cutoff 0.1392 to 0.1408 fs, gain_1mhz 0.9353 to 0.9507.
+   * - LA-3
+     - After int_a was drawn, CI failed: the DR-1 fault in int_a's schematic could not be simulated against the drawing, and the first layout fault patch changed nothing drawn.
+     - high
+     - DR-1's slip planted in int_b's Ce1; a wiring slip in the array's drop list as the layout fault (design note 28).
+     - The faults check of R4 and of L1.
+     - R4: ce1_plates_crossed caught by main_typ; L1: cb_drop_on_cay caught by ``make layout-files``.
+   * - LA-4
+     - startup stopped at ff_cold and ss_cold in the isolbox's diode once the buffers took their drawn form.
+     - high
+     - rshunt 1 Gohm (design note 29).
+     - startup at the four corners.
+     - R4: 267.0, 269.1, 267.7 and 265.8 ns at tt, ss_hot, ss_cold and ff_cold.
+   * - LA-5
+     - With int_a extracted, the first whole run's spec check alone took 150.7 core-minutes on a loaded machine, against 143.4 for all of R3.
+     - medium
+     - ngspice's KLU solver in both configurations; the noise bench's decks keep Sparse, since .noise does not run on KLU (design note 30).
+     - scripts/ci_cost.py on R4 and L1.
+     - R4 and L1: 124.3 core-minutes (R4 122.6, L1 1.7), longest run 5.2 minutes.
 
 Tolerance-halving run
 ---------------------

@@ -8,8 +8,9 @@ follower) in place of op-amps. It realises
     H(z) = (0.1596 z^2 + 0.0695 z + 0.1596) / (z^2 - 1.043 z + 0.455)
 
 flat to fs/10 at 50 MS/s, -3 dB at 0.136 fs, with SPD selecting 50 MS/s (low) or 12.5 MS/s (high,
-same capacitors, a quarter of the bias). Status: second cut on transistors, every block as a
-schematic; nothing is drawn yet, so every figure below is from the schematic.
+same capacitors, a quarter of the bias). Status: third cut on transistors. int_a (the first
+integrator with its buffer and capacitor array) is drawn in Magic and simulated from its extracted
+layout; every other block is a schematic. No figure comes from the model, which is not built yet.
 
 ```
                 +------------- Cc, Cd: Vh into X2 --------------+
@@ -30,44 +31,53 @@ schematic; nothing is drawn yet, so every figure below is from the schematic.
 
 ## Results
 
-All figures are from the **schematic**: the xschem netlists with estimated wire loads, the logic as
-its Yosys netlist of kit cells where a bench includes it. None is from an extracted layout or from
-the model, since neither exists yet. The runs:
+Each figure names its run and its source. In R4 the whole filter runs with **int_a from its
+extracted layout** (Magic's extraction of the drawing, the isolbox put back, design note 27) and
+every other block from its **schematic** (the xschem netlists with estimated wire loads), the logic
+as its Yosys netlist of kit cells where a bench includes it. R3 is the last run with every block
+from the schematic. None is from the model, which is not built yet. The runs:
 
-- **R3**: `signoff run signoff/cunbiq.toml` in a clean clone of commit 25492a7 (`bash .ci/run`, 8 cores),
+- **R4**: `signoff run signoff/cunbiq.toml` in a clean clone of commit b1a6dd1 (`bash .ci/run`, 8 cores),
   at the corners of the limits file (tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -20 C;
   ff_cold: ff, 3.6 V, -20 C). Its verdict: SIGNOFF OPEN, with every failure on signoff/pending.
-- **B2**: `signoff sim signoff/cunbiq.toml buf --corner tt` and `... --samples 30` (block bench).
+- **L1**: `signoff run signoff/int_a.toml` in the same clone: int_a's DRC, extraction, its own
+  settling bench on the extracted netlist at the four corners, and the layout fault.
+- **R3**: the same command on commit 25492a7, every block from the schematic.
+- **B3**: `signoff sim signoff/cunbiq.toml buf --corner tt` and `... --samples 30` (block bench).
 - **X1**: `make crossings`, whose figures are in doc/results/crossings.md; **C1** and **M1**:
-  `make corners` and `make mc` (doc/results/corners.md, doc/results/mc.md).
+  `make corners` and `make mc` (doc/results/corners.md, doc/results/mc.md), both on the schematic.
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB, 50 MS/s (main_typ, cutoff) | 0.1224-0.1496 fs | 0.1361 | 0.1351 | 0.1358 | 0.1358 | R3 | met |
-| -3 dB, 12.5 MS/s (cutoff) | 0.1224-0.1496 fs | 0.1366 | 0.1361 | 0.1362 | 0.1365 | R3 | met |
-| gain at 1 MHz, 50 MS/s (gain_1mhz) | 0.92-0.98 | 0.9648 | 0.9457 | 0.9550 | 0.9604 | R3 | met |
-| gain at fs/10 less DC, 50 MS/s (flat_fs10) | +-0.5 dB | 0.0642 | 0.0362 | 0.0999 | -0.0159 | R3 | met |
-| gain at fs/10 less DC, 12.5 MS/s (flat_fs10) | +-0.5 dB | 0.0960 | 0.1086 | 0.1233 | 0.0362 | R3 | met |
-| gain at fs/4 less DC, 50 MS/s (stopband) | <= -20 dB | -24.1 | -25.9 | -25.2 | -23.6 | R3 | met |
-| gain at fs/4 less DC, 12.5 MS/s (stopband) | <= -20 dB | -23.7 | -24.5 | -24.5 | -23.2 | R3 | met |
-| THD, 1 Vpp diff., fs/64 (thd) | <= -50 dBc | -60.9 | -69.9 | -63.3 | -64.1 | R3 | met |
-| int_a settling in its phase (settle_int1) | <= 0.1 % | 0.00574 | 0.214 | 0.0916 | 0.00534 | R3 | **missed**, pending |
-| int_b settling in its phase (settle_int2) | <= 0.1 % | 0.021 | 0.246 | 0.214 | 0.00724 | R3 | **missed**, pending |
-| offset, 30 samples at tt (offset) | +-15 mV | -15.23 / +14.33 mV (3 sigma about the mean) | | | | R3 | **missed**, pending |
-| noise estimate, diff., Nyquist band (noise) | <= 500 uVrms | 373.9 | 403.6 | 337.1 | 349.0 | R3 | met |
-| power, 50 MS/s (power_50) | <= 20 mW | 17.76 mW | (15.72) | (15.68) | (19.97) | R3 | met |
-| power, 12.5 MS/s, logic left out (power_12) | <= 6 mW | 4.52 mW | (4.01) | (3.99) | (5.07) | R3 | met |
-| loop peaking, both bias settings (loop_peaking) | <= 1 dB | 0.004 | 0.003 | 0.004 | 0.005 | R3 | met |
-| start-up to 1% after reset, 1 us ramp (startup) | <= 2000 ns | 267.0 | 269.1 | 267.7 | 265.8 | R3 | met |
+| -3 dB, 50 MS/s (main_typ, cutoff) | 0.1224-0.1496 fs | 0.1402 | 0.1392 | 0.1400 | 0.1398 | R4 | met |
+| -3 dB, 12.5 MS/s (cutoff) | 0.1224-0.1496 fs | 0.1408 | 0.1403 | 0.1405 | 0.1406 | R4 | met |
+| gain at 1 MHz, 50 MS/s (gain_1mhz) | 0.92-0.98 | 0.9507 | 0.9353 | 0.9451 | 0.9435 | R4 | met |
+| gain at fs/10 less DC, 50 MS/s (flat_fs10) | +-0.5 dB | 0.109 | 0.116 | 0.177 | 0.011 | R4 | met |
+| gain at fs/10 less DC, 12.5 MS/s (flat_fs10) | +-0.5 dB | 0.143 | 0.186 | 0.202 | 0.057 | R4 | met |
+| gain at fs/4 less DC, 50 MS/s (stopband) | <= -20 dB | -22.4 | -24.1 | -23.5 | -21.9 | R4 | met |
+| gain at fs/4 less DC, 12.5 MS/s (stopband) | <= -20 dB | -22.1 | -22.9 | -22.9 | -21.5 | R4 | met |
+| THD, 1 Vpp diff., fs/64 (thd) | <= -50 dBc | -65.1 | -67.7 | -64.6 | -66.2 | R4 | met |
+| int_a settling in its phase (settle_int1) | <= 0.1 % | 0.029 | 0.123 | 0.056 | 0.021 | R4 | **missed** at ss_hot, pending |
+| int_b settling in its phase (settle_int2) | <= 0.1 % | 0.021 | 0.247 | 0.211 | 0.0072 | R4 | **missed**, pending |
+| int_a alone, settling in its phase (int_a_settle) | <= 0.1 % | 0.029 | 0.090 | 0.059 | 0.020 | L1 | met |
+| offset, 30 samples at tt (offset) | +-15 mV | -13.59 / +12.47 mV (3 sigma about the mean) | | | | R4 | met |
+| noise estimate, diff., Nyquist band (noise) | <= 500 uVrms | 379.5 | 409.4 | 342.2 | 354.3 | R4 | met |
+| power, 50 MS/s (power_50) | <= 20 mW | 17.77 mW | (15.74) | (15.69) | (19.99) | R4 | met |
+| power, 12.5 MS/s, logic left out (power_12) | <= 6 mW | 4.52 mW | (4.02) | (3.99) | (5.08) | R4 | met |
+| loop peaking, both bias settings (loop_peaking) | <= 1 dB | 0.004 | 0.003 | 0.004 | 0.005 | R4 | met |
+| start-up to 1% after reset, 1 us ramp (startup) | <= 2000 ns | 267.0 | 269.1 | 267.7 | 265.8 | R4 | met |
 | model magnitude at fs/10 (model_agree) | +-0.3 dB | | | | | | not built, pending |
 
-Values in parentheses are not judged at that corner. What is open: settling at ss_hot and ss_cold,
-where the loops' own time constants are too slow once the bias tail is gone (design notes 19 to
-21); offset, whose 3 sigma sits at the limit (design note 21); the buffers' level shift over
-corners and at the mos_sf / mos_fs crossings; the hv devices' gate voltage at AVDD 3.6 V. Each is a
-row of signoff/pending with its figures. Under mismatch (M1) the resp bench gives no response
-figures in 29 of 30 samples, because its baseline is taken while the output still settles to its
-offset (listed as resp_under_mismatch); THD over the same samples is -60.73 dBc on average.
+Values in parentheses are not judged at that corner. What is open: settling at ss_hot (int_a and
+int_b) and ss_cold (int_b), where the loops' own time constants are too slow (design notes 19 to
+21, 24); the buffers' level shift over corners and at the mos_sf / mos_fs crossings; the hv
+devices' gate voltage at AVDD 3.6 V. Each is a row of signoff/pending with its figures. The offset
+row is met in R4 with 3 sigma of 13.59 mV (sigma 4.34 mV) against 15.23 (sigma 4.93) in R3: the
+30 samples draw afresh when the netlist's instances change, and with 30 samples the sigma itself
+is known to about 13 %, so the margin is thin. Under mismatch (M1, on the schematic) the resp
+bench gives no response figures in 29 of 30 samples, because its baseline is taken while the
+output still settles to its offset (listed as resp_under_mismatch); THD over the same samples is
+-60.73 dBc on average.
 
 Which benches include what: resp at 50 MS/s, startup and the planted fault run the logic as kit
 cells. thd, offset, settle and resp at 12.5 MS/s run the analog core alone, with CKS, SPDB and PRST
@@ -81,40 +91,63 @@ loaded buffer and sampled kT/C of each switched capacitor, each through the char
 fitted strays. benches/noise.py prints every term, the buffers' guard figures and the loop factors.
 Power is AVDD and DVDD together, over whole periods.
 
-The buffers (B2, at tt):
+The buffers (B3: `signoff sim signoff/cunbiq.toml buf --corner tt` and `... --samples 30` on this
+cut's schematics; the bench runs the buffers alone):
 
 | Buffer | Used in | Supply current | Gain | Output gm | -3 dB into its load | Loop factor 1/(1-A.beta) | Level-shift sigma (mean), 30 samples |
 |---|---|---|---|---|---|---|---|
-| ugb_buf | th, int_a | 0.497 mA | 0.987 | 3.36 mS | 239 MHz into 1.5 pF | int_a: 2.29 | 1.43 mV (-4.3 mV) |
-| ugb_bufb | int_b | 1.194 mA | 0.983 | 9.33 mS | 322 MHz into 2.5 pF | int_b: 2.97 | 1.86 mV (-0.4 mV) |
+| ugb_buf | th, int_a | 0.497 mA | 0.987 | 3.36 mS | 245 MHz into 1.5 pF | int_a: 2.34 | 1.61 mV (-7.4 mV) |
+| ugb_bufb | int_b | 1.194 mA | 0.983 | 9.33 mS | 322 MHz into 2.5 pF | int_b: 2.97 | 2.33 mV (-0.1 mV) |
 
-The loop factors come from R3's noise bench at tt (A from .ac of the loaded buffer, beta from the
+The loop factors come from R4's noise bench at tt (A from .ac of the loaded buffer, beta from the
 capacitor units and fitted strays). Every bench that starts from an operating point sets a nodeset
 on each buffer's follower source and stops if it sits outside the biased state, because the kit's
 isolbox diode model has a false DC solution there (design note 15).
 
+## Layout
+
+![int_a drawn in Magic: capacitor array at the top, switch rows, the buffer below](doc/int_a_layout.png)
+
+int_a, 23650 um2 (L1), drawn by `make layout-files` from layout/*.tcl (doc/int_a_layout.png is
+rendered from that drawing by `make layout-png`). From the bottom: ugb_buf (119 x 58 um) with its
+mirror and bias rows in common centroid and the NMOS follower in a drawn isolbox of
+16.12 x 17.16 um; a channel where X1 and V1 jog onto the buffer's input and output; the switch rows,
+one transmission gate a column (NMOS over PMOS) between vertical Metal3 net lines in the order
+VH-CAX-X1-CBX-VCM-CAY-V1-CBY-OUT, so that no net crosses another; a channel onto the capacitor
+array's pins; the capacitor array, 4 x 3 slots of 12.9 um units (7 whole units, the 3 fractions
+and 2 dummies) in a ring of dummies, whose Ca, Cb and Ci1 centroids coincide in y and lie within
+0.31 pitch of the centre in x. Signoff's DRC passes (L1). Its LVS stops at the isolbox (the 'tool:' row
+int_a:lvs:int_a); in its place `make layout-files` matches the drawing against the schematic
+without the isolbox through `signoff extract` (wiring, device kinds, sizes), then puts the box back
+(design note 27). The planted layout fault, a Cb plate dropped onto Ca's track, is caught there.
+
 ## CI cost
 
-Core-minutes per bench of R3, from the start and end times of each run's logs
-(`python3 scripts/ci_cost.py build/signoff/cunbiq`); each run takes one core:
+Core-minutes per bench of R4 and L1, from the start and end times of each run's logs
+(`python3 scripts/ci_cost.py build/signoff/cunbiq`, and `build/signoff/int_a`); each run takes
+one core:
 
 | Configuration | Bench | Logged steps (runs and post scripts) | Core-minutes | Longest step (min) |
 |---|---|---|---|---|
-| cunbiq | fault cb_plates_crossed | 4 | 6.3 | 6.3 |
+| cunbiq | fault ce1_plates_crossed | 6 | 4.8 | 4.7 |
 | cunbiq | loop | 8 | 0.2 | 0.0 |
 | cunbiq | noise | 4 | 0.3 | 0.1 |
-| cunbiq | offset | 60 | 39.7 | 1.7 |
-| cunbiq | resp | 24 | 44.5 | 6.7 |
-| cunbiq | settle | 8 | 7.9 | 2.5 |
-| cunbiq | startup | 8 | 17.9 | 4.9 |
-| cunbiq | thd | 8 | 26.7 | 8.5 |
-| all | | 124 | 143.4 | |
+| cunbiq | offset | 60 | 42.2 | 1.6 |
+| cunbiq | resp | 24 | 33.3 | 4.4 |
+| cunbiq | settle | 8 | 6.4 | 1.7 |
+| cunbiq | startup | 8 | 15.7 | 4.1 |
+| cunbiq | thd | 8 | 19.7 | 5.2 |
+| int_a | drc | 3 | 0.3 | 0.1 |
+| int_a | int_a (int_a_settle, four corners) | 8 | 1.2 | 0.3 |
+| int_a | fault cb_drop_on_cay | 2 | 0.1 | 0.1 |
+| all | | 139 | 124.3 | |
 
-`make test` took 1510 s of wall time in R3 on an 8-core machine, of which the sign-off's rows took
-1121 s and the planted fault 381 s; pytest and the isolbox test cell take seconds. No run took
-more than 10 minutes. The logic's kit cells cost about half of each whole-filter run and the
-points it adds at every CLK edge (design note 23), which is why only resp at 50 MS/s, startup and
-the planted fault keep them.
+`bash .ci/run` took 1279 s of wall time in R4 on an 8-core machine; pytest, the isolbox test
+cell, the netlists, the logic's synthesis and int_a's drawing and extraction take seconds. No run
+took more than 5.2 minutes. Both configurations run ngspice with its KLU solver (design note 30).
+The logic's kit cells cost about half of each whole-filter run and the points it adds at every
+CLK edge (design note 23), which is why only resp at 50 MS/s, startup and the planted fault keep
+them.
 
 ## Set-up and test
 
@@ -125,14 +158,17 @@ sign-off command `signoff`:
     bash .ci/run        # installs what the project uses (numpy, scipy, pytest), then runs make test
     make typ SPD=0      # the whole filter at typical: gain at 1 MHz, at fs/10, -3 dB, THD (SPD=1: 12.5 MS/s)
 
-`make test` runs the project's own tests (pytest: the charge model, the measurements, the raw-file
-reader; `make extract-iso`: the isolbox test cell) and then `signoff run` whole on each
-configuration in signoff/. **`signoff` is a tool this project needs**: it is the project's
+`make test` builds everything from source (the netlists, the logic, int_a's drawing and its
+extracted netlist), runs the project's own tests (pytest: the charge model, the measurements, the
+raw-file reader, the extracted netlist's writer; `make extract-iso`: the isolbox test cell) and
+then `signoff run` whole on each configuration in signoff/ (cunbiq.toml and int_a.toml). **`signoff` is a tool this project needs**: it is the project's
 sign-off, installed on the machine, and it judges what the project builds. Its last line is the
 verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending, which CI prints; this cut ends OPEN.
 
-Outside CI, `make crossings` runs each block's shortest bench once at the crossings that the
+`make layout` draws int_a in Magic, extracts it and runs `signoff run signoff/int_a.toml` (CI
+runs the same as part of `make test`); `make layout-png` renders doc/int_a_layout.png with
+KLayout's Python module ($PYTHON_EXE). Outside CI, `make crossings` runs each block's shortest bench once at the crossings that the
 specification's ranges allow (signoff/crossings/crossings.toml): MOS ss cold and ff hot at 3.0 V,
 ff with wcs passives and ss with bcs passives, mos_sf and mos_fs at 3.0 V hot and cold, lshift and
 ncgen at mos_sf and mos_ss with AVDD 3.6 V, DVDD 1.08 V, -20 C, and every MOS terminal voltage at
@@ -150,7 +186,9 @@ failures included.
 | cunbiq/charge.py, cunbiq/capacitors.py | the charge/phase equations of both integrators (the seed of the model) and the capacitor units with their refit |
 | cunbiq/measure.py, cunbiq/rawfile.py | the measurements of the benches (sampling at CKOUT, impulse-response figures, THD, settling, worst-of) and the raw-file reader |
 | benches/ | ngspice decks and their post scripts; benches/noise.py is a command bench; top_env.spice and core_env.spice the surroundings of the whole filter and of the core |
-| signoff/ | cunbiq.toml (the configuration), cunbiq.limits.toml and int_a.limits.toml (the locked limits), pending; crossings/ the configuration of `make crossings` |
+| layout/, mk/layout.mk | int_a drawn in Magic Tcl with the kit's device generators: int_a.tcl (switch rows, channels, top cell), ugb_buf.tcl (the buffer), int_a_caps.tcl (the capacitor array); int_a_magic.toml configures `signoff extract` for `make layout-files` |
+| scripts/extracted_netlist.py, scripts/layout_png.py | the netlist that signoff simulates for int_a (Magic's extraction, isolbox put back, fingers merged); doc/int_a_layout.png from the drawing (`make layout-png`) |
+| signoff/ | cunbiq.toml (the whole filter), int_a.toml (int_a drawn: DRC, extraction, its own settling bench), cunbiq.limits.toml and int_a.limits.toml (the locked limits), pending; crossings/ the configuration of `make crossings` |
 | mk/results.mk, scripts/results.py, doc/results/ | `make crossings`, `make corners`, `make mc` and their committed summaries |
 | tests/ | pytest; tests/cases/ inputs the project wrote; tests/faults/ planted faults; tests/extract/ the isolbox test cell |
 | doc/ | design_review.rst (every case found in the plan and the built circuit, with its test or run), design-notes.md (design failures, cause and fix) |

@@ -425,3 +425,8 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   Run by hand on copies of run folders of that run: thd at tt 335 s of CPU against 385
   (-65.0652 against -65.0651 dBc), offset sample 1 at tt 76 s against 82 (0.987 against
   0.990 mV). Both configurations set `klu` in their [spice] options.
+- Then: ngspice stops .noise under KLU ("Noise simulation is not (yet) supported with 'option
+  KLU'"), which voided the noise bench at every corner in a clean-clone run; benches/noise.py's
+  decks select Sparse after the header, and give the figures of before (379.5 uVrms at tt).
+- After: the whole of `make test` in a clean clone (R4 and L1 of the README) took 124.3
+  core-minutes (R4's spec and fault 122.6, L1 1.7), the longest run 5.2 minutes (thd at ss_cold).

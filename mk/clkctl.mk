@@ -1,5 +1,5 @@
-# clkctl: synthesis of rtl/clkctl.sv to the kit's standard cells, its SPICE netlist, and its
-# first-cut Icarus bench. Included by the top Makefile (PDK_ROOT, PYTHON come from there).
+# clkctl: synthesis of rtl/clkctl.sv to the kit's standard cells and its SPICE netlist. Included by
+# the top Makefile (PDK_ROOT, PYTHON come from there).
 
 CLKCTL_STD  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CLKCTL_LIB  := $(CLKCTL_STD)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -46,12 +46,5 @@ $(CLKCTL_OUT)/clkctl.spice: $(CLKCTL_OUT)/clkctl.v scripts/clkctl_spice.py
 	  --ports "$(CLKCTL_PORTS)" --power VDD=DVDD,VSS=VSS --pairs "$(CLKCTL_PAIRS)" \
 	  -o $@ $<
 
-# First-cut bench: the RTL, then the mapped netlist on the kit's Verilog cell models.
-clkctl-tb: $(CLKCTL_OUT)/clkctl.v
-	@mkdir -p $(CLKCTL_OUT)
-	iverilog -g2012 -Wall -o $(CLKCTL_OUT)/tb_rtl.vvp tb/clkctl_tb.sv rtl/clkctl.sv
-	vvp -n $(CLKCTL_OUT)/tb_rtl.vvp | tee $(CLKCTL_OUT)/tb_rtl.log
-	@grep -q '^failures = 0$$' $(CLKCTL_OUT)/tb_rtl.log && grep -q '^unknowns = 0$$' $(CLKCTL_OUT)/tb_rtl.log
-	iverilog -g2012 -DGATES -o $(CLKCTL_OUT)/tb_gates.vvp tb/clkctl_tb.sv $(CLKCTL_OUT)/clkctl.v $(CLKCTL_CV)
-	vvp -n $(CLKCTL_OUT)/tb_gates.vvp | tee $(CLKCTL_OUT)/tb_gates.log
-	@grep -q '^failures = 0$$' $(CLKCTL_OUT)/tb_gates.log && grep -q '^unknowns = 0$$' $(CLKCTL_OUT)/tb_gates.log
+# The Icarus testbench and reset test (mk/logic.mk)
+clkctl-tb: logic

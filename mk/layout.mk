@@ -2,7 +2,8 @@
 #   make layout-files   draw build/layout/int_a.gds and write the netlist that signoff simulates,
 #                       build/layout/int_a_extracted.spice (Magic's extraction, isolbox added)
 #   make layout         the same, then `signoff run signoff/int_a.toml`: DRC, LVS, extraction and
-#                       int_a's settling bench on the extracted netlist at every corner
+#                       int_a's settling bench on the extracted netlist at every corner, and
+#                       its summary doc/results/layout.md (scripts/layout_results.py)
 #   make layout-png     doc/int_a_layout.png from the drawing (scripts/layout_png.py, KLayout)
 # signoff's own LVS of int_a stops at the isolbox (signoff/pending, int_a:lvs:int_a); the match that
 # stands in is `signoff extract` of the same drawing against the schematic without it, which
@@ -32,8 +33,15 @@ build/layout/int_a_extracted.spice: build/layout/int_a.gds build/layout/int_a_mo
 	@grep -q '^wrote build/layout/magic/int_a.spice' build/layout/extract.log
 	$(PYTHON) scripts/extracted_netlist.py build/layout/magic/int_a.spice build/xschem/int_a.spice $@
 
+# The run's summary goes to doc/results/layout.md whatever its verdict, and the target keeps the
+# run's exit status.
 layout: layout-files
-	signoff run signoff/int_a.toml
+	@mkdir -p build/results
+	@git describe --always --dirty > build/results/layout.commit 2>/dev/null \
+	  || echo "unknown (not a git work tree)" > build/results/layout.commit
+	signoff run signoff/int_a.toml 2>&1 | tee build/results/layout.log; status=$${PIPESTATUS[0]}; \
+	  $(PYTHON) scripts/layout_results.py --out build/signoff/int_a --log build/results/layout.log \
+	    --commit build/results/layout.commit --write doc/results/layout.md && exit $$status
 
 layout-png: build/layout/int_a.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/int_a.gds doc/int_a_layout.png

@@ -1,0 +1,46 @@
+Written by `make layout` (scripts/layout_results.py) from `signoff run signoff/int_a.toml`.
+
+# int_a layout
+
+Run made 2026-12-24 16:12 UTC, on commit b1a6dd1 with local changes, from the extracted layout of int_a (Magic's extraction of the drawing with the isolbox put back, `make layout-files`). The verdict of the run was SIGNOFF OPEN int_a (not signed off): 5 passed; open: lvs; not applicable: lef, rebuilt, goals.
+
+## Checks
+
+| Check | Status | Item | Result |
+|---|---|---|---|
+| lock | pass | files (pass) | 0 of 2 locked files are missing or changed |
+| lock | pass | limits (pass) | 0 locked limits files of this name are not included |
+| drc | pass | int_a (pass) | no violation |
+| lvs | open | int_a (fail) | in the schematic, xbuf/XDISO uses isolbox, which is neither a defined subcircuit nor a device of the kit (open item of signoff/pending) |
+| pex | pass | int_a (pass) | 1181 fF and 0 resistors of wiring in build/signoff/int_a/netlists/int_a.spice |
+| lef | n/a | | no block is handed over with a LEF |
+| spec | pass | int_a_settle (pass) | 0.0902238 % (at most 0.1) at ss_hot spd=0; 4 values from 0.019956 to 0.090224 |
+| spec | pass | corners (pass) | tt, ss_hot, ss_cold, ff_cold |
+| rebuilt | n/a | | no [[rebuilt]] view is listed |
+| goals | n/a | | no [[goal]] has a bound |
+| faults | pass | cb_drop_on_cay (pass) | the command exited with 2 and printed 'the layout does not match the schematic' |
+
+## Figures
+
+| Figure | Value | Unit |
+|---|---|---|
+| int_a.area_um2 | 23650.2 | um2 |
+| int_a.wiring_fF | 1181.48 | fF |
+| spec.int_a_settle | 0.0902238 | % |
+
+## Rows
+
+The figure of each row at each corner, from the extracted layout:
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Worst | Where | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| int_a_settle | at most 0.1 | % | 0.02869 | 0.09022 | 0.05902 | 0.01996 | 0.09022 | ss_hot spd=0 | met |
+
+## Notes of the run
+
+- density rules run only on cells with density = true
+- antenna rules are not run
+- int_a was extracted by the kit's KLayout deck, for its isolbox
+- wire resistance is extracted only where parasitics = "rc"
+- decks with kit devices that are in no layout: int_a (11)
+- mismatch was not simulated

@@ -4,9 +4,9 @@ cunbiq design review
 Every case found so far in the plan or in the built circuit, with its severity, what was done about
 it (or why nothing was), and the test or run that covers it. Figures are at typical unless a corner
 is named. Runs are named as in the README: R3 is the whole sign-off on the schematic (the xschem
-netlists with estimated wire loads); R4 is the whole sign-off of this cut, ``signoff run
-signoff/cunbiq.toml``, with int_a simulated from its extracted layout and every other block from
-its schematic; L1 is ``signoff run signoff/int_a.toml`` (int_a drawn, alone in its bench).
+netlists with estimated wire loads); R4 is the whole sign-off with int_a simulated from its extracted layout and every other block from
+its schematic, ``signoff run signoff/cunbiq.toml``; L1 is ``signoff run signoff/int_a.toml``
+(int_a drawn, alone in its bench); R5 repeats both with the model, logic and flow benches added.
 
 Severity: *high* means a row of the specification fails or a figure is wrong without it, *medium*
 that a corner, crossing or bench is left uncovered, *low* that only the documentation or the time
@@ -99,7 +99,7 @@ Filters Based On Unity-Gain Buffers" before any circuit existed.
      - high
      - Short benches, the core without the logic where no figure depends on it (design note 23).
      - scripts/ci_cost.py on each whole run's logs; the README's table.
-     - R4 and L1: 124.3 core-minutes, longest run 5.2 minutes (R3: 143.4, 8.5).
+     - R4 and L1: 124.3 core-minutes, longest run 5.2 minutes (R3: 143.4, 8.5); R5, with the model, logic and flow: 168.0.
 
 Second review of the plan
 -------------------------
@@ -230,6 +230,46 @@ Found while drawing int_a in Magic, extracting it and running the whole filter o
      - ngspice's KLU solver in both configurations; the noise bench's decks keep Sparse, since .noise does not run on KLU (design note 30).
      - scripts/ci_cost.py on R4 and L1.
      - R4 and L1: 124.3 core-minutes (R4 122.6, L1 1.7), longest run 5.2 minutes.
+
+Model and logic
+---------------
+
+Found while building the model, its parameter bench, clkctl's testbench and the stock flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 22 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - ML-1
+     - With strays from AC currents the model read 1.17 dB below the transistors at fs/10: the switches' channel charge steps Vh, X1 and X2 by 6.7 to 11.6 % as p1 ends.
+     - high
+     - Strays and hold steps fitted from int_a, int_b and th clocked alone (design note 31).
+     - The model bench at the four corners (model_agree).
+     - R5: fs10_err_db +0.158, +0.161, +0.188 and +0.217 dB at tt, ss_hot, ss_cold and ff_cold (limit 0.3).
+   * - ML-2
+     - The second circuit fault (int_b's X-side switches at L = 4.5 um) overshoots int_b's loop step, so the model bench gives no figure with it.
+     - medium
+     - The fault is caught by main_typ; the bench stops on an overshooting step rather than fit a wrong tau (design note 32).
+     - The faults check of R5; the model bench by hand on a copy.
+     - Pending (fault_model_circuit): an earlier bench moved the model's fs/10 from -0.227 to -3.01 dB with the slip.
+   * - ML-3
+     - A one-flop SPD synchroniser, or a divider released straight from RST_N, can't be seen in a zero-delay simulation: they fail only through metastability.
+     - medium
+     - The planted logic fault is the bias-order slip (SPDB dropped at the boundary where the clock slows), which the testbench sees; the two-flop synchronisers are read in the RTL.
+     - logic_bench; the faults check of R5.
+     - R5: spdb_before_slow_clock caught by logic_bench.
+   * - ML-4
+     - The kit deck's global density rules report 15 items on the routed clkctl (a 100 um core with no fill).
+     - low
+     - flow_drc counts the router's, the antenna check's and the deck's other rules; the density items are printed apart (density_violations).
+     - The flow bench.
+     - R5: 0 router, antenna and DRC violations; 15 density items, printed apart.
 
 Tolerance-halving run
 ---------------------

@@ -10,7 +10,9 @@ follower) in place of op-amps. It realises
 flat to fs/10 at 50 MS/s, -3 dB at 0.136 fs, with SPD selecting 50 MS/s (low) or 12.5 MS/s (high,
 same capacitors, a quarter of the bias). Status: third cut on transistors. int_a (the first
 integrator with its buffer and capacitor array) is drawn in Magic and simulated from its extracted
-layout; every other block is a schematic. No figure comes from the model, which is not built yet.
+layout; every other block is a schematic. A real-number SystemVerilog model of the whole filter
+(Icarus Verilog) takes its parameters from block simulations at each corner, and clkctl is signed
+off through the kit's stock OpenROAD flow.
 
 ```
                 +------------- Cc, Cd: Vh into X2 --------------+
@@ -35,13 +37,17 @@ Each figure names its run and its source. In R4 the whole filter runs with **int
 extracted layout** (Magic's extraction of the drawing, the isolbox put back, design note 27) and
 every other block from its **schematic** (the xschem netlists with estimated wire loads), the logic
 as its Yosys netlist of kit cells where a bench includes it. R3 is the last run with every block
-from the schematic. None is from the model, which is not built yet. The runs:
+from the schematic. The model's rows say so. The runs:
 
 - **R4**: `signoff run signoff/cunbiq.toml` in a clean clone of commit b1a6dd1 (`bash .ci/run`, 8 cores),
   at the corners of the limits file (tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -20 C;
   ff_cold: ff, 3.6 V, -20 C). Its verdict: SIGNOFF OPEN, with every failure on signoff/pending.
 - **L1**: `signoff run signoff/int_a.toml` in the same clone: int_a's DRC, extraction, its own
   settling bench on the extracted netlist at the four corners, and the layout fault.
+- **R5**: the same two commands in a clean clone of commit cf80426 (`bash .ci/run`, 8 cores),
+  which adds the model, logic and flow benches and their faults. Every figure of R4's rows came
+  out the same in R5 (the netlists and benches are unchanged). doc/datasheet.md is written by
+  `make datasheet` from R5's records, after `make layout` and `make model` in the same clone.
 - **R3**: the same command on commit 25492a7, every block from the schematic.
 - **B3**: `signoff sim signoff/cunbiq.toml buf --corner tt` and `... --samples 30` (block bench).
 - **X1**: `make crossings`, whose figures are in doc/results/crossings.md; **C1** and **M1**:
@@ -66,7 +72,12 @@ from the schematic. None is from the model, which is not built yet. The runs:
 | power, 12.5 MS/s, logic left out (power_12) | <= 6 mW | 4.52 mW | (4.02) | (3.99) | (5.08) | R4 | met |
 | loop peaking, both bias settings (loop_peaking) | <= 1 dB | 0.004 | 0.003 | 0.004 | 0.005 | R4 | met |
 | start-up to 1% after reset, 1 us ramp (startup) | <= 2000 ns | 267.0 | 269.1 | 267.7 | 265.8 | R4 | met |
-| model magnitude at fs/10 (model_agree) | +-0.3 dB | | | | | | not built, pending |
+| model magnitude at fs/10 less the transistors' (model_agree) | +-0.3 dB | +0.158 | +0.161 | +0.188 | +0.217 | R5 | met |
+| clkctl testbench around the model, RTL and kit cells (logic_bench) | 0 failures | 0 | | | | R5 | met |
+| reset test, kit cells: unknown outputs (logic_reset) | 0 | 0 | | | | R5 | met |
+| stock OpenROAD flow on clkctl: routing and DRC violations (flow_drc) | 0 | 0 | | | | R5 | met |
+| worst setup / hold slack, slow corner, 5 % derate (setup_slow, hold_slow) | >= 0 ns | 8.62 / 0.386 | | | | R5 | met |
+| worst setup / hold slack, fast corner, 5 % derate (setup_fast, hold_fast) | >= 0 ns | 9.37 / 0.101 | | | | R5 | met |
 
 Values in parentheses are not judged at that corner. What is open: settling at ss_hot (int_a and
 int_b) and ss_cold (int_b), where the loops' own time constants are too slow (design notes 19 to
@@ -121,33 +132,68 @@ int_a:lvs:int_a); in its place `make layout-files` matches the drawing against t
 without the isolbox through `signoff extract` (wiring, device kinds, sizes), then puts the box back
 (design note 27). The planted layout fault, a Cb plate dropped onto Ca's track, is caught there.
 
+## Model
+
+model/cunbiq_model.sv is a real-number model of the whole filter in Icarus Verilog, around clkctl
+itself (RTL, or its Yosys netlist on the kit's cell models). Once per transfer phase each half
+balances the charge at X1 and X2 with the buffers' gains, offsets and cubic terms, the strays at X
+and at the switched plates, and the step that the switches' channel charge leaves on X1, X2 and the
+held Vh as p1 ends; each loop then settles over p1 as exp(-t/tau). The ADC's sample is OUT at
+CKOUT's fall. The `model` bench (benches/model.py) takes every parameter from block simulations
+of the netlist at the corner (model_blocks.sp: each buffer loaded as in p1; model_loops.sp: int_a,
+int_b and th clocked alone, whose charge balance is fitted for the strays and the hold steps;
+a charge step into each loop for tau), runs the model, and compares its magnitude at fs/10 with
+the transistors' from an impulse into the analog core at the same corner. `make model` runs the
+model at tt's parameters (model/tt.params, written by `make model-params`) for a 4096-point
+spectrum and a sweep from DC to fs/2 at both speeds: doc/results/model.md, doc/model_spectrum.png
+and doc/model_sweep.png. Its THD (-89.1 dBc) is that of the buffers' cubic terms alone: the model
+leaves out the switches' and junctions' nonlinearity, so the transistors' THD row stands.
+
+## Logic
+
+clkctl (rtl/clkctl.sv) is checked by tb/clkctl_tb.sv around the model, on the RTL and on the
+Yosys netlist with the kit's cell models: the divider at both speeds, the phase split, PRST's
+release at a period boundary, the mode order (the bias comes up before the clock speeds up, and
+the clock slows before the bias drops), SPD toggled at seeded random times including within 50 ps
+of a CLK edge, and RST_N asserted mid-run. tb/clkctl_reset_tb.sv counts unknown outputs after
+reset. benches/flow.py runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, flow/) on
+the same RTL: synthesis, floorplan, placement, clock tree and routing, with CORNERS = slow fast and
+a 5 % derate on a 10 ns clock, then counts the router's, the antenna check's and KLayout's DRC
+violations and times the routed block at both corners. The kit deck's global density rules (15
+items on this 100 um core, all coverage of a whole chip after fill) are printed apart, as
+density_violations, and not counted. The flow's own netlist keeps 14 flip-flops, since it does not
+merge each output's complement register as mk/clkctl.mk's does (11).
+
 ## CI cost
 
-Core-minutes per bench of R4 and L1, from the start and end times of each run's logs
-(`python3 scripts/ci_cost.py build/signoff/cunbiq`, and `build/signoff/int_a`); each run takes
-one core:
+Core-minutes per bench of R5 (both configurations), from the start and end times of each run's
+logs (`python3 scripts/ci_cost.py build/signoff/cunbiq`, and `build/signoff/int_a`); each run
+takes one core, except the flow, which runs OpenROAD on two threads and is counted twice:
 
 | Configuration | Bench | Logged steps (runs and post scripts) | Core-minutes | Longest step (min) |
 |---|---|---|---|---|
-| cunbiq | fault ce1_plates_crossed | 6 | 4.8 | 4.7 |
+| cunbiq | fault ce1_plates_crossed | 6 | 4.8 | 4.8 |
+| cunbiq | fault int_b_x_switch_length | 6 | 4.7 | 4.6 |
+| cunbiq | fault spdb_before_slow_clock | 3 | 0.0 | 0.0 |
+| cunbiq | flow (two threads) | 1 | 2.2 | 1.1 |
+| cunbiq | logic | 1 | 0.0 | 0.0 |
 | cunbiq | loop | 8 | 0.2 | 0.0 |
+| cunbiq | model | 4 | 19.2 | 5.1 |
 | cunbiq | noise | 4 | 0.3 | 0.1 |
-| cunbiq | offset | 60 | 42.2 | 1.6 |
-| cunbiq | resp | 24 | 33.3 | 4.4 |
-| cunbiq | settle | 8 | 6.4 | 1.7 |
-| cunbiq | startup | 8 | 15.7 | 4.1 |
-| cunbiq | thd | 8 | 19.7 | 5.2 |
-| int_a | drc | 3 | 0.3 | 0.1 |
-| int_a | int_a (int_a_settle, four corners) | 8 | 1.2 | 0.3 |
-| int_a | fault cb_drop_on_cay | 2 | 0.1 | 0.1 |
-| all | | 139 | 124.3 | |
+| cunbiq | offset | 60 | 42.0 | 1.8 |
+| cunbiq | resp | 24 | 44.0 | 6.5 |
+| cunbiq | settle | 8 | 7.4 | 1.9 |
+| cunbiq | startup | 8 | 18.4 | 4.9 |
+| cunbiq | thd | 8 | 23.4 | 6.2 |
+| int_a | drc, int_a (int_a_settle, four corners), fault cb_drop_on_cay | 16 | 1.4 | 0.3 |
+| all | | 159 | 168.0 | |
 
-`bash .ci/run` took 1279 s of wall time in R4 on an 8-core machine; pytest, the isolbox test
+`bash .ci/run` took 1584 s of wall time in R5 on an 8-core machine; pytest, the isolbox test
 cell, the netlists, the logic's synthesis and int_a's drawing and extraction take seconds. No run
-took more than 5.2 minutes. Both configurations run ngspice with its KLU solver (design note 30).
-The logic's kit cells cost about half of each whole-filter run and the points it adds at every
-CLK edge (design note 23), which is why only resp at 50 MS/s, startup and the planted fault keep
-them.
+took more than 6.5 minutes. R4, without the model, logic and flow, took 124.3 core-minutes. Both
+configurations run ngspice with its KLU solver (design note 30). The logic's kit cells cost about
+half of each whole-filter run and the points it adds at every CLK edge (design note 23), which is
+why only resp at 50 MS/s, startup and the two circuit faults keep them.
 
 ## Set-up and test
 
@@ -166,6 +212,9 @@ sign-off, installed on the machine, and it judges what the project builds. Its l
 verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending, which CI prints; this cut ends OPEN.
 
+`make model` and `make datasheet` run after `make test` (matplotlib for their PNGs; .ci/run installs
+it): the first writes doc/results/model.md, the second doc/datasheet.md from the last whole run's
+records and doc/results/, and stops when a figure it needs is missing.
 `make layout` draws int_a in Magic, extracts it and runs `signoff run signoff/int_a.toml` (CI
 runs the same as part of `make test`); `make layout-png` renders doc/int_a_layout.png with
 KLayout's Python module ($PYTHON_EXE). Outside CI, `make crossings` runs each block's shortest bench once at the crossings that the
@@ -183,6 +232,10 @@ failures included.
 | xschem/*.sch | leaf cells: ugb_buf, ugb_bufb, bias, th, int_a, int_b, ncgen, lshift, dshift. The buffers, th, int_a and int_b are drawn, with each size's reason beside its device (tests/test_generated.py holds th, int_a and int_b to the netlists in tests/cases/sc_cells/); bias and the clock chains say which script types them out (scripts/draw_buf.py, draw_clk.py) |
 | spice/cunbiq_half.spice, spice/cunbiq_core.spice, spice/cunbiq.spice | the levels above, hand-written SPICE (cunbiq_core is everything below the logic); spice/wl/ the estimated wire loads (kit cparasitic), one file a leaf |
 | rtl/clkctl.sv, mk/clkctl.mk, scripts/clkctl_spice.py | the clock and mode logic, synthesised by Yosys to kit cells and turned into SPICE (build/clkctl/) |
+| tb/, mk/logic.mk, benches/logic.py | clkctl's testbench around the model and its reset test (the `logic` bench) |
+| flow/, benches/flow.py | clkctl through the kit's stock OpenROAD flow (the `flow` bench) |
+| model/, mk/model.mk, cunbiq/model.py, cunbiq/model_report.py, benches/model*.py, benches/model_*.sp | the real-number model, its parameter bench (`model`) and `make model` |
+| scripts/datasheet.py, mk/datasheet.mk, scripts/layout_results.py | `make datasheet` (doc/datasheet.md from recorded runs only) and `make layout`'s page doc/results/layout.md |
 | cunbiq/charge.py, cunbiq/capacitors.py | the charge/phase equations of both integrators (the seed of the model) and the capacitor units with their refit |
 | cunbiq/measure.py, cunbiq/rawfile.py | the measurements of the benches (sampling at CKOUT, impulse-response figures, THD, settling, worst-of) and the raw-file reader |
 | benches/ | ngspice decks and their post scripts; benches/noise.py is a command bench; top_env.spice and core_env.spice the surroundings of the whole filter and of the core |
@@ -191,4 +244,4 @@ failures included.
 | signoff/ | cunbiq.toml (the whole filter), int_a.toml (int_a drawn: DRC, extraction, its own settling bench), cunbiq.limits.toml and int_a.limits.toml (the locked limits), pending; crossings/ the configuration of `make crossings` |
 | mk/results.mk, scripts/results.py, doc/results/ | `make crossings`, `make corners`, `make mc` and their committed summaries |
 | tests/ | pytest; tests/cases/ inputs the project wrote; tests/faults/ planted faults; tests/extract/ the isolbox test cell |
-| doc/ | design_review.rst (every case found in the plan and the built circuit, with its test or run), design-notes.md (design failures, cause and fix) |
+| doc/ | datasheet.md (written by `make datasheet` from R5's records), design_review.rst (every case found in the plan and the built circuit, with its test or run), design-notes.md (design failures, cause and fix), results/ (the pages of `make corners`, `make mc`, `make crossings`, `make layout` and `make model`) |

@@ -430,3 +430,36 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   decks select Sparse after the header, and give the figures of before (379.5 uVrms at tt).
 - After: the whole of `make test` in a clean clone (R4 and L1 of the README) took 124.3
   core-minutes (R4's spec and fault 122.6, L1 1.7), the longest run 5.2 minutes (thd at ss_cold).
+
+## 31. The model read 1.2 dB low with strays from AC currents
+- Seen: the first cut of the model bench took the plate strays from the AC current into X in each
+  phase, and the model's gain at fs/10 came out 1.17 dB below the transistors' at tt (1.87 dB with
+  no hold step at all).
+- Cause: as p1 ends, the switches' channel charge steps each node in proportion to its signal. A
+  whole-filter run that saved V1, Vh, X1 and X2 showed Vh 6.7 %, X1 6.8 % and X2 11.6 % above their
+  values at the end of p1. Buffer gains and AC strays can't represent that.
+- Fix: benches/model_loops.sp clocks int_a, int_b and th alone with random input levels, and a
+  least-squares fit of each charge balance gives X's stray, the plate strays and three hold
+  factors (hold_th, hold1, hold2), with residuals of 0.1 % or less. The AC strays are still
+  printed as a cross-check (stray2 0.508 against 0.505 units, stray1 0.315 against 0.381).
+- Result: fs10_err_db of +0.158, +0.161, +0.188 and +0.217 dB at tt, ss_hot, ss_cold and ff_cold
+  (`signoff sim signoff/cunbiq.toml model`, four corners). The remaining bias, two to three
+  tenths of the limit, is not yet split between its two likely causes: in the whole filter int_b
+  takes 2.4 % less from V1 and int_a 1.2 % less from Vh than the blocks predict (a sampling
+  capacitor kicking a floating X in p2, which the model leaves out), and the track-and-hold's hold
+  step is 1.067 in the filter against 1.049 in its block.
+
+## 32. The second circuit fault and the model's single pole
+- Seen: the slip planted for the model (int_b's e1_x and e2_x at L = 4.5 um instead of 0.45 um)
+  is caught by main_typ (0.1133 fs at tt, gain_1mhz 0.754, on a copy of the tree), but int_b's
+  loop step then overshoots (its error returns to 30 % of the step), so no single tau fits it. An
+  earlier cut of the bench without a guard fitted tau2 = 0.047 ns, hold2 1.96 (1.106 without the
+  slip) and cp_ce2 12.5 units (1.25), and the model's fs/10 moved from -0.227 to -3.01 dB against
+  the transistors' -4.42 dB.
+- Fix: the bench now stops on an overshooting step, so with this slip it gives no model figure.
+  A slip whose effect stays within the model's single-pole form is still to be found
+  (signoff/pending, fault_model_circuit). A width slip (300/400 um) overshot too (13 %).
+- Also tried, on a copy of the tree: ugb_bufb's NMOS follower with its body at VSS instead of NS
+  (DR-4's slip). resp at tt: -3 dB at 0.1052 fs, gain at 1 MHz 0.875, -2.52 dB at fs/10, so
+  main_typ catches it; but int_b's charge step then overshoots by 8 % at 2.15 ns (OUT, full bias),
+  and the model bench stops on it as well.

@@ -2,14 +2,13 @@ Written by `make layout` (scripts/layout_results.py) from `signoff run signoff/i
 
 # int_a layout
 
-Run made 2026-12-24 16:12 UTC, on commit b1a6dd1 with local changes, from the extracted layout of int_a (Magic's extraction of the drawing with the isolbox put back, `make layout-files`). The verdict of the run was SIGNOFF OPEN int_a (not signed off): 5 passed; open: lvs; not applicable: lef, rebuilt, goals.
+Run made 2026-12-24 17:56 UTC, on commit cf80426, from the extracted layout of int_a (Magic's extraction of the drawing with the isolbox put back, `make layout-files`). The verdict of the run was SIGNOFF OPEN int_a (not signed off): 4 passed; open: lvs; not applicable: lock, lef, rebuilt, goals.
 
 ## Checks
 
 | Check | Status | Item | Result |
 |---|---|---|---|
-| lock | pass | files (pass) | 0 of 2 locked files are missing or changed |
-| lock | pass | limits (pass) | 0 locked limits files of this name are not included |
+| lock | n/a | | there is no ../shared/lock, so nothing was compared |
 | drc | pass | int_a (pass) | no violation |
 | lvs | open | int_a (fail) | in the schematic, xbuf/XDISO uses isolbox, which is neither a defined subcircuit nor a device of the kit (open item of signoff/pending) |
 | pex | pass | int_a (pass) | 1181 fF and 0 resistors of wiring in build/signoff/int_a/netlists/int_a.spice |

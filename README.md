@@ -82,7 +82,10 @@ from the schematic. The model's rows say so. The runs:
 Values in parentheses are not judged at that corner. What is open: settling at ss_hot (int_a and
 int_b) and ss_cold (int_b), where the loops' own time constants are too slow (design notes 19 to
 21, 24); the buffers' level shift over corners and at the mos_sf / mos_fs crossings; the hv
-devices' gate voltage at AVDD 3.6 V. Each is a row of signoff/pending with its figures. The offset
+devices' gate voltage at AVDD 3.6 V; a circuit fault whose effect the model carries (the planted
+one, int_b's X-side switches at 10 times their length, is caught by main_typ, but int_b's loop
+step then overshoots and the model bench stops, design note 32). Each is a row of signoff/pending
+with its figures. The offset
 row is met in R4 with 3 sigma of 13.59 mV (sigma 4.34 mV) against 15.23 (sigma 4.93) in R3: the
 30 samples draw afresh when the netlist's instances change, and with 30 samples the sigma itself
 is known to about 13 %, so the margin is thin. Under mismatch (M1, on the schematic) the resp
@@ -90,8 +93,8 @@ bench gives no response figures in 29 of 30 samples, because its baseline is tak
 output still settles to its offset (listed as resp_under_mismatch); THD over the same samples is
 -60.73 dBc on average.
 
-Which benches include what: resp at 50 MS/s, startup and the planted fault run the logic as kit
-cells. thd, offset, settle and resp at 12.5 MS/s run the analog core alone, with CKS, SPDB and PRST
+Which benches include what: resp at 50 MS/s, startup and the two circuit faults run the logic as
+kit cells. thd, offset, settle and resp at 12.5 MS/s run the analog core alone, with CKS, SPDB and PRST
 from bench sources at the level shifters' DVDD inputs (benches/core_env.spice), because none of
 their figures depends on the logic's analog behaviour and both halves share one CK33. So power at
 12.5 MS/s leaves out the logic's own, which was 0.029 mW at tt (4.088 mW with the kit cells, 4.059

@@ -6,7 +6,7 @@ it (or why nothing was), and the test or run that covers it. Figures are at typi
 is named. Runs are named as in the README: R3 is the whole sign-off on the schematic (the xschem
 netlists with estimated wire loads); R4 is the whole sign-off with int_a simulated from its extracted layout and every other block from
 its schematic, ``signoff run signoff/cunbiq.toml``; L1 is ``signoff run signoff/int_a.toml``
-(int_a drawn, alone in its bench); R5 repeats both with the model, logic and flow benches added.
+(int_a drawn, alone in its bench); R5 repeats both with the model, logic and flow benches added, and R6 with the second circuit fault that the model carries.
 
 Severity: *high* means a row of the specification fails or a figure is wrong without it, *medium*
 that a corner, crossing or bench is left uncovered, *low* that only the documentation or the time
@@ -253,11 +253,11 @@ Found while building the model, its parameter bench, clkctl's testbench and the 
      - The model bench at the four corners (model_agree).
      - R5: fs10_err_db +0.158, +0.161, +0.188 and +0.217 dB at tt, ss_hot, ss_cold and ff_cold (limit 0.3).
    * - ML-2
-     - The second circuit fault (int_b's X-side switches at L = 4.5 um) overshoots int_b's loop step, so the model bench gives no figure with it.
+     - The first second circuit fault (int_b's X-side switches at L = 4.5 um), and then ugb_bufb's follower body at VSS, made int_b's loop step overshoot, so the model bench gave no figure with them.
      - medium
-     - The fault is caught by main_typ; the bench stops on an overshooting step rather than fit a wrong tau (design note 32).
-     - The faults check of R5; the model bench by hand on a copy.
-     - Pending (fault_model_circuit): an earlier bench moved the model's fs/10 from -0.227 to -3.01 dB with the slip.
+     - The planted fault is int_b's fractional Cd at a slipped decimal point, which the model carries (design note 32).
+     - The faults check of R6; the model bench at tt by hand on a copy with and without the patch.
+     - Without / with the slip at tt: cp_cd 0.214 / -0.550 units, cp_ce2 1.25 / 2.00, hold2 1.106 / 1.106, tau2 1.059 / 0.988 ns, model fs/10 -0.227 / -0.813 dB, transistors -0.384 / -1.022 dB, fs10_err_db +0.158 / +0.209; R6: caught by gain_1mhz.
    * - ML-3
      - A one-flop SPD synchroniser, or a divider released straight from RST_N, can't be seen in a zero-delay simulation: they fail only through metastability.
      - medium

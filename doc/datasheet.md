@@ -75,12 +75,12 @@ Every figure below comes from one of these recorded runs:
 
 | Run | Command | Made | Source |
 |---|---|---|---|
-| W | `signoff run signoff/cunbiq.toml` | report of 2026-12-24 17:47 UTC, SIGNOFF OPEN | transistors, int_a from the extracted layout and every other block from the schematic |
-| L | `signoff run signoff/int_a.toml` (`make layout`) | report of 2026-12-24 17:56 UTC, SIGNOFF OPEN | int_a alone, from the extracted layout |
+| W | `signoff run signoff/cunbiq.toml` | report of 2026-12-24 19:20 UTC, SIGNOFF OPEN | transistors, int_a from the extracted layout and every other block from the schematic |
+| L | `signoff run signoff/int_a.toml` (`make layout`) | report of 2026-12-24 19:22 UTC, SIGNOFF OPEN | int_a alone, from the extracted layout |
 | C | `make corners` | 2026-12-24 07:37 to 2026-12-24 08:01 UTC, commit 25492a7 with local changes | schematic |
 | M | `make mc` | 2026-12-24 07:37 to 2026-12-24 08:35 UTC, commit 25492a7 with local changes | schematic |
 | X | `make crossings` | 2026-12-24 07:25 to 2026-12-24 07:50 UTC, commit 25492a7 with local changes | schematic |
-| D | `make model`, parameters model/tt.params (benches/model.py at corner tt, 3.3 V, 27 C) | page of 2026-12-24 17:57 UTC | model, at tt |
+| D | `make model`, parameters model/tt.params (benches/model.py at corner tt, 3.3 V, 27 C) | page of 2026-12-24 19:22 UTC | model, at tt |
 
 The worst value of each row is the one nearest to, or furthest beyond, its limits over the corners (tt, ss_hot, ss_cold, ff_cold) and the row's speeds. The margin is its distance to the nearest limit, in the row's unit, and negative where the row is missed.
 
@@ -162,7 +162,6 @@ Each row of signoff/pending is a row of the specification or a part that is not 
 
 | Item | Reason |
 |---|---|
-| fault_model_circuit | the second circuit fault, tests/faults/int_b_x_switch_length.patch (int_b's X-side switches at L = 4.5 um), is caught by main_typ (0.1133 fs at tt, run by hand on a copy), but the model bench stops on it (int_b's loop step overshoots, 30 % of the step, so no single tau fits) and gives no model figure with it; on an earlier cut of the bench without that guard the model's fs/10 moved from -0.227 to -3.01 dB (transistors -4.42). Also tried: ugb_bufb's follower body at VSS (main_typ 0.1052 fs, caught; int_b's step overshoots 8 %, no model figure). A slip whose effect the model carries within its single-pole form is still to be found (design note 32) |
 | cunbiq:spec:settle_int1 | missed (three recorded attempts, design notes 10, 20 and 21; note 24 sized int_a's X-side switches with int_a drawn): 0.029 % at tt, 0.123 at ss_hot, 0.056 at ss_cold, 0.021 at ff_cold (run R4 of the README, int_a extracted); on the schematic 0.0057 / 0.214 / 0.092 / 0.0053 (R3), earlier 0.22 / 2.01 / 0.67 / 0.17 (R1) and 0.121 / 0.209 / 0.049 / 0.098 (note 20); at ss_hot the loop's own time constant times its loop factor |
 | cunbiq:spec:settle_int2 | missed (three recorded attempts, design notes 10, 20 and 21): 0.021 % at tt, 0.247 at ss_hot, 0.211 at ss_cold, 0.0072 at ff_cold (R4); 0.021 / 0.246 / 0.214 / 0.0072 (R3), earlier 0.37 / 2.95 / 1.47 / 0.38 (R1) and 0.342 / 0.193 / 0.227 / 0.248 (note 20); ugb_bufb's time constant into int_b's loop (1.75 ns at ss_hot against 1.02 at tt, note 19) |
 | buffer_level_shift | the buffers' level shift against the architecture's +-20 mV over corners (make crossings, doc/results/crossings.md): ugb_buf / ugb_bufb -90.5 / -83.5 mV at mos_sf, 3.0 V, 85 C and +69.2 / +71.9 mV at mos_fs, 3.0 V, -20 C, -42.6 / -43.0 mV at ff, 3.0 V, 85 C, +22.5 / +32.3 mV at ss, 3.0 V, -20 C, moving OUT's common mode about 2.9 times that; the gain at VCM +-0.45 V holds (0.983 or more); a replica buffer that sets the plate and preset reference is the proposed fix, not built (design note 11) |

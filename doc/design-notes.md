@@ -463,3 +463,11 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   (DR-4's slip). resp at tt: -3 dB at 0.1052 fs, gain at 1 MHz 0.875, -2.52 dB at fs/10, so
   main_typ catches it; but int_b's charge step then overshoots by 8 % at 2.15 ns (OUT, full bias),
   and the model bench stops on it as well.
+- Fix: a slip that changes a capacitor, not the loop's dynamics. int_b's fractional Cd unit at
+  l = 1.101 um instead of 11.01 um (tests/faults/cd_fraction_decimal.patch) lowers the gain at
+  1 MHz to 0.9167 at tt (gain_1mhz catches it; main_typ still meets at 0.1343 fs). The model
+  bench carries it: its fit puts cp_cd at -0.550 units (0.214 without the slip) and cp_ce2 at 2.00
+  (1.25), and the model's gain at fs/10 moves from -0.227 to -0.813 dB against the transistors'
+  -0.384 and -1.022 dB (fs10_err_db +0.158 and +0.209; `signoff sim signoff/cunbiq.toml model
+  --corner tt` on a copy of the tree with the patch). It replaces the switch-length slip as the
+  planted fault.

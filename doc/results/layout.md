@@ -2,7 +2,7 @@ Written by `make layout` (scripts/layout_results.py) from `signoff run signoff/i
 
 # int_a layout
 
-Run made 2026-12-24 17:56 UTC, on commit cf80426, from the extracted layout of int_a (Magic's extraction of the drawing with the isolbox put back, `make layout-files`). The verdict of the run was SIGNOFF OPEN int_a (not signed off): 4 passed; open: lvs; not applicable: lock, lef, rebuilt, goals.
+Run made 2026-12-24 19:22 UTC, on commit 04ea3d5, from the extracted layout of int_a (Magic's extraction of the drawing with the isolbox put back, `make layout-files`). The verdict of the run was SIGNOFF OPEN int_a (not signed off): 4 passed; open: lvs; not applicable: lock, lef, rebuilt, goals.
 
 ## Checks
 

@@ -33,10 +33,12 @@ schematics:
 # 1 Vpp differential sine (thd), from the transistors, at SPD=0 (50 MS/s) or SPD=1 (12.5 MS/s).
 # signoff sim's own exit status also reports the rows it judges at these conditions (power_12 is a
 # 12.5 MS/s row, so SPD=0 "misses" it), so the summary is the check: it fails if a figure is missing.
+# resp and thd run side by side, each in its own folder, so the target takes the time of the longer.
 typ: build
-	signoff sim signoff/cunbiq.toml resp --corner tt --at spd=$(SPD) > build/typ_resp.log 2>&1 || true
-	signoff sim signoff/cunbiq.toml thd --corner tt --at spd=$(SPD) > build/typ_thd.log 2>&1 || true
-	@$(PYTHON) scripts/typ_summary.py $(SPD) build/typ_resp.log build/typ_thd.log
+	signoff sim signoff/cunbiq.toml resp --corner tt --at spd=$(SPD) --at fclk=100e6 --out build/typ/resp > build/typ_resp.log 2>&1 & \
+	signoff sim signoff/cunbiq.toml thd --corner tt --at spd=$(SPD) --at fclk=100e6 --out build/typ/thd > build/typ_thd.log 2>&1 & \
+	wait
+	@$(PYTHON) scripts/typ_summary.py $(SPD) build/typ_resp.log build/typ_thd.log signoff/cunbiq.toml
 
 pytest:
 	$(PYTHON) -m pytest

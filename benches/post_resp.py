@@ -24,7 +24,7 @@ def main():
         raise measure.MeasureError("the input pulse moves within 0.1 T of a sample instant")
     if k < 3:
         raise measure.MeasureError("fewer than three samples before the impulse for the baseline")
-    n = 24       # as benches/resp.sp runs them
+    n = 28       # nimp, as benches/resp.sp runs them
     base = np.mean(s["outp-outn"][k - 3:k])
     h = (s["outp-outn"][k:k + n] - base) / u[k]
     if len(h) < n:

@@ -1,4 +1,4 @@
-cunbiq resp: impulse response of the whole filter on transistors over 24 samples
+cunbiq resp: impulse response of the whole filter on transistors over 28 samples
 * An input pulse of 0.4 V differential (INP +0.2 V, INN -0.2 V about 1.8 V), through 50 ohm with
 * 100 ps edges, held over exactly one sample instant: its edges fall half way between two sample
 * instants (where p2 ends and p1 begins; the track-and-hold then tracks, and Vh settles long before
@@ -9,13 +9,16 @@ cunbiq resp: impulse response of the whole filter on transistors over 24 samples
 .include ../spice/cunbiq.spice
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
 .param trel = {spd > 0.5 ? 160n : 80n}
-* The logic starts CKS a few CLK periods after RST_N rises and releases PRST two periods later; the
-* impulse comes six periods after the release. A p2 starts at a CLK rising edge (tclk/4 + k.tclk);
-* the edges sit half a period plus 1 ns after it, that is half way between two sample instants
-* (CKOUT falls 1-3 ns after p2 begins), whatever the speed.
-.param timp = {trel + 6*ts + tclk/4 + 0.5*ts + 1n}
-* 24 samples after the impulse: the poles' radius 0.675 leaves 0.675^24 = 8e-5 of the peak
-.param nimp = 24
+* The logic starts CKS a few CLK periods after RST_N rises and releases PRST two periods later. The
+* impulse comes 20 periods after the release, when the output's own settling from the preset to its
+* offset has fallen to 0.675^20 = 4e-4 of its step; after six periods (10 %) a mismatch sample's
+* drift read as an undecayed tail. A p2 starts at a CLK rising edge (tclk/4 + k.tclk); the edges sit
+* half a period plus 1 ns after it, that is half way between two sample instants (CKOUT falls
+* 1-3 ns after p2 begins), whatever the speed.
+.param timp = {trel + 20*ts + tclk/4 + 0.5*ts + 1n}
+* 28 samples after the impulse: the poles' radius 0.675 leaves 0.675^28 = 2e-5, so the last five
+* samples stay near 1e-4 of the peak, against the 1e-3 that the post script allows (24 left 7e-4)
+.param nimp = 28
 .param tend = {timp + (nimp + 3)*ts}
 * The kit-cell logic switches at every CLK edge and would hold a 12.5 MS/s run past 10 minutes, so
 * at 12.5 MS/s and in the 100 MS/s stretch setting the analog core is clocked by bench sources at

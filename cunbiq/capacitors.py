@@ -17,6 +17,8 @@ from . import charge
 
 CU_W = 12.9          # um, the unit's side
 CU_F = 251.7e-15     # F, typical: 1.5 fF/um^2 x 166.4 um^2 + 40 aF/um x 51.6 um
+C_AREA, C_PERIMETER = 1.5e-15, 40e-18    # F/um^2, F/um
+MIN_SIDE = 1.14      # um, the kit's smallest cap_cmim side
 
 NOMINAL = dict(ca=2.139, cb=2.266, cc=1.0, cd=2.435, ce1=4.375, ce2=5.994, ci1=3.843, ci2=5.264)
 
@@ -62,3 +64,50 @@ def refit(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0, plate=None, start=NO
     if np.max(np.abs(fit.fun)) > 1e-6:
         raise ValueError(f"no capacitor set meets the target at these gains: residual {np.max(np.abs(fit.fun)):.3g}")
     return caps(fit.x)
+
+
+# The shape of the X-side plate strays (two gates a plate, Ce1 and Ce2 behind the wider gates);
+# fit_parameters scales int_a's plates (Ca, Cb) and int_b's (Ce1, Ce2, Cd) apart.
+PLATE_SHAPE = dict(REFIT_FROM["plate"])
+PLATE_GROUPS = (("Ca", "Cb"), ("Ce1", "Ce2", "Cd"))
+
+
+def effective(caps, h, shape=None):
+    """The buffer gains and strays that make the charge equations with these capacitor units give
+    the impulse response h (samples of OUT per unit input from a whole-filter run): a gain for each
+    of the three buffers, fixed strays at X1 and X2, and a scale on each integrator's plate strays
+    (of PLATE_SHAPE). The gains are those the charge steps see, and may differ from each buffer's
+    small-signal gain. Returns (parameters for refit, largest residual against h's peak)."""
+    h = np.asarray(h, float)
+    if len(h) < 12 or not np.all(np.isfinite(h)) or np.max(np.abs(h)) == 0:
+        raise ValueError("the impulse response is too short, zero or not finite")
+    shape = shape or PLATE_SHAPE
+    caps = {k: v for k, v in caps.items() if k != "ch"}
+
+    def params(p):
+        a_th, a1, a2, stray1, stray2, *scales = p
+        plate = {n: k * shape[n] for k, group in zip(scales, PLATE_GROUPS) for n in group}
+        return dict(a_th=a_th, a1=a1, a2=a2, stray1=stray1, stray2=stray2, plate=plate)
+
+    def error(p):
+        model = charge.Biquad(**caps, **params(p)).run(np.r_[1.0, np.zeros(len(h) - 1)])
+        return (model - h) / np.max(np.abs(h))
+
+    fit = optimize.least_squares(error, [0.99, 0.99, 0.99, 0.3, 0.6, 1.0, 1.0],
+                                 bounds=([0.8] * 3 + [-2, -2, 0, 0], [1.1] * 3 + [3, 3, 5, 5]), xtol=1e-12, ftol=1e-12)
+    return params(fit.x), float(np.max(np.abs(fit.fun)))
+
+
+def unit_shape(units):
+    """(m, l): m whole 12.9 um units and one fractional unit of length l um, for a capacitor of
+    `units` Cu (area and edge capacitance as CU_F). A fraction shorter than the kit allows takes
+    one whole unit with it."""
+    if units < 1:
+        raise ValueError(f"{units} units is less than one whole unit")
+    whole = int(np.floor(units))
+    for m in (whole, whole - 1):
+        rest = (units - m) * CU_F
+        length = (rest - 2 * C_PERIMETER * CU_W) / (C_AREA * CU_W + 2 * C_PERIMETER)
+        if length >= MIN_SIDE and m >= 1:
+            return m, round(length, 2)
+    raise ValueError(f"{units} units leaves no fractional unit of {MIN_SIDE} um or more")

@@ -129,6 +129,15 @@ def provenance(runs, stamp=None):
     return f"commit {commit.removesuffix('-dirty')}" + (" with local changes" if dirty else ""), span
 
 
+def sources(config):
+    """What the runs simulated: the cells that a configuration takes from their extracted layout
+    ([[cell]] with `extracted`), and the schematic for the rest."""
+    cells = [c["name"] for c in tomllib.loads(Path(config).read_text()).get("cell", []) if c.get("extracted")]
+    if not cells:
+        return "every block from its schematic"
+    return f"{', '.join(cells)} from {'its' if len(cells) == 1 else 'their'} extracted layout, every other block from its schematic"
+
+
 def number(value, digits=4):
     if value is None:
         return "missing"
@@ -174,7 +183,7 @@ def crossings(args):
 
     out = [f"Written by `make crossings` (scripts/results.py crossings) from `signoff run {args.config}`.", "",
            "# Crossings", "",
-           f"Runs made {span}, on {commit}, from the schematic. The verdict of the run was "
+           f"Runs made {span}, on {commit}, {sources(args.config)}. The verdict of the run was "
            f"{verdict[-1] if verdict else 'not printed (the run stopped before its verdict)'}.", "",
            "## Conditions", "", "| Corner | MOS | AVDD (V) | DVDD (V) | Temperature (C) | Resistors | Capacitors |",
            "|---|---|---|---|---|---|---|"]
@@ -281,7 +290,7 @@ def corners_doc(args):
     bounds = limits(args.limits)
     commit, span = provenance(runs, args.commit)
     out = [f"Written by `make corners` (scripts/results.py corners) from `{args.command}`.", "", "# Corners", "",
-           f"Runs made {span}, on {commit}, from the schematic, at SPD=0 (50 MS/s). The corners are those of the "
+           f"Runs made {span}, on {commit}, {sources(args.design)}, at SPD=0 (50 MS/s). The corners are those of the "
            "limits file.", "", "| Figure | Limit | Unit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
     for bench, name, words, unit in FIGURES:
         low, high = bounds[f"{bench}.{name}"]
@@ -301,27 +310,33 @@ def mc_doc(args):
     bounds = limits(args.limits)
     commit, span = provenance(runs, args.commit)
     samples = [r for r in runs if r.sample is not None]
+    drawn = list(range(1, args.samples + 1))
     out = [f"Written by `make mc` (scripts/results.py mc) from `{args.command}`.", "", "# Mismatch at typical", "",
-           f"Runs made {span}, on {commit}, from the schematic, at tt and SPD=0 (50 MS/s), with fixed seeds. "
-           "Sigma is the sample standard deviation; the worst sample is the one nearest to, or furthest beyond, "
-           "a limit of the figure's rows.", "",
-           "| Figure | Limit | Unit | Nominal | Samples | Mean | Sigma | Worst (sample) |", "|---|---|---|---|---|---|---|---|"]
+           f"Runs made {span}, on {commit}, {sources(args.design)}, at tt and SPD=0 (50 MS/s), with {args.samples} "
+           "fixed-seed samples. Mean and sigma (the sample standard deviation) are given only where every sample "
+           "gave the figure; otherwise the samples that did not are listed. The worst sample is the one nearest to, "
+           "or furthest beyond, a limit of the figure's rows.", "",
+           "| Figure | Limit | Unit | Nominal | Samples with a figure | Mean | Sigma | Worst (sample) | Samples without |",
+           "|---|---|---|---|---|---|---|---|---|"]
     rows = FIGURES + [("resp", "offset_mv", "Output offset before the impulse", "mV")]
     for bench, name, words, unit in rows:
         nominal = [r.value(name) for r in runs if r.bench == bench and r.sample is None]
         values = {r.sample: r.value(name) for r in samples if r.bench == bench and r.value(name) is not None}
-        finite = [v for v in values.values() if not math.isnan(v)]
+        finite = {k: v for k, v in values.items() if not math.isnan(v)}
+        without = [k for k in drawn if k not in finite]
         if name == "offset_mv":
-            limit, pick = "", (max(values.items(), key=lambda kv: abs(kv[1]))[::-1] if values else None)
+            limit, pick = "", (max(finite.items(), key=lambda kv: abs(kv[1]))[::-1] if finite else None)
         else:
             low, high = bounds[f"{bench}.{name}"]
             limit = f"{low} to {high}" if low is not None and high is not None else f"<= {high}" if high is not None else f">= {low}"
             pick = worst(values, bounds[f"{bench}.{name}"]) if values else None
-        mean = number(statistics.fmean(finite)) if finite else "missing"
-        sigma = number(statistics.stdev(finite), 3) if len(finite) > 1 else "missing"
+        whole = not without and len(finite) > 1
+        mean = number(statistics.fmean(finite.values())) if whole else "not given"
+        sigma = number(statistics.stdev(finite.values()), 3) if whole else "not given"
         shown = f"{number(pick[0])} ({pick[1]})" if pick else "missing"
-        out.append(f"| {words} | {limit} | {unit} | {number(nominal[0]) if nominal else 'not run'} | {len(values)} | "
-                   f"{mean} | {sigma} | {shown} |")
+        listed = ", ".join(str(k) for k in without) if without else "none"
+        out.append(f"| {words} | {limit} | {unit} | {number(nominal[0]) if nominal else 'not run'} | "
+                   f"{len(finite)} of {args.samples} | {mean} | {sigma} | {shown} | {listed} |")
     offsets = sorted((r.sample, r.value("offset_mv")) for r in samples if r.bench == "resp")
     if offsets:
         out += ["", "## Offset per sample", "",
@@ -342,6 +357,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/crossings/crossings.toml")
     parser.add_argument("--log", default="build/results/crossings.log", help="signoff run's output (crossings)")
     parser.add_argument("--limits", default="signoff/cunbiq.limits.toml")
+    parser.add_argument("--design", default="signoff/cunbiq.toml", help="the configuration of the corners and mc runs")
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold")
     parser.add_argument("--samples", type=int, default=30, help="mismatch samples that the run made (mc)")
     parser.add_argument("--commit", help="file holding `git describe --always --dirty` as it was before the runs")

@@ -123,7 +123,7 @@ def test_corners_lists_values_and_every_failed_run(tmp_path):
 def test_mc_statistics_and_worst(tmp_path):
     text, code = write("mc", tmp_path, "--samples", "3")
     gain = table_row(text, "Gain at 1 MHz")
-    assert gain[3] == "0.95" and gain[4] == "3"
+    assert gain[3] == "0.95" and gain[4] == "3 of 3" and gain[8] == "none"
     assert float(gain[5]) == pytest.approx(0.946, abs=1e-4)
     assert float(gain[6]) == pytest.approx(0.02651, abs=1e-4)
     assert gain[7] == "0.923 (3)"
@@ -135,6 +135,18 @@ def test_mc_statistics_and_worst(tmp_path):
     assert offset[7] == "-6 (1)"
     assert table_row(text, "2")[1] == "2"
     assert code is None
+
+
+def test_mc_gives_no_mean_over_samples_that_lack_a_figure(tmp_path):
+    out = tmp_path / "mc.md"
+    results.main(["mc", "--out", str(CASES / "mc_nan"), "--write", str(out), "--commit", str(CASES / "commit"), "--samples", "3"])
+    text = out.read_text()
+    gain = table_row(text, "Gain at 1 MHz")
+    assert gain[4:7] == ["2 of 3", "not given", "not given"]
+    assert gain[7] == "nan (2)" and gain[8] == "2"
+    offset = table_row(text, "Output offset before the impulse")
+    assert offset[4] == "3 of 3" and offset[5] != "not given" and offset[8] == "none"
+    assert "int_a from its extracted layout" in text
 
 
 def test_mc_with_samples_lost_fails(tmp_path):

@@ -271,7 +271,8 @@ def results_page(path, made_by):
     """The text of a page under doc/results/, with its 'Runs made' sentence split into when and on
     what, and the source it names."""
     text = need(path, made_by).read_text()
-    match = re.search(r"Runs? made (.+?), on (.+?), from the (schematic|extracted layout|model)", text)
+    match = re.search(r"Runs? made (.+?), on (.+?), from the (schematic|extracted layout(?: of [\w, ]+ and the "
+                      r"schematics of the other blocks)?|model)", text)
     if not match:
         raise DatasheetError(f"{path}: no sentence 'Runs made ..., on ..., from the ...'")
     return dict(text=text, made=f"{match[1]}, {match[2]}", source=match[3])
@@ -613,8 +614,11 @@ def summaries(pages):
     thd = cells.get("THD, 1 Vpp differential")
     if thd is None:
         raise DatasheetError("doc/results/mc.md has no THD row")
-    lines.append(("M", f"THD over {thd['Samples']} samples: mean {thd['Mean']} dBc, sigma {thd['Sigma']} dB, "
-                       f"worst {thd['Worst (sample)']}"))
+    if "Samples with a figure" not in thd:
+        raise DatasheetError("doc/results/mc.md gives no count of the samples with a figure")
+    stats = (f"mean {thd['Mean']} dBc, sigma {thd['Sigma']} dB" if thd["Mean"] != "not given"
+             else f"no mean (samples without a figure: {thd['Samples without']})")
+    lines.append(("M", f"THD from {thd['Samples with a figure']} samples: {stats}, worst {thd['Worst (sample)']}"))
     header, rows = find_table(pages["crossings"]["text"], ["Row", "Limit", "Worst"], "doc/results/crossings.md")
     missed = [f"{row[0]} ({row[2]} {row[3]} at {row[4]})" for row in rows if row[-1].startswith("missed")]
     lines.append(("X", f"{len(rows)} rows, {len(missed)} missed: " + "; ".join(missed) if missed else f"{len(rows)} rows, all met"))

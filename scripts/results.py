@@ -130,12 +130,12 @@ def provenance(runs, stamp=None):
 
 
 def sources(config):
-    """What the runs simulated: the cells that a configuration takes from their extracted layout
-    ([[cell]] with `extracted`), and the schematic for the rest."""
+    """What the runs simulated, as "from the ...": the cells that a configuration takes from their
+    extracted layout ([[cell]] with `extracted`), and the schematic for the rest."""
     cells = [c["name"] for c in tomllib.loads(Path(config).read_text()).get("cell", []) if c.get("extracted")]
     if not cells:
-        return "every block from its schematic"
-    return f"{', '.join(cells)} from {'its' if len(cells) == 1 else 'their'} extracted layout, every other block from its schematic"
+        return "from the schematic"
+    return f"from the extracted layout of {', '.join(cells)} and the schematics of the other blocks"
 
 
 def number(value, digits=4):

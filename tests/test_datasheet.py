@@ -219,3 +219,12 @@ def test_a_results_page_must_say_when_and_from_what(tmp_path):
         datasheet.results_page(bare, "make corners")
     with pytest.raises(DatasheetError, match="make mc writes it"):
         datasheet.results_page(tmp_path / "mc.md", "make mc")
+
+
+def test_a_results_page_names_the_extracted_blocks(tmp_path):
+    page = tmp_path / "mc.md"
+    page.write_text("# Mismatch at typical\n\nRuns made 2026-12-25 01:00 to 2026-12-25 01:40 UTC, on commit 1234abc, from the "
+                    "extracted layout of int_a and the schematics of the other blocks, at tt and SPD=0 (50 MS/s).\n")
+    read = datasheet.results_page(page, "make mc")
+    assert read["source"] == "extracted layout of int_a and the schematics of the other blocks"
+    assert read["made"] == "2026-12-25 01:00 to 2026-12-25 01:40 UTC, commit 1234abc"

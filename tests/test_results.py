@@ -146,7 +146,7 @@ def test_mc_gives_no_mean_over_samples_that_lack_a_figure(tmp_path):
     assert gain[7] == "nan (2)" and gain[8] == "2"
     offset = table_row(text, "Output offset before the impulse")
     assert offset[4] == "3 of 3" and offset[5] != "not given" and offset[8] == "none"
-    assert "int_a from its extracted layout" in text
+    assert "from the extracted layout of int_a and the schematics of the other blocks" in text
 
 
 def test_mc_with_samples_lost_fails(tmp_path):

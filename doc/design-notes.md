@@ -471,3 +471,20 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   -0.384 and -1.022 dB (fs10_err_db +0.158 and +0.209; `signoff sim signoff/cunbiq.toml model
   --corner tt` on a copy of the tree with the patch). It replaces the switch-length slip as the
   planted fault.
+
+## 33. resp under mismatch: the impulse came before the offset had settled
+- Seen: `make mc` printed nan for the response figures of 29 of 30 mismatch samples, because
+  their impulse responses had not decayed to 0.1 % of the peak by their last samples. The nominal
+  run left 0.072 % there.
+- Cause: the impulse came six periods after reset release. The output then still settles from the
+  preset to its offset with the poles' radius (0.675^6 = 10 % of the step left), and resp took its
+  baseline from the three samples before the impulse, so a sample's drift (one moved from -3.6 to
+  -12.2 mV) read as a tail of up to 2.9 % of the peak. The nominal 0.072 % is the response's own
+  decay at its 20th sample, since 24 samples were too few for a tail check of 0.1 %.
+- Fix: the impulse comes 20 periods after release (0.675^20 = 4e-4 of the offset's step left) and
+  resp takes 28 samples after it, so its last five samples lie near 1e-4 of the peak. The run is
+  about 1.5 times as long. `make mc` now gives each figure's count of samples and lists the samples
+  without it, and gives no mean or sigma over a mix.
+- Result: `signoff sim signoff/cunbiq.toml resp --corner tt --at spd=0 --at fclk=100e6 --samples 2`
+  gave response figures in both samples (gain at 1 MHz 0.94907 to 0.94966, offset -9.85 and
+  +1.25 mV), on a copy of the tree with the refit capacitors of note 34.

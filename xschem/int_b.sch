@@ -26,10 +26,10 @@ C {iopin.sym} -900 740 0 0 {name=p19 lab=VBPC}
 C {iopin.sym} -900 780 0 0 {name=p20 lab=VBNC}
 T {int_b: second damped integrator} -900 -1000 0 0 0.6 0.6 {}
 T {X2 integrates +Ce1.V1 - Ce2.OUT + Cd.Vh in p1, Cc couples Vh into X2, and the buffer drives OUT = X2. The caps sample in p2.} -900 -920 0 0 0.35 0.35 {}
-T {Switch sizes: w of each device (hv MOS, L = 0.45 um). Caps: m units of Cu = 12.9 um square plus one trimmed unit.} -900 -870 0 0 0.35 0.35 {}
+T {Switch sizes: w of each device in ng fingers (hv MOS, L = 0.45 um); Ron at VCM at ss, 3.0 V, 85 C unless noted. Caps: m units of Cu = 12.9 um square plus one trimmed unit.} -900 -870 0 0 0.35 0.35 {}
 
-T {e1_v1: Ce1 samples V1 in p2
-Ron 107 ohm at VCM (120 at most)} -810 -242 0 0 0.2 0.2 {}
+T {e1_v1: Ce1 samples V1 in p2, kept small
+for V1: 288 ohm at VCM (125 at tt)} -810 -242 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -740 -300 2 1 {name=MN_e1_v1 l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -460 -300 0 1 {name=MP_e1_v1 l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -760 -300 0 0 {name=l1 lab=P2}
@@ -51,10 +51,11 @@ N -600 -200 -600 -250 {}
 N -600 -350 -600 -400 {}
 N -600 -400 0 -400 {}
 
-T {e1_x: Ce1 onto X2 in p1, opens first
-PMOS wider for the top of the swing} -210 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_e1_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_e1_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {e1_x: Ce1 onto X2 in p1, opens first, 163 ohm
+NMOS wider than the PMOS: their channel charges
+into X2 cancel at 3.0 V, which holds V1's level} -210 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_e1_x l=0.45u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_e1_x l=0.45u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -500 0 0 {name=l5 lab=P1A}
 C {lab_pin.sym} 160 -500 0 1 {name=l6 lab=P1AB}
 C {lab_pin.sym} -50 -500 0 1 {name=l7 lab=VSS}
@@ -74,9 +75,10 @@ N 0 -450 0 -400 {}
 
 T {Ce1 = 4.375 Cu: its top plate
 takes V1 in p2 and meets X2
-in p1 (+Ce1.V1)} -370 -330 0 0 0.2 0.2 {}
+in p1 (+Ce1.V1); drawn 4.348,
+less e1_x's 7 fF of added junction} -370 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CE1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CE1f model=cap_cmim w=12.9e-6 l=4.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CE1f model=cap_cmim w=12.9e-6 l=4.45e-6 m=1 spiceprefix=X}
 N 0 -400 0 -330 {}
 N 0 -400 280 -400 {}
 N 280 -400 280 -330 {}
@@ -107,10 +109,11 @@ N 700 -200 700 -250 {}
 N 700 -350 700 -380 {}
 C {lab_pin.sym} 700 -380 0 1 {name=l13 lab=VCM}
 
-T {e1_y: Ce1's other plate onto OUT in p1
-Ron 107 ohm at VCM} -210 -42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 -100 0 0 {name=MN_e1_y l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -100 2 0 {name=MP_e1_y l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {e1_y: Ce1's other plate onto OUT in p1, 267 ohm
+PMOS-heavy for OUT above VCM; its junctions
+and charge land on OUT and cost no accuracy} -210 -42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -100 0 0 {name=MN_e1_y l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -100 2 0 {name=MP_e1_y l=0.45u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -100 0 0 {name=l14 lab=P1}
 C {lab_pin.sym} 160 -100 0 1 {name=l15 lab=P1B}
 C {lab_pin.sym} -50 -100 0 1 {name=l16 lab=VSS}
@@ -129,7 +132,7 @@ N 0 -200 0 -150 {}
 N 0 -50 0 0 {}
 
 T {d_vh: Cd samples Vh in p2
-Ron ~270 ohm at VCM} 990 -242 0 0 0.2 0.2 {}
+698 ohm at VCM (304 at tt)} 990 -242 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -300 2 1 {name=MN_d_vh l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -300 0 1 {name=MP_d_vh l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 -300 0 0 {name=l18 lab=P2}
@@ -151,10 +154,10 @@ N 1200 -200 1200 -250 {}
 N 1200 -350 1200 -400 {}
 N 1200 -400 1800 -400 {}
 
-T {d_x: Cd onto X2 in p1, opens first
-Ron ~270 ohm at VCM} 1590 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_d_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_d_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {d_x: Cd onto X2 in p1, opens first, 276 ohm
+as e1_x; Cd's branch was the slowest} 1590 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_d_x l=0.45u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_d_x l=0.45u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -500 0 0 {name=l22 lab=P1A}
 C {lab_pin.sym} 1960 -500 0 1 {name=l23 lab=P1AB}
 C {lab_pin.sym} 1750 -500 0 1 {name=l24 lab=VSS}
@@ -174,9 +177,11 @@ N 1800 -450 1800 -400 {}
 
 T {Cd = 2.854 Cu: its top plate
 takes Vh in p2 and meets X2
-in p1 (+Cd.Vh, a plain sample)} 1430 -330 0 0 0.2 0.2 {}
+in p1 (+Cd.Vh, a plain sample);
+drawn 2.806, less d_x's 12 fF
+of added junction} 1430 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=CD model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CDf model=cap_cmim w=12.9e-6 l=11.01e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CDf model=cap_cmim w=12.9e-6 l=10.39e-6 m=1 spiceprefix=X}
 N 1800 -400 1800 -330 {}
 N 1800 -400 2080 -400 {}
 N 2080 -400 2080 -330 {}
@@ -208,9 +213,9 @@ N 2500 -350 2500 -380 {}
 C {lab_pin.sym} 2500 -380 0 1 {name=l30 lab=VCM}
 
 T {d_y: Cd's other plate onto OUT in p1
-Ron ~270 ohm at VCM} 1590 -42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MN_d_y l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -100 2 0 {name=MP_d_y l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+as e1_y, 267 ohm} 1590 -42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MN_d_y l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -100 2 0 {name=MP_d_y l=0.45u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -100 0 0 {name=l31 lab=P1}
 C {lab_pin.sym} 1960 -100 0 1 {name=l32 lab=P1B}
 C {lab_pin.sym} 1750 -100 0 1 {name=l33 lab=VSS}
@@ -228,10 +233,10 @@ N 1920 -50 1920 -70 {}
 N 1800 -200 1800 -150 {}
 N 1800 -50 1800 0 {}
 
-T {e2_x: Ce2 onto X2 in p1
-Ron 107 ohm at VCM (120 at most)} 3390 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3460 -500 2 1 {name=MN_e2_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3740 -500 0 1 {name=MP_e2_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {e2_x: Ce2 onto X2 in p1, the branch's
+only switch, 143 ohm; NMOS-heavy as e1_x} 3390 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3460 -500 2 1 {name=MN_e2_x l=0.45u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3740 -500 0 1 {name=MP_e2_x l=0.45u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3440 -500 0 0 {name=l35 lab=P1A}
 C {lab_pin.sym} 3760 -500 0 1 {name=l36 lab=P1AB}
 C {lab_pin.sym} 3550 -500 0 1 {name=l37 lab=VSS}
@@ -252,9 +257,11 @@ N 3600 -450 3600 -400 {}
 T {Ce2 = 5.620 Cu: its bottom plate
 stays on OUT, its top plate is at
 VCM in p2 and meets X2 in p1
-(-Ce2.OUT, the damping)} 3230 -330 0 0 0.2 0.2 {}
+(-Ce2.OUT, the damping); drawn 5.200,
+because the X-side switches' channel
+charge left on X2 damps it as well} 3230 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 -300 0 0 {name=CE2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=5 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3880 -300 0 0 {name=CE2f model=cap_cmim w=12.9e-6 l=7.98e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3880 -300 0 0 {name=CE2f model=cap_cmim w=12.9e-6 l=2.54e-6 m=1 spiceprefix=X}
 N 3600 -400 3600 -330 {}
 N 3600 -400 3880 -400 {}
 N 3880 -400 3880 -330 {}
@@ -299,10 +306,13 @@ N 4800 -470 4800 -420 {}
 N 4800 -420 5080 -420 {}
 N 5080 -470 5080 -420 {}
 
-T {Ci2 = 4.923 Cu,
-top plate on X2} 5300 -600 0 0 0.2 0.2 {}
+T {Ci2 = 4.923 Cu, top plate on X2;
+drawn 4.642: 4.765 after the 40 fF
+of junction that the larger X-side
+switches add on X2, then trimmed
+with Ce2 to the response at tt} 5300 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5500 -500 0 0 {name=CI2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5780 -500 0 0 {name=CI2f model=cap_cmim w=12.9e-6 l=11.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5780 -500 0 0 {name=CI2f model=cap_cmim w=12.9e-6 l=8.26e-6 m=1 spiceprefix=X}
 N 5500 -650 5500 -530 {}
 N 5780 -650 5780 -530 {}
 N 5500 -470 5500 -400 {}

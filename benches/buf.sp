@@ -35,10 +35,10 @@ vib6 ib6 0 {vib}
 vin ins 0 dc {vin} ac {vac} sin({vin} {va} 781.25k)
 rin ins in 50
 
-xa vda 0 in outa ib1 vbpca vbnca ugb_buf
+xa vda 0 in outa ib1 ugb_buf
 * track-and-hold load 1.4 pF: six 12.9 um units, 1.51 pF
 xcla outa 0 cap_cmim w=12.9u l=12.9u m=6
-xb vdb 0 in outb ib2 vbpcb vbncb ugb_bufb
+xb vdb 0 in outb ib2 ugb_bufb
 * int_b load 2.5 pF: ten units, 2.52 pF
 xclb outb 0 cap_cmim w=12.9u l=12.9u m=10
 * AC test current into OUT of ugb_bufb (zero but for the gm run)

@@ -88,8 +88,8 @@ rvhn vhn_s vhn 300
 rop vcm_s outp 110
 ron vcm_s outn 110
 
-xp avdd 0 vhp outp v1p x1p vcm ibp p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb bpc bnc int_a
-xn avdd 0 vhn outn v1n x1n vcm ibn p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb bpc bnc int_a
+xp avdd 0 vhp outp v1p x1p vcm ibp p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
+xn avdd 0 vhn outn v1n x1n vcm ibn p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
 
 * int_b's input branch on each V1: Ce1's V1 switch, Ce1 (4.37 units), and its plates' switches,
 * which here return both plates to VCM in p1

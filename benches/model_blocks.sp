@@ -27,9 +27,9 @@ xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
 * part 1
 vbuf bin_s 0 dc 1.8 ac 1 sin(1.8 {va} {fsin})
 rbuf bin_s bin 50
-xbth avdd 0 bin bout_th ib4 bpc4 bnc4 ugb_buf
-xbia avdd 0 bin bout_a ib5 bpc5 bnc5 ugb_buf
-xbib avdd 0 bin bout_b ib6 bpc6 bnc6 ugb_bufb
+xbth avdd 0 bin bout_th ib4 ugb_buf
+xbia avdd 0 bin bout_a ib5 ugb_buf
+xbib avdd 0 bin bout_b ib6 ugb_bufb
 xlth bout_th 0 cap_cmim w=12.9e-6 l=12.9e-6 m={load_th}
 xlia bout_a 0 cap_cmim w=12.9e-6 l=12.9e-6 m={load_a}
 xlib bout_b 0 cap_cmim w=12.9e-6 l=12.9e-6 m={load_b}
@@ -48,9 +48,9 @@ vlo lo 0 0
 vin in_s 0 1.8
 rin in_s in 50
 * th tracks in both states, so that VH is driven as in p1 and X2's Cc sees a driven plate
-xth avdd 0 in vh ib1 hi lo bpc_th bnc_th th
-xia avdd 0 vh out v1 x1 vcm ib2 p1 p1b p1a p1ab p2 p2b p2a p2ab lo hi bpc_a bnc_a int_a
-xib avdd 0 vh v1 out x2 vcm ib3 p1 p1b p1a p1ab p2 p2b p2a p2ab lo hi bpc_b bnc_b int_b
+xth avdd 0 in vh ib1 hi lo th
+xia avdd 0 vh out v1 x1 vcm ib2 p1 p1b p1a p1ab p2 p2b p2a p2ab lo hi int_a
+xib avdd 0 vh v1 out x2 vcm ib3 p1 p1b p1a p1ab p2 p2b p2a p2ab lo hi int_b
 xwth 0 in vh wl_th
 xwib 0 x2 out v1 vh wl_int_b
 xlo out 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2

@@ -96,14 +96,14 @@ roan oan_s oan 110
 rv1p v1p_s v1bp 300
 rv1n v1n_s v1bn 300
 
-xap avdd 0 vhp oap v1ap x1ap vcm ibap p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb bpca bnca int_a
-xan avdd 0 vhn oan v1an x1an vcm iban p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb bpca bnca int_a
-xbp avdd 0 vhp v1bp obp x2bp vcm ibbp p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb bpcb bncb int_b
-xbn avdd 0 vhn v1bn obn x2bn vcm ibbn p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb bpcb bncb int_b
+xap avdd 0 vhp oap v1ap x1ap vcm ibap p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
+xan avdd 0 vhn oan v1an x1an vcm iban p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
+xbp avdd 0 vhp v1bp obp x2bp vcm ibbp p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_b
+xbn avdd 0 vhn v1bn obn x2bn vcm ibbn p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_b
 rtip vhp_s tip 50
 rtin vhn_s tin 50
-xthp avdd 0 tip thp ibtp p1a p1ab bpct bnct th
-xthn avdd 0 tin thn ibtn p1a p1ab bpct bnct th
+xthp avdd 0 tip thp ibtp p1a p1ab th
+xthn avdd 0 tin thn ibtn p1a p1ab th
 xltp thp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=6
 xltn thn 0 cap_cmim w=12.9e-6 l=12.9e-6 m=6
 xlp obp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2

@@ -41,7 +41,7 @@ xd3 ib3 ib3 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xd4 ib4 ib4 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xd5 ib5 ib5 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xd6 ib6 ib6 0 0 sg13_hv_nmos w=16u l=2u ng=4
-xbuf avdd 0 in out ib1 vbpc vbnc {cell}
+xbuf avdd 0 in out ib1 {cell}
 xload out 0 cap_cmim w=12.9e-6 l=12.9e-6 m={load_units:.4f}
 .nodeset v(xbuf.ns)={ns_guess}
 .control

@@ -19,9 +19,9 @@ vin in_s 0 1.8
 rin in_s in 50
 xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
 * th tracks (its hold node has no DC path in p2), so that VH sits near VCM as in the filter
-xth avdd 0 in vh ib1 hi lo bpc_th bnc_th th
-xia avdd 0 vh out v1 x1 vcm ib2 lo hi lo hi hi lo hi lo lo hi bpc_a bnc_a int_a
-xib avdd 0 vh v1 out x2 vcm ib3 lo hi lo hi hi lo hi lo lo hi bpc_b bnc_b int_b
+xth avdd 0 in vh ib1 hi lo th
+xia avdd 0 vh out v1 x1 vcm ib2 lo hi lo hi hi lo hi lo lo hi int_a
+xib avdd 0 vh v1 out x2 vcm ib3 lo hi lo hi hi lo hi lo lo hi int_b
 xwib 0 x2 out v1 vh wl_int_b
 .include ../spice/wl/int_b.spice
 xd4 ib4 ib4 0 0 sg13_hv_nmos w=16u l=2u ng=4

@@ -223,10 +223,10 @@ proc hline {layer y x1 x2} {
     rect $layer [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
 }
 
-# ugb_buf's pins (layout/ugb_buf.tcl): IN and OUT on Metal3 at its top edge, IB, VBPC and VBNC on
-# Metal3 at its left edge, VDD and VSS rails on Metal1 and Metal2 along its top and bottom.
+# ugb_buf's pins (layout/ugb_buf.tcl): IN and OUT on Metal3 at its top edge, IB on Metal3 at its
+# left edge, VDD and VSS rails on Metal1 and Metal2 along its top and bottom.
 set buf_pins {IN 4.975 OUT 25.28}
-set buf_left {IB 11.4 VBPC 12.4 VBNC 13.4}
+set buf_left {IB 11.4}
 set buf_size {119.18 58.02}
 
 # A net from its line along a Metal4 track to a pin: Metal3 from y_line to the track at y on each

@@ -442,6 +442,16 @@ proc ugb::draw {} {
     set t_vdd 40.2
     set t_vgp_top $cy_d
 
+    # Cascode bias decoupling over the devices: CBP (VBPC to VDD) in two columns, CBN (VBNC to VSS) in
+    # one, on Metal5 and TopMetal1 only, so that the outline stays as it was
+    set cap_w 30
+    set cap_l 26
+    set cap_y 1.5
+    set pitch [expr {$cap_w + 1.2 + 3.2}]
+    lassign [decap XCBP1 3.0 $cap_y $cap_w $cap_l 2 $t_vbpc $t_vdd] vbpc_cap1 vdd_cap1
+    lassign [decap XCBP2 [expr {3.0 + $pitch}] $cap_y $cap_w $cap_l 2 $t_vbpc $t_vdd] vbpc_cap2 vdd_cap2
+    lassign [decap XCBN [expr {3.0 + 2 * $pitch}] $cap_y $cap_w $cap_l 2 $t_vss $t_vbnc] vss_cap vbnc_cap
+
     # IB: reference cascode drain, gate bus, kick source, port at the left edge
     set xs {0.3}
     lappend xs [bar_to IB MN0c drain 0 $t_ib]
@@ -470,19 +480,19 @@ proc ugb::draw {} {
     trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_n0
 
     # VBPC: MN3 drains, MNKP drain, diode MPB and the cascode gate bus
-    set xs {0.3}
+    set xs {}
     lappend xs [bar_to VBPC MN3a drain free $t_vbpc] [bar_to VBPC MN3b drain free $t_vbpc]
-    lappend xs [bar_to VBPC MNKP drain 0 $t_vbpc]
+    lappend xs [bar_to VBPC MNKP drain 0 $t_vbpc] $vbpc_cap1 $vbpc_cap2
     lassign [at MPB drain 0] x y
     stack $x $y 2 3
     stack $x $bus_vbpc 1 3
     stack $x $t_vbpc 3 4
     riser VBPC $x $y $t_vbpc
     lappend xs $x
-    trunk 0.3 [tcl::mathfunc::max {*}$xs] $t_vbpc
+    trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vbpc
 
     # VBNC: cascode gate bus with the diode MNB, MNKV source, MP2 drain
-    set xs {0.3}
+    set xs {}
     lassign [at MNB drain 0] x y
     stack $x $y 2 3
     stack $x $bus_c 1 3
@@ -490,8 +500,8 @@ proc ugb::draw {} {
     riser VBNC $x $bus_c $t_vbnc
     lappend xs $x
     lappend xs [bar_to VBNC MNKV source 0 $t_vbnc]
-    lappend xs [bar_to VBNC MP2 drain 0 $t_vbnc]
-    trunk 0.3 [tcl::mathfunc::max {*}$xs] $t_vbnc
+    lappend xs [bar_to VBNC MP2 drain 0 $t_vbnc] $vbnc_cap
+    trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vbnc
 
     # KN: MNKN drain, kick gate bus, bottom plate of CK
     set xs {}
@@ -590,7 +600,7 @@ proc ugb::draw {} {
     stack $x 0.7 2 3
     stack $x $t_vss 3 4
     riser VSS $x 0.7 $t_vss
-    lappend xs $x
+    lappend xs $x $vss_cap
     trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vss
 
     # VDD: follower drains, isolbox ring, kick drains, CK top plate, up to the rail at the left edge
@@ -617,7 +627,7 @@ proc ugb::draw {} {
     stack $x [expr {$top - 0.7}] 2 3
     stack $x $t_vdd 3 4
     riser VDD $x $t_vdd [expr {$top - 0.7}]
-    lappend xs $x
+    lappend xs $x $vdd_cap1 $vdd_cap2
     trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vdd
 
     # Ports, in the order of the schematic
@@ -625,11 +635,33 @@ proc ugb::draw {} {
     label_port VSS metal2 [expr {$right / 2.0}] 0.5
     label_port IN metal3 $x_in [expr {$top - 0.2}]
     label_port OUT metal3 $x_out [expr {$top - 0.2}]
-    foreach {net y} [list IB $t_ib VBPC $t_vbpc VBNC $t_vbnc] {
-        stack 0.3 $y 3 4
-        rect metal3 0 [expr {$y - 0.2}] 0.5 [expr {$y + 0.2}]
-        label_port $net metal3 0.2 $y
-    }
+    stack 0.3 $t_ib 3 4
+    rect metal3 0 [expr {$t_ib - 0.2}] 0.5 [expr {$t_ib + 0.2}]
+    label_port IB metal3 0.2 $t_ib
+}
+
+# Decoupling column over the devices: ny units of cap_cmim with the lower-left corner of their Metal5
+# at (x, y). The bottom plate reaches its net's Metal4 trunk at y_bottom through a Metal5 tab on the
+# left, and the top plate reaches its trunk at y_top through TopMetal1 out to a TopVia1 beside the
+# plate, both clear of the MiM by more than the via rules ask.
+proc ugb::decap {name x y w l ny y_bottom y_top} {
+    box $x $y $x $y
+    magic::gencell sg13g2::cap_cmim $name w $w l $l nx 1 ny $ny
+    rect metal5 [expr {$x - 1.2}] [expr {$y_bottom - 0.4}] [expr {$x + 0.3}] [expr {$y_bottom + 0.4}]
+    stack [expr {$x - 0.7}] $y_bottom 4 5
+    set xv [expr {$x - 1.9}]
+    rect metal6 [expr {$xv - 0.9}] [expr {$y_top - 0.9}] [expr {$x + 3.0}] [expr {$y_top + 0.9}]
+    rect metal5 [expr {$xv - 0.6}] [expr {$y_top - 0.6}] [expr {$xv + 0.6}] [expr {$y_top + 0.6}]
+    rect via5 [expr {$xv - 0.31}] [expr {$y_top - 0.31}] [expr {$xv + 0.31}] [expr {$y_top + 0.31}]
+    stack $xv $y_top 4 5
+
+    # The generator's tabs between the rows' top plates do not extract as joined, so a TopMetal1
+    # strip up the middle ties them
+    set xm [expr {$x + 0.6 + $w / 2.0}]
+    set half [expr {($l + 1.2) / 2.0}]
+    rect metal6 [expr {$xm - 0.9}] [expr {$y + $half}] [expr {$xm + 0.9}] [expr {$y + ($ny - 1) * ($l + 1.8) + $half}]
+    rect metal6 [expr {$xv - 0.9}] [expr {$y_top - 0.9}] $xm [expr {$y_top + 0.9}]
+    return [list [expr {$x - 0.7}] $xv]
 }
 
 proc draw_ugb_buf {} {

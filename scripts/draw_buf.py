@@ -20,6 +20,13 @@ wide-swing cascodes, biased locally from the one reference current at IB:
     ends the pulse once IB passes Vt and holds KN at VSS at bias. A high VBNC or a low VBPC is harmless.
   - VGP kick: MNK sinks about 0.06 x IB from MPKS (gate VGP). While VGP is still high MPKS is off, KS
     sits low and MPK pulls VGP down; at bias MPKS carries about 1.5 x MNK, KS sits near VDD, MPK is off.
+- Decoupling: CBP holds VBPC to VDD and CBN holds VBNC to VSS, each to the rail of its cascodes'
+  sources. An output step couples onto VBPC through MP4c's overlap (OUT is its drain) and onto VBNC
+  through MN4c's (NS), and the diode branches alone let the kick recover in about 8 ns, a tail of
+  0.3 % in the level shift. With C on the node the kick is smaller by the ratio of the node's gate
+  capacitance to C, but it recovers with C over the diode's gm (about 100 ns at 5 pF), so the tail
+  left after a phase falls only with C while C is below about 10 pF, and with C squared above. The
+  caps are drawn on Metal5 and TopMetal1 over the devices (layout/ugb_buf.tcl).
 - Matching: MN1 and MP1 set the PMOS follower's current, so their mismatch is a level shift. They
   are k1 whole units of large mirror units (NMOS 16/2, PMOS 10/1). The gate lines are slower for
   it: the buffers start in 100-130 ns after a 10 ns ramp (bench buf), well inside the filter's
@@ -29,8 +36,8 @@ wide-swing cascodes, biased locally from the one reference current at IB:
 The drawing runs in signal-flow order: the IB kick, the IB reference, the cascode biases VBPC and
 VBNC, the PMOS reference (VGP), the VGP kick, then the NMOS follower on its sink and the PMOS
 follower under its source. VDD runs along the top and VSS along the bottom; the gate lines VGP,
-VBPC, VBNC and IB run as buses between the device rows. VBPC and VBNC are also ports, so that the
-core can join each buffer's cascode biases to its twin's in the other half.
+VBPC, VBNC and IB run as buses between the device rows. The cascode biases are the buffer's own:
+no port reaches them, so no bias net joins the two halves of the filter.
 """
 
 import sys
@@ -65,6 +72,9 @@ A = dict(COMMON, about="0.49 mA at IB = 10 uA: th and int_a, into 1.4 pF",
          wpf=560, lpf=0.6, fpf=5,
          npf="PMOS follower, 280 uA, gm 3.2 mS; L = 0.6u because the kit's 3 nm length mismatch gave "
              "2.1 mV of level-shift sigma at 0.4u; n-well = source = OUT")
+A["cbp"], A["cbn"] = (30, 26, 4), (30, 26, 2)
+A["ncbp"] = "VBPC to VDD, 4.7 pF: MP4c's overlap couples each OUT step onto VBPC, and the tail it leaves falls with this C"
+A["ncbn"] = "VBNC to VSS, 2.3 pF, for MN4c's overlap to NS; both are drawn over the buffer, so they cost no area"
 B = dict(COMMON, about="1.2 mA at IB = 10 uA: int_b, into 2.5 pF",
          kn=18, kp=87.5, k1=8, k3=1,
          wnf=140, lnf=0.8, fnf=4,
@@ -72,6 +82,9 @@ B = dict(COMMON, about="1.2 mA at IB = 10 uA: int_b, into 2.5 pF",
          wpf=800, lpf=0.4, fpf=5,
          npf="PMOS follower, 875 uA, gm 9.3 mS at tt for >= 7 mS at ss_hot; W from 600 to 1000u moves tau "
              "by < 3%, 800u for gm")
+B["cbp"], B["cbn"] = (30, 26, 4), (30, 26, 2)
+B["ncbp"] = A["ncbp"].replace("MP4c's", "MP4c's (437.5u)")
+B["ncbn"] = A["ncbn"].replace("; both are drawn over the buffer, so they cost no area", "")
 
 
 def iso_side(w, l):
@@ -203,6 +216,19 @@ def buf(name, P):
     to_rail(mn3["S"], Y_VSS, vss)
     body(mpb, "VDD")
     body(mn3, "VSS")
+
+    # cascode bias decoupling, each node to the rail of its cascodes' sources
+    x = -300
+    w, l, m = P["cbp"]
+    cbp = b.dev("cap", "CBP", x, -470, {"w": um(w), "l": um(l), "m": m}, P["ncbp"])
+    to_rail(cbp["c0"], Y_VDD, vdd)
+    b.wire(cbp["c1"], (x, Y_VBPC))
+    vbpc.append(x)
+    w, l, m = P["cbn"]
+    cbn = b.dev("cap", "CBN", x, 290, {"w": um(w), "l": um(l), "m": m}, P["ncbn"])
+    b.wire(cbn["c0"], (x, Y_VBNC))
+    vbnc.append(x)
+    to_rail(cbn["c1"], Y_VSS, vss)
 
     # VBNC: MP2, a copy of MPB, into the narrow diode MNB
     x = 840
@@ -366,15 +392,30 @@ def buf(name, P):
     b.bus(Y_VBPC, vbpc)
     b.bus(Y_VBNC, vbnc)
     b.bus(Y_IB, ib)
-    for y, net in ((Y_VGP, "VGP"), (Y_IB, "IB")):
-        b.label((min({Y_VGP: vgp, Y_IB: ib}[y]), y), net, left=True)
+    for y, net, taps in ((Y_VGP, "VGP", vgp), (Y_IB, "IB", ib), (Y_VBPC, "VBPC", vbpc), (Y_VBNC, "VBNC", vbnc)):
+        b.label((min(taps), y), net, left=True)
 
-    # cascode biases as ports, placed last to follow IB in the .subckt
-    b.port("iopin", "VBPC", (min(vbpc), Y_VBPC))
-    b.port("iopin", "VBNC", (min(vbnc), Y_VBNC))
     s.write(OUT / f"{name}.sch")
-    sym(OUT / f"{name}.sym", ["VDD", "VSS", "IN", "OUT", "IB", "VBPC", "VBNC"],
-        ["inout", "inout", "in", "out", "in", "inout", "inout"])
+    sym(OUT / f"{name}.sym", ["VDD", "VSS", "IN", "OUT", "IB"], ["inout", "inout", "in", "out", "in"])
+    raise_pins(OUT / f"{name}.sym", 40)
+
+
+def raise_pins(path, dy):
+    """Moves a symbol's drawing up by dy. The buffers' symbols once had two more pins below IB, and
+    th, int_a and int_b are wired to the pins where they were."""
+    lines = []
+    for line in path.read_text().splitlines():
+        kind, *words = line.split(" ")
+        if kind in ("L", "B"):
+            for k in (2, 4):
+                words[k] = f"{float(words[k]) - dy:g}"
+            line = " ".join([kind] + words)
+        elif kind == "T":
+            text, _, place = line.rpartition("} ")
+            x, y, *more = place.split(" ")
+            line = " ".join([f"{text}}}", x, f"{float(y) - dy:g}"] + more)
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
 
 
 # ---- Bias: IREF (20 uA drawn out of the pin) on a PMOS diode; six outputs of 4 equal 2.5 uA units,

@@ -9,11 +9,8 @@ xlck   AVDD VSS CKS CKS_N CK33 CK33B lshift
 xlspd  AVDD VSS SPDB SPDB_N SPDQ SPDQB lshift
 xlrst  AVDD VSS PRST PRST_N PRSTQ PRSTQB lshift
 xbias  AVDD VSS IREF SPDQ SPDQB IB1 IB2 IB3 IB4 IB5 IB6 bias
-* twin buffers share their cascode biases, since an output step kicks them oppositely in the two halves
-xhp    AVDD VSS INP OUTP VCM CK33 PRSTQ PRSTQB IB1 IB2 IB3 P1DP
-+ BPC_TH BNC_TH BPC_A BNC_A BPC_B BNC_B cunbiq_half
-xhn    AVDD VSS INN OUTN VCM CK33 PRSTQ PRSTQB IB4 IB5 IB6 P1DN
-+ BPC_TH BNC_TH BPC_A BNC_A BPC_B BNC_B cunbiq_half
+xhp    AVDD VSS INP OUTP VCM CK33 PRSTQ PRSTQB IB1 IB2 IB3 P1DP cunbiq_half
+xhn    AVDD VSS INN OUTN VCM CK33 PRSTQ PRSTQB IB4 IB5 IB6 P1DN cunbiq_half
 xds    AVDD DVDD VSS P1DP CKOUT dshift
 * half N's P1D drives only a load like dshift's input, so both halves' clocks match
 xdmy   P1DN VSS cparasitic c=10f

@@ -4,10 +4,9 @@
 .include wl/ncgen.spice
 
 .subckt cunbiq_half AVDD VSS IN OUT VCM CK33 PRSTQ PRSTQB IB_TH IB_A IB_B P1D
-+ BPC_TH BNC_TH BPC_A BNC_A BPC_B BNC_B
-xth  AVDD VSS IN VH IB_TH P1A P1AB BPC_TH BNC_TH th
-xia  AVDD VSS VH OUT V1 X1 VCM IB_A P1 P1B P1A P1AB P2 P2B P2A P2AB PRSTQ PRSTQB BPC_A BNC_A int_a
-xib  AVDD VSS VH V1 OUT X2 VCM IB_B P1 P1B P1A P1AB P2 P2B P2A P2AB PRSTQ PRSTQB BPC_B BNC_B int_b
+xth  AVDD VSS IN VH IB_TH P1A P1AB th
+xia  AVDD VSS VH OUT V1 X1 VCM IB_A P1 P1B P1A P1AB P2 P2B P2A P2AB PRSTQ PRSTQB int_a
+xib  AVDD VSS VH V1 OUT X2 VCM IB_B P1 P1B P1A P1AB P2 P2B P2A P2AB PRSTQ PRSTQB int_b
 xnc  AVDD VSS CK33 P1 P1B P1A P1AB P2 P2B P2A P2AB P1D ncgen
 xwth VSS IN VH wl_th
 xwib VSS X2 OUT V1 VH wl_int_b

@@ -22,8 +22,6 @@ C {ipin.sym} -880 580 0 0 {name=p15 lab=P2A}
 C {ipin.sym} -880 620 0 0 {name=p16 lab=P2AB}
 C {ipin.sym} -880 660 0 0 {name=p17 lab=PRST}
 C {ipin.sym} -880 700 0 0 {name=p18 lab=PRSTB}
-C {iopin.sym} -900 740 0 0 {name=p19 lab=VBPC}
-C {iopin.sym} -900 780 0 0 {name=p20 lab=VBNC}
 T {int_a: first damped integrator} -900 -1000 0 0 0.6 0.6 {}
 T {X1 integrates +Ca.Vh - Cb.OUT in p1, and the buffer drives V1 = X1. Both caps sample in p2.} -900 -920 0 0 0.35 0.35 {}
 T {Switch sizes: w of each device (hv MOS, L = 0.45 um). Caps: m units of Cu = 12.9 um square plus one trimmed unit.} -900 -870 0 0 0.35 0.35 {}
@@ -277,8 +275,6 @@ N 4100 -720 4100 -650 {}
 T {xbuf: 0.4 mA buffer; loop factor
 1/(1-A.beta) = 2.0 in p1 (beta 0.53)} 4300 -860 0 0 0.2 0.2 {}
 C {ugb_buf.sym} 4400 -590 0 0 {name=xbuf}
-C {lab_pin.sym} 4280 -530 0 0 {name=l41 lab=VBPC}
-C {lab_pin.sym} 4280 -490 0 0 {name=l42 lab=VBNC}
 C {lab_pin.sym} 4280 -730 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 4280 -690 0 0 {name=l40 lab=VSS}
 N 4280 -610 4200 -610 {}

@@ -22,8 +22,6 @@ C {ipin.sym} -880 580 0 0 {name=p15 lab=P2A}
 C {ipin.sym} -880 620 0 0 {name=p16 lab=P2AB}
 C {ipin.sym} -880 660 0 0 {name=p17 lab=PRST}
 C {ipin.sym} -880 700 0 0 {name=p18 lab=PRSTB}
-C {iopin.sym} -900 740 0 0 {name=p19 lab=VBPC}
-C {iopin.sym} -900 780 0 0 {name=p20 lab=VBNC}
 T {int_b: second damped integrator} -900 -1000 0 0 0.6 0.6 {}
 T {X2 integrates +Ce1.V1 - Ce2.OUT + Cd.Vh in p1, Cc couples Vh into X2, and the buffer drives OUT = X2. The caps sample in p2.} -900 -920 0 0 0.35 0.35 {}
 T {Switch sizes: w of each device (hv MOS, L = 0.45 um). Caps: m units of Cu = 12.9 um square plus one trimmed unit.} -900 -870 0 0 0.35 0.35 {}
@@ -347,8 +345,6 @@ T {xbuf: 1.1 mA buffer driving OUT
 (the ADC's 0.5 pF); loop factor 2.8
 in p1 (beta 0.67)} 6900 -860 0 0 0.2 0.2 {}
 C {ugb_bufb.sym} 7000 -590 0 0 {name=xbuf}
-C {lab_pin.sym} 6880 -530 0 0 {name=l51 lab=VBPC}
-C {lab_pin.sym} 6880 -490 0 0 {name=l52 lab=VBNC}
 C {lab_pin.sym} 6880 -730 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 6880 -690 0 0 {name=l50 lab=VSS}
 N 6880 -610 6800 -610 {}

@@ -11,8 +11,6 @@ C {opin.sym} 1200 300 0 0 {name=p4 lab=VH}
 C {ipin.sym} 880 180 0 0 {name=p5 lab=IB}
 C {ipin.sym} -280 500 0 0 {name=p6 lab=P1A}
 C {ipin.sym} -280 540 0 0 {name=p7 lab=P1AB}
-C {iopin.sym} -300 600 0 0 {name=p8 lab=VBPC}
-C {iopin.sym} -300 640 0 0 {name=p9 lab=VBNC}
 T {th: track-and-hold} -300 -320 0 0 0.6 0.6 {}
 T {C_H tracks IN in p1 and holds from the fall of p1a; the buffer drives Ca, Cc and Cd (1.4 pF).} -300 -240 0 0 0.35 0.35 {}
 
@@ -55,8 +53,6 @@ T {xbuf: 0.4 mA buffer, open loop into
 Ca + Cc + Cd (1.4 pF); offset sigma
 1.5 mV at most} 900 -100 0 0 0.2 0.2 {}
 C {ugb_buf.sym} 1000 160 0 0 {name=xbuf}
-C {lab_pin.sym} 880 220 0 0 {name=l8 lab=VBPC}
-C {lab_pin.sym} 880 260 0 0 {name=l9 lab=VBNC}
 C {lab_pin.sym} 880 20 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 880 60 0 0 {name=l7 lab=VSS}
 N 880 140 800 140 {}

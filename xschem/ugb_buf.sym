@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -160 100 -160 {}
-L 4 -100 160 100 160 {}
-L 4 -100 -160 -100 160 {}
-L 4 100 -160 100 160 {}
+L 4 -100 80 100 80 {}
+L 4 -100 -160 -100 80 {}
+L 4 100 -160 100 80 {}
 L 4 -120 -140 -100 -140 {}
 B 5 -122.5 -142.5 -117.5 -137.5 {name=VDD dir=inout}
 T {VDD} -95 -146 0 0 0.2 0.2 {}
@@ -26,11 +26,5 @@ T {OUT} -95 -26 0 0 0.2 0.2 {}
 L 4 -120 20 -100 20 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=IB dir=in}
 T {IB} -95 14 0 0 0.2 0.2 {}
-L 4 -120 60 -100 60 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=VBPC dir=inout}
-T {VBPC} -95 54 0 0 0.2 0.2 {}
-L 4 -120 100 -100 100 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=VBNC dir=inout}
-T {VBNC} -95 94 0 0 0.2 0.2 {}
 T {@symname} -60 -190 0 0 0.3 0.3 {}
 T {@name} 105 -170 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 * int_a as xschem netlisted it from the schematic that scripts/draw_sc.py typed out, before the cell was
 * drawn; tests/test_generated.py holds the drawn cell to it. A deliberate change of a device is made here too.
-**.subckt int_a VDD VSS VH OUT V1 X1 VCM IB P1 P1B P1A P1AB P2 P2B P2A P2AB PRST PRSTB VBPC VBNC
+**.subckt int_a VDD VSS VH OUT V1 X1 VCM IB P1 P1B P1A P1AB P2 P2B P2A P2AB PRST PRSTB
 *.iopin VDD
 *.iopin VSS
 *.ipin VH
@@ -19,9 +19,7 @@
 *.ipin P2AB
 *.ipin PRST
 *.ipin PRSTB
-*.iopin VBPC
-*.iopin VBNC
-xbuf VDD VSS X1 V1 IB VBPC VBNC ugb_buf
+xbuf VDD VSS X1 V1 IB ugb_buf
 XCI1 X1 VCM cap_cmim w=12.9e-6 l=12.9e-6 m=3
 XCI1f X1 VCM cap_cmim w=12.9e-6 l=9.08e-6 m=1
 XCA CA_T CA_B cap_cmim w=12.9e-6 l=12.9e-6 m=2

@@ -1,6 +1,6 @@
 * int_b as xschem netlisted it from the schematic that scripts/draw_sc.py typed out, before the cell was
 * drawn; tests/test_generated.py holds the drawn cell to it. A deliberate change of a device is made here too.
-**.subckt int_b VDD VSS VH V1 OUT X2 VCM IB P1 P1B P1A P1AB P2 P2B P2A P2AB PRST PRSTB VBPC VBNC
+**.subckt int_b VDD VSS VH V1 OUT X2 VCM IB P1 P1B P1A P1AB P2 P2B P2A P2AB PRST PRSTB
 *.iopin VDD
 *.iopin VSS
 *.ipin VH
@@ -19,9 +19,7 @@
 *.ipin P2AB
 *.ipin PRST
 *.ipin PRSTB
-*.iopin VBPC
-*.iopin VBNC
-xbuf VDD VSS X2 OUT IB VBPC VBNC ugb_bufb
+xbuf VDD VSS X2 OUT IB ugb_bufb
 XCI2 X2 VCM cap_cmim w=12.9e-6 l=12.9e-6 m=4
 XCI2f X2 VCM cap_cmim w=12.9e-6 l=11.9e-6 m=1
 XCC X2 VH cap_cmim w=12.9e-6 l=12.9e-6 m=1

@@ -447,7 +447,7 @@ proc ugb::draw {} {
     set cap_w 30
     set cap_l 26
     set cap_y 1.5
-    set pitch [expr {$cap_w + 1.2 + 3.2}]
+    set pitch [expr {$cap_w + 1.2 + 4.0}]
     lassign [decap XCBP1 3.0 $cap_y $cap_w $cap_l 2 $t_vbpc $t_vdd] vbpc_cap1 vdd_cap1
     lassign [decap XCBP2 [expr {3.0 + $pitch}] $cap_y $cap_w $cap_l 2 $t_vbpc $t_vdd] vbpc_cap2 vdd_cap2
     lassign [decap XCBN [expr {3.0 + 2 * $pitch}] $cap_y $cap_w $cap_l 2 $t_vss $t_vbnc] vss_cap vbnc_cap

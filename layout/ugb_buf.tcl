@@ -302,11 +302,19 @@ proc ugb::draw {} {
         {MNK n 0.8 1 1}
         {MNKN n 4 1 2}
     }]
+    row 46.0 $cy_c up 0.6 {
+        {MNBL n 4 0.5 5}
+        {MNBF n 4 0.5 5}
+        {MNBS n 1 2 1}
+    }
     tie_source MNB
-    foreach name {MNKP MNK MNKN} {tie_source $name}
-    link_rings {MNB MN0c MN1c MN4e}
+    foreach name {MNBS MNKP MNK MNKN} {tie_source $name}
+    link_rings {MNB MN0c MN1c MN4e MNBL MNBF MNBS}
     link_rings {MNKP MNKV MNKI MNK MNKN}
-    gate_bus $bus_c {MNB MN0c MN1c MN4e}
+    gate_bus $bus_c {MNB}
+    gate_bus $bus_c {MN0c MN1c MN4e}
+    gate_bus $bus_c {MNBL MNBF}
+    gate_bus $bus_c {MNBS}
     gate_bus $bus_c {MNKP MNKV MNKI}
     gate_bus $bus_c {MNK MNKN}
     set right [expr {max($end_a, $end_b, $end_c) + 2.0}]
@@ -323,7 +331,7 @@ proc ugb::draw {} {
         rect metal1 [expr {[get $last right] - 0.3}] [expr {$y - 0.2}] [expr {$right - 0.7}] [expr {$y + 0.2}]
     }
     rect metal1 0.7 [expr {$cy_c - 0.2}] [expr {[get MNB left] + 0.3}] [expr {$cy_c + 0.2}]
-    rect metal1 [expr {[get MN4e right] - 0.3}] [expr {$cy_c - 0.2}] [expr {[get MNKP left] + 0.3}] [expr {$cy_c + 0.2}]
+    rect metal1 [expr {[get MNBS right] - 0.3}] [expr {$cy_c - 0.2}] [expr {[get MNKP left] + 0.3}] [expr {$cy_c + 0.2}]
     rect metal1 [expr {[get MNKN right] - 0.3}] [expr {$cy_c - 0.2}] [expr {$right - 0.7}] [expr {$cy_c + 0.2}]
 
     # NMOS follower MNF in its isolbox, two rows facing each other on the source bar NS
@@ -363,6 +371,27 @@ proc ugb::draw {} {
     gate_bus $bus_in_low {MPF1 MPF2}
     gate_bus $bus_in_high {MPF3 MPF4}
 
+    # VBPC buffer right of MPF, in an n-well of its own at VDD: the follower MPBF under its level
+    # diode MPBL and its source MPBS
+    set cy_g1 $cy_f1
+    set cy_g2 [expr {$cy_f2 + 0.5}]
+    mos MPBF p 5 0.5 16 83.0 $cy_g1 down
+    row 83.0 $cy_g2 up 0.6 {
+        {MPBL p 5 0.5 4}
+        {MPBS p 5 2 2}
+    }
+    tie_source MPBS
+    link_rings {MPBL MPBS}
+    foreach {last y} [list MPBF $cy_g1 MPBS $cy_g2] {
+        rect metal1 [expr {[get $last right] - 0.3}] [expr {$y - 0.2}] [expr {$right - 0.7}] [expr {$y + 0.2}]
+    }
+    rect nwell [expr {[get MPBF left] - 0.62}] $cy_g1 [expr {[get MPBF right] + 0.62}] $cy_g2
+    set bus_g1 [expr {$cy_g1 - 3.89}]
+    set bus_g2 [expr {$cy_g2 + 3.89}]
+    gate_bus $bus_g1 {MPBF}
+    gate_bus $bus_g2 {MPBL}
+    gate_bus $bus_g2 {MPBS}
+
     # PMOS mirror row on VGP and cascode row on VBPC, each cascode under its mirror
     set cy_d 45.5
     set cy_e 53.28
@@ -395,7 +424,8 @@ proc ugb::draw {} {
     tie_source MPB
     tie_source MP2
     link_rings $row_d
-    gate_bus $bus_vbpc {MP4ca MP1c MP4cb MPB MP2}
+    gate_bus $bus_vbpc {MP4ca MP1c MP4cb}
+    gate_bus $bus_vbpc {MPB MP2}
     gate_bus $bus_vbpc {MPK}
 
     # One n-well over both rows, so that no notch is left between them
@@ -415,6 +445,7 @@ proc ugb::draw {} {
     foreach x [list 1.0 [expr {$right - 1.0}]] {
         rect metal1 [expr {$x - 0.3}] [expr {$cy_d - 0.2}] [expr {$x + 0.3}] $top
     }
+    rect metal1 [expr {$right - 1.3}] [expr {$cy_g1 - 0.2}] [expr {$right - 0.7}] $cy_d
     foreach {first last} {DE1 MPKS MP4ca MPK} {
         set y [get $first cy]
         rect metal1 0.7 [expr {$y - 0.2}] [expr {[get $first left] + 0.3}] [expr {$y + 0.2}]
@@ -434,6 +465,10 @@ proc ugb::draw {} {
     set t_ib 11.4
     set t_vbpc 12.4
     set t_vbnc 13.4
+    set t_vbnr 14.4
+    set t_vbpr 15.4
+    set t_vbpl 16.4
+    set t_vbnl 17.4
     set t_kn 18.4
     set t_ks 19.4
     set t_vgp 21.2
@@ -441,16 +476,6 @@ proc ugb::draw {} {
     set t_ns 30.58
     set t_vdd 40.2
     set t_vgp_top $cy_d
-
-    # Cascode bias decoupling over the devices: CBP (VBPC to VDD) in two columns, CBN (VBNC to VSS) in
-    # one, on Metal5 and TopMetal1 only, so that the outline stays as it was
-    set cap_w 30
-    set cap_l 26
-    set cap_y 1.5
-    set pitch [expr {$cap_w + 1.2 + 4.0}]
-    lassign [decap XCBP1 3.0 $cap_y $cap_w $cap_l 2 $t_vbpc $t_vdd] vbpc_cap1 vdd_cap1
-    lassign [decap XCBP2 [expr {3.0 + $pitch}] $cap_y $cap_w $cap_l 2 $t_vbpc $t_vdd] vbpc_cap2 vdd_cap2
-    lassign [decap XCBN [expr {3.0 + 2 * $pitch}] $cap_y $cap_w $cap_l 2 $t_vss $t_vbnc] vss_cap vbnc_cap
 
     # IB: reference cascode drain, gate bus, kick source, port at the left edge
     set xs {0.3}
@@ -479,28 +504,81 @@ proc ugb::draw {} {
     lappend xs [bar_to n0 MN0c source free $t_n0]
     trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_n0
 
-    # VBPC: MN3 drains, MNKP drain, diode MPB and the cascode gate bus
+    # VBPR: diode MPB with the MPB/MP2 gate bus, MPBS gate bus, level diode MPBL's source
     set xs {}
-    lappend xs [bar_to VBPC MN3a drain free $t_vbpc] [bar_to VBPC MN3b drain free $t_vbpc]
-    lappend xs [bar_to VBPC MNKP drain 0 $t_vbpc] $vbpc_cap1 $vbpc_cap2
     lassign [at MPB drain 0] x y
     stack $x $y 2 3
     stack $x $bus_vbpc 1 3
+    rect metal1 $x [expr {$bus_g2 - 0.15}] [get MPBS gate_x] [expr {$bus_g2 + 0.15}]
+    stack $x $bus_g2 1 3
+    stack $x $t_vbpr 3 4
+    riser VBPR $x $y $t_vbpr
+    lappend xs $x
+    lappend xs [bar_to VBPR MPBL source 1 $t_vbpr]
+    trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vbpr
+
+    # VBPL: diode MPBL with the follower's gate bus in one riser, down to MN3's drains
+    set xs {}
+    lassign [at MPBL drain 0] x y
+    rect metal1 [expr {[get MPBL gate_x] - 0.15}] [expr {$bus_g2 - 0.2}] [expr {$x + 0.2}] [expr {$bus_g2 + 0.2}]
+    rect metal1 [expr {[get MPBF gate_x] - 0.15}] [expr {$bus_g1 - 0.2}] [expr {$x + 0.2}] [expr {$bus_g1 + 0.2}]
+    stack $x $y 2 3
+    stack $x $bus_g2 1 3
+    stack $x $bus_g1 1 3
+    stack $x $t_vbpl 3 4
+    riser VBPL $x $bus_g2 $t_vbpl
+    lappend xs $x
+    lappend xs [bar_to VBPL MN3a drain free $t_vbpl] [bar_to VBPL MN3b drain free $t_vbpl]
+    trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vbpl
+
+    # VBPC: MPBS drain onto the follower's source bar, MNKP drain, the cascode gate bus
+    set xs {}
+    lassign [at MPBS drain 0] x y
+    stack $x $y 2 3
+    stack $x [get MPBF source_y] 2 3
     stack $x $t_vbpc 3 4
     riser VBPC $x $y $t_vbpc
     lappend xs $x
+    lappend xs [bar_to VBPC MNKP drain 0 $t_vbpc]
+    set x 66.0
+    bus_to VBPC $x $bus_vbpc $t_vbpc
+    lappend xs $x
     trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vbpc
 
-    # VBNC: cascode gate bus with the diode MNB, MNKV source, MP2 drain
+    # VBNR: diode MNB, sink MNBS's gate, level diode MNBL's source
     set xs {}
     lassign [at MNB drain 0] x y
+    rect metal1 [get MNB gate_x] [expr {$bus_c - 0.15}] [expr {$x + 0.2}] [expr {$bus_c + 0.15}]
     stack $x $y 2 3
     stack $x $bus_c 1 3
-    stack $x $t_vbnc 3 4
-    riser VBNC $x $bus_c $t_vbnc
+    stack $x $t_vbnr 3 4
+    riser VBNR $x $bus_c $t_vbnr
     lappend xs $x
+    set x [get MNBS gate_x]
+    bus_to VBNR $x $bus_c $t_vbnr
+    lappend xs $x
+    lappend xs [bar_to VBNR MNBL source free $t_vbnr]
+    trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vbnr
+
+    # VBNL: MP2 drain, diode MNBL with the follower's gate bus
+    set xs {}
+    lassign [at MNBL drain 0] x y
+    rect metal1 [expr {[get MNBL gate_x] - 0.15}] [expr {$bus_c - 0.2}] [expr {$x + 0.2}] [expr {$bus_c + 0.2}]
+    stack $x $y 2 3
+    stack $x $bus_c 1 3
+    stack $x $t_vbnl 3 4
+    riser VBNL $x $bus_c $t_vbnl
+    lappend xs $x
+    lappend xs [bar_to VBNL MP2 drain 0 $t_vbnl]
+    trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vbnl
+
+    # VBNC: cascode gate bus, follower source, sink drain, MNKV source
+    set xs {}
+    set x [gap MN1c MN4e]
+    bus_to VBNC $x $bus_c $t_vbnc
+    lappend xs $x
+    lappend xs [bar_to VBNC MNBF source free $t_vbnc] [bar_to VBNC MNBS drain 0 $t_vbnc]
     lappend xs [bar_to VBNC MNKV source 0 $t_vbnc]
-    lappend xs [bar_to VBNC MP2 drain 0 $t_vbnc] $vbnc_cap
     trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vbnc
 
     # KN: MNKN drain, kick gate bus, bottom plate of CK
@@ -600,7 +678,7 @@ proc ugb::draw {} {
     stack $x 0.7 2 3
     stack $x $t_vss 3 4
     riser VSS $x 0.7 $t_vss
-    lappend xs $x $vss_cap
+    lappend xs $x [bar_to VSS MPBF drain free $t_vss]
     trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vss
 
     # VDD: follower drains, isolbox ring, kick drains, CK top plate, up to the rail at the left edge
@@ -627,7 +705,7 @@ proc ugb::draw {} {
     stack $x [expr {$top - 0.7}] 2 3
     stack $x $t_vdd 3 4
     riser VDD $x $t_vdd [expr {$top - 0.7}]
-    lappend xs $x $vdd_cap1 $vdd_cap2
+    lappend xs $x [bar_to VDD MNBF drain free $t_vdd]
     trunk [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $t_vdd
 
     # Ports, in the order of the schematic
@@ -638,30 +716,6 @@ proc ugb::draw {} {
     stack 0.3 $t_ib 3 4
     rect metal3 0 [expr {$t_ib - 0.2}] 0.5 [expr {$t_ib + 0.2}]
     label_port IB metal3 0.2 $t_ib
-}
-
-# Decoupling column over the devices: ny units of cap_cmim with the lower-left corner of their Metal5
-# at (x, y). The bottom plate reaches its net's Metal4 trunk at y_bottom through a Metal5 tab on the
-# left, and the top plate reaches its trunk at y_top through TopMetal1 out to a TopVia1 beside the
-# plate, both clear of the MiM by more than the via rules ask.
-proc ugb::decap {name x y w l ny y_bottom y_top} {
-    box $x $y $x $y
-    magic::gencell sg13g2::cap_cmim $name w $w l $l nx 1 ny $ny
-    rect metal5 [expr {$x - 1.2}] [expr {$y_bottom - 0.4}] [expr {$x + 0.3}] [expr {$y_bottom + 0.4}]
-    stack [expr {$x - 0.7}] $y_bottom 4 5
-    set xv [expr {$x - 1.9}]
-    rect metal6 [expr {$xv - 0.9}] [expr {$y_top - 0.9}] [expr {$x + 3.0}] [expr {$y_top + 0.9}]
-    rect metal5 [expr {$xv - 0.6}] [expr {$y_top - 0.6}] [expr {$xv + 0.6}] [expr {$y_top + 0.6}]
-    rect via5 [expr {$xv - 0.31}] [expr {$y_top - 0.31}] [expr {$xv + 0.31}] [expr {$y_top + 0.31}]
-    stack $xv $y_top 4 5
-
-    # The generator's tabs between the rows' top plates do not extract as joined, so a TopMetal1
-    # strip up the middle ties them
-    set xm [expr {$x + 0.6 + $w / 2.0}]
-    set half [expr {($l + 1.2) / 2.0}]
-    rect metal6 [expr {$xm - 0.9}] [expr {$y + $half}] [expr {$xm + 0.9}] [expr {$y + ($ny - 1) * ($l + 1.8) + $half}]
-    rect metal6 [expr {$xv - 0.9}] [expr {$y_top - 0.9}] $xm [expr {$y_top + 0.9}]
-    return [list [expr {$x - 0.7}] $xv]
 }
 
 proc draw_ugb_buf {} {

@@ -9,35 +9,44 @@ n-well (n-well = source = OUT), so Vgs(n) and Vsg(p) cancel ("High-Speed Switche
 Based On Unity-Gain Buffers", ch. 2). Sink MN4/MN4c under NS and source MP4/MP4c above OUT are
 wide-swing cascodes, biased locally from the one reference current at IB:
 - IB enters the reference cascode MN0c; MN0's gate is tied to that drain (IB = the NMOS gate line).
-- VBPC: the plain NMOS mirror MN3 into the narrow PMOS diode MPB. It depends on IB only.
-- VBNC: MP2, a copy of MPB on VBPC, into the narrow NMOS diode MNB. It depends on VBPC only, so no
-  loop of the cascode biases can rest in an all-off state (the first cut fed MP2 from VGP, which
-  needs VBNC: a second, all-off, operating point; see doc/design-notes.md).
+- Cascode biases: each is a reference diode branch and a source follower that copies it onto the
+  cascode gates with a low impedance of its own. An output step couples onto VBPC through MP4c's
+  overlap (OUT is its drain) and onto VBNC through MN4c's (NS). Held by the diode branches alone the
+  kick recovered in about 8 ns and left a tail of 0.3 % in the level shift, and a decoupling cap
+  only traded a smaller kick for a slower recovery (C over the diode's gm). The followers recover
+  with the node's gate capacitance over their gm, about 1 ns.
+  - VBPR: MN3 sinks k3 x IB through the level diode MPBL from the narrow PMOS diode MPB. It depends
+    on IB only. MPBL sits at the follower's current density, so VBPL lies one Vsg below VBPR and
+    the PMOS follower MPBF, on VBPL, puts its source VBPC at VBPR. MPBS, a copy of MPB on VBPR with
+    its drain at VBPC (MPB's own Vsd), feeds MPBF its current.
+  - VBNR: MP2, a copy of MPB on VBPR, feeds the level diode MNBL and the narrow NMOS diode MNB. The
+    NMOS follower MNBF, on VBNL, puts VBNC at VBNR, and MNBS, a copy of MNB on VBNR, is its sink.
+    VBNR depends on VBPR only, so no loop of the cascode biases can rest in an all-off state (the
+    first cut fed MP2 from VGP, which needs VBNC: a second, all-off, operating point; see
+    doc/design-notes.md).
+  - Every follower current is a mirror of IB, so it follows SPD's quarter bias. Both followers and
+    level diodes keep their bulk at the rail, which is matched because each pair's sources sit at
+    the same voltage.
 - VGP, the PMOS gate line: MN1/MN1c sink k1 IB units from the wide-swing PMOS reference MP1/MP1c.
 - Start-up accelerators (none is needed for a unique operating point; they only make power-up fast):
   - IB kick: CK lifts KN with the supply ramp; MNKI charges the IB line, MNKV lifts VBNC (so that MN0c
     conducts and IB cannot overshoot), MNKP pulls VBPC down (so that the PMOS cascodes conduct). MNKN
-    ends the pulse once IB passes Vt and holds KN at VSS at bias. A high VBNC or a low VBPC is harmless.
+    ends the pulse once IB passes Vt and holds KN at VSS at bias. A high VBNC or a low VBPC is harmless:
+    each only turns its follower off until the sink or the source pulls it back.
   - VGP kick: MNK sinks about 0.06 x IB from MPKS (gate VGP). While VGP is still high MPKS is off, KS
     sits low and MPK pulls VGP down; at bias MPKS carries about 1.5 x MNK, KS sits near VDD, MPK is off.
-- Decoupling: CBP holds VBPC to VDD and CBN holds VBNC to VSS, each to the rail of its cascodes'
-  sources. An output step couples onto VBPC through MP4c's overlap (OUT is its drain) and onto VBNC
-  through MN4c's (NS), and the diode branches alone let the kick recover in about 8 ns, a tail of
-  0.3 % in the level shift. With C on the node the kick is smaller by the ratio of the node's gate
-  capacitance to C, but it recovers with C over the diode's gm (about 100 ns at 5 pF), so the tail
-  left after a phase falls only with C while C is below about 10 pF, and with C squared above. The
-  caps are drawn on Metal5 and TopMetal1 over the devices (layout/ugb_buf.tcl).
 - Matching: MN1 and MP1 set the PMOS follower's current, so their mismatch is a level shift. They
   are k1 whole units of large mirror units (NMOS 16/2, PMOS 10/1). The gate lines are slower for
   it: the buffers start in 100-130 ns after a 10 ns ramp (bench buf), well inside the filter's
   start-up row. The kit draws a 3 nm sigma of L for every instance, whatever its area, so
   a follower at L = 0.4u carries about 1.6 mV of level-shift sigma from its length alone.
 
-The drawing runs in signal-flow order: the IB kick, the IB reference, the cascode biases VBPC and
-VBNC, the PMOS reference (VGP), the VGP kick, then the NMOS follower on its sink and the PMOS
-follower under its source. VDD runs along the top and VSS along the bottom; the gate lines VGP,
-VBPC, VBNC and IB run as buses between the device rows. The cascode biases are the buffer's own:
-no port reaches them, so no bias net joins the two halves of the filter.
+The drawing runs in signal-flow order: the IB kick, the IB reference, the cascode bias references
+VBPR and VBNR, their followers onto VBPC and VBNC, the PMOS reference (VGP), the VGP kick, then the
+NMOS follower on its sink and the PMOS follower under its source. VDD runs along the top and VSS
+along the bottom; the gate lines VGP, VBPC, VBNC and IB run as buses between the device rows, and
+the reference nets carry labels. The cascode biases are the buffer's own: no port reaches them, so
+no bias net joins the two halves of the filter.
 """
 
 import sys
@@ -61,6 +70,7 @@ COMMON = dict(
     wnb=2, lnb=2,              # VBNC diode MNB (1 x IB)
     wpb=5, lpb=2,              # VBPC diode MPB and its copy MP2 (1 x IB each)
     k3=1,                      # MN3: IB units into MPB
+    lf=0.5, ff=5,              # bias followers MPBF, MNBF and their level diodes: L, finger width
     ck=3, wki=0.5, lki=0.45, wkn=8,  # IB kick: CK side (um), MNKI (W, L; the hv minimum), MNKN W (L = 1)
     wnk=0.8, lnk=1, wpks=2.2, wpk=1.5, lpk=0.5,  # VGP kick: MNK (W, L), MPKS width (L = lp), MPK (W, L)
 )
@@ -72,9 +82,9 @@ A = dict(COMMON, about="0.49 mA at IB = 10 uA: th and int_a, into 1.4 pF",
          wpf=560, lpf=0.6, fpf=5,
          npf="PMOS follower, 280 uA, gm 3.2 mS; L = 0.6u because the kit's 3 nm length mismatch gave "
              "2.1 mV of level-shift sigma at 0.4u; n-well = source = OUT")
-A["cbp"], A["cbn"] = (30, 26, 4), (30, 26, 2)
-A["ncbp"] = "VBPC to VDD, 4.7 pF: MP4c's overlap couples each OUT step onto VBPC, and the tail it leaves falls with this C"
-A["ncbn"] = "VBNC to VSS, 2.3 pF, for MN4c's overlap to NS; both are drawn over the buffer, so they cost no area"
+A.update(kfp=2, wfp=80, kfn=0.5, wfn=20)
+A["nfp"] = "VBPC follower, 2 x IB, gm 0.44 mS at tt: MP4c and MP1c load VBPC with about 0.3 pF"
+A["nfn"] = "VBNC follower, 0.5 x IB, gm 0.13 mS: MN4c, MN1c and MN0c load VBNC with about 0.12 pF"
 B = dict(COMMON, about="1.2 mA at IB = 10 uA: int_b, into 2.5 pF",
          kn=18, kp=87.5, k1=8, k3=1,
          wnf=140, lnf=0.8, fnf=4,
@@ -82,10 +92,9 @@ B = dict(COMMON, about="1.2 mA at IB = 10 uA: int_b, into 2.5 pF",
          wpf=800, lpf=0.4, fpf=5,
          npf="PMOS follower, 875 uA, gm 9.3 mS at tt for >= 7 mS at ss_hot; W from 600 to 1000u moves tau "
              "by < 3%, 800u for gm")
-B["cbp"], B["cbn"] = (30, 26, 4), (30, 26, 2)
-B["ncbp"] = A["ncbp"].replace("MP4c's", "MP4c's (437.5u)")
-B["ncbn"] = A["ncbn"].replace("; both are drawn over the buffer, so they cost no area", "")
-
+B.update(kfp=3, wfp=120, kfn=1, wfn=40)
+B["nfp"] = "VBPC follower, 3 x IB, gm 0.65 mS at tt: MP4c (437.5u) and MP1c load VBPC with about 0.6 pF"
+B["nfn"] = "VBNC follower, 1 x IB, gm 0.29 mS: MN4c, MN1c and MN0c load VBNC with about 0.2 pF"
 
 def iso_side(w, l):
     """Isolbox outer side estimated from MNF: fingers at a 0.9 um contact pitch, 30% for rows and
@@ -179,8 +188,8 @@ def buf(name, P):
     # ports: their order of placement is the .subckt order
     b.port("iopin", "VDD", (-1800, Y_VDD))
     b.port("iopin", "VSS", (-1800, Y_VSS))
-    b.port("ipin", "IN", (2160, -160))
-    b.port("opin", "OUT", (3300, -100))
+    b.port("ipin", "IN", (3000, -160))
+    b.port("opin", "OUT", (4140, -100))
     b.port("ipin", "IB", (-160, 120))
     vdd.append(-1800)
     vss.append(-1800)
@@ -200,56 +209,81 @@ def buf(name, P):
     body(mn0c, "VSS")
     body(mn0, "VSS")
 
-    # VBPC: MN3 sinks from the narrow diode MPB
+    # VBPC reference: MPB, the level diode MPBL and MN3 in one stack
     x = 420
-    mpb = b.dev("pmos", "MPB", x, Y_P1, mos(P["k3"], P["wpb"], P["lpb"], 5),
-                "narrow diode: VBPC = VDD - Vsg(MP4c) - Vsd(MP4), MP4 about 60 mV past Vdsat")
-    mn3 = b.dev("nmos", "MN3", x, Y_N1, mos(P["k3"], wn, ln, fn),
-                f"sinks {P['k3']:g} x IB from MPB; plain, since its CLM error only moves VBPC a little")
-    b.wire(mpb["D"], (x + 20, Y_VBPC))
-    b.wire((x + 20, Y_VBPC), mn3["D"])
-    vbpc.append(x + 20)
-    b.wire(mpb["G"], (x - 20, Y_VBPC))
-    vbpc.append(x - 20)
+    k3, lf, ff = P["k3"], P["lf"], P["ff"]
+    level_p = k3 * P["wfp"] / P["kfp"]
+    mpb, mpbl = stack(x, [
+        ("pmos", "MPB", Y_P1, mos(k3, P["wpb"], P["lpb"], 5),
+         "narrow diode: VBPR = VDD - Vsg(MP4c) - Vsd(MP4), MP4 about 60 mV past Vdsat"),
+        ("pmos", "MPBL", Y_P2, mos(1, level_p, lf, ff),
+         f"level diode at MPBF's current density, {level_p:g}u: VBPL = VBPR - Vsg, so MPBF's source sits at VBPR"),
+    ], "VBPR")
+    mn3 = b.dev("nmos", "MN3", x, Y_N1, mos(k3, wn, ln, fn),
+                f"sinks {k3:g} x IB from MPB; plain, since its CLM error only moves VBPC a little")
+    b.wire(mpbl["D"], (x + 20, -160), mn3["D"])
+    b.label((x + 20, -160), "VBPL", left=True)
+    b.label(mpb["G"], "VBPR")
+    b.label(mpbl["G"], "VBPL")
     to_rail(mpb["S"], Y_VDD, vdd)
     gate(mn3, Y_IB, ib)
     to_rail(mn3["S"], Y_VSS, vss)
     body(mpb, "VDD")
+    b.label(mpbl["B"], "VDD", rotate=True)
     body(mn3, "VSS")
 
-    # cascode bias decoupling, each node to the rail of its cascodes' sources
-    x = -300
-    w, l, m = P["cbp"]
-    cbp = b.dev("cap", "CBP", x, -470, {"w": um(w), "l": um(l), "m": m}, P["ncbp"])
-    to_rail(cbp["c0"], Y_VDD, vdd)
-    b.wire(cbp["c1"], (x, Y_VBPC))
-    vbpc.append(x)
-    w, l, m = P["cbn"]
-    cbn = b.dev("cap", "CBN", x, 290, {"w": um(w), "l": um(l), "m": m}, P["ncbn"])
-    b.wire(cbn["c0"], (x, Y_VBNC))
-    vbnc.append(x)
-    to_rail(cbn["c1"], Y_VSS, vss)
-
-    # VBNC: MP2, a copy of MPB, into the narrow diode MNB
+    # VBNC reference: MP2, a copy of MPB, into the level diode MNBL and the narrow diode MNB
     x = 840
-    mp2 = b.dev("pmos", "MP2", x, Y_P1, mos(P["k3"], P["wpb"], P["lpb"], 5),
-                "copy of MPB on VBPC: VBNC depends on IB alone, so no all-off state")
-    mnb = b.dev("nmos", "MNB", x, Y_N1, mos(P["k3"], P["wnb"], P["lnb"], 4),
-                "narrow diode: VBNC = Vgs(MN4c) + Vds(MN4), MN4 about 70 mV past Vdsat")
-    b.wire(mp2["D"], (x + 20, Y_VBNC))
-    b.wire((x + 20, Y_VBNC), mnb["D"])
-    vbnc.append(x + 20)
-    b.wire(mnb["G"], (x - 20, Y_VBNC))
-    vbnc.append(x - 20)
-    b.wire(mp2["G"], (x - 20, Y_VBPC))
-    vbpc.append(x - 20)
+    level_n = k3 * P["wfn"] / P["kfn"]
+    mp2 = b.dev("pmos", "MP2", x, Y_P1, mos(k3, P["wpb"], P["lpb"], 5),
+                "copy of MPB on VBPR: VBNC depends on IB alone, so no all-off state")
+    mnbl, mnb = stack(x, [
+        ("nmos", "MNBL", Y_N2, mos(1, level_n, lf, fn),
+         f"level diode at MNBF's current density, {level_n:g}u: VBNL = VBNR + Vgs, so MNBF's source sits at VBNR"),
+        ("nmos", "MNB", Y_N1, mos(k3, P["wnb"], P["lnb"], 4),
+         "narrow diode: VBNR = Vgs(MN4c) + Vds(MN4), MN4 about 70 mV past Vdsat"),
+    ], "VBNR")
+    b.wire(mp2["D"], (x + 20, 0), mnbl["D"])
+    b.label((x + 20, 0), "VBNL", left=True)
+    b.label(mp2["G"], "VBPR")
+    b.label(mnbl["G"], "VBNL")
+    b.label(mnb["G"], "VBNR")
     to_rail(mp2["S"], Y_VDD, vdd)
     to_rail(mnb["S"], Y_VSS, vss)
     body(mp2, "VDD")
+    b.label(mnbl["B"], "VSS", rotate=True)
     body(mnb, "VSS")
 
-    # VGP: the wide-swing PMOS reference MP1/MP1c, fed by MN1c/MN1
+    # VBPC buffer: PMOS follower MPBF on VBPL, its source MPBS a mirror of MPB at MPB's Vsd
     x = 1260
+    mpbs, mpbf = stack(x, [
+        ("pmos", "MPBS", Y_P1, mos(P["kfp"], P["wpb"], P["lpb"], 5),
+         f"{P['kfp']:g} x IB into MPBF, on VBPR with its drain at VBPC = VBPR, so the copy is exact"),
+        ("pmos", "MPBF", Y_P2, mos(1, P["wfp"], lf, ff), P["nfp"] + "; moderate inversion for gm at low current"),
+    ], "VBPC")
+    b.label(mpbs["G"], "VBPR")
+    b.label(mpbf["G"], "VBPL")
+    b.label(mpbf["D"], "VSS")
+    to_rail(mpbs["S"], Y_VDD, vdd)
+    body(mpbs, "VDD")
+    b.label(mpbf["B"], "VDD", rotate=True)
+
+    # VBNC buffer: NMOS follower MNBF on VBNL, its sink MNBS a mirror of MNB at MNB's Vds
+    x = 1680
+    mnbf, mnbs = stack(x, [
+        ("nmos", "MNBF", Y_N2, mos(1, P["wfn"], lf, fn), P["nfn"]),
+        ("nmos", "MNBS", Y_N1, mos(P["kfn"], P["wnb"], P["lnb"], 4),
+         f"sinks {P['kfn']:g} x IB from MNBF, on VBNR with its drain at VBNC = VBNR, so the copy is exact"),
+    ], "VBNC")
+    b.label(mnbf["D"], "VDD")
+    b.label(mnbf["G"], "VBNL")
+    b.label(mnbs["G"], "VBNR")
+    to_rail(mnbs["S"], Y_VSS, vss)
+    b.label(mnbf["B"], "VSS", rotate=True)
+    body(mnbs, "VSS")
+
+    # VGP: the wide-swing PMOS reference MP1/MP1c, fed by MN1c/MN1
+    x = 2100
     mp1, mp1c = stack(x, [
         ("pmos", "MP1", Y_P1, mos(P["k1"], wp, lp, fp),
          f"PMOS reference, {P['k1']} units, {P['k1'] * wp * lp:g} um2 for the level shift's matching "
@@ -277,7 +311,7 @@ def buf(name, P):
     b.label((x + 20, -160), "VGP")
 
     # VGP kick: MPK pulls VGP down until MPKS senses it
-    x = 1680
+    x = 2520
     mpks = b.dev("pmos", "MPKS", x, Y_P1, mos(1, P["wpks"], lp, 99),
                  "kick sense, 0.22 x IB at bias, about 1.5 x MNK: KS near VDD at bias, so MPK is off")
     mnk = b.dev("nmos", "MNK", x, Y_N1, mos(1, P["wnk"], P["lnk"], 99),
@@ -300,7 +334,7 @@ def buf(name, P):
     body(mpk, "VDD")
 
     # NMOS follower MNF in its isolbox, on the cascoded sink MN4c/MN4
-    x = 2320
+    x = 3160
     mnf = b.dev("nmos", "MNF", x, -160, {"w": um(P["wnf"]), "l": um(P["lnf"]), "ng": round(P["wnf"] / P["fnf"])},
                 P["nnf"])
     if "iso" in P:
@@ -315,7 +349,7 @@ def buf(name, P):
          "sink cascode, half width for less capacitance at NS; wide swing for the low end of IN"),
         ("nmos", "MN4", Y_N1, mos(P["kn"], wn, ln, fn), f"sink of the NMOS follower, {P['kn']} x IB"),
     ], "n4")
-    b.wire((2160, -160), mnf["G"])
+    b.wire((3000, -160), mnf["G"])
     to_rail(mnf["D"], Y_VDD, vdd)
     b.wire(mnf["S"], (x + 20, -80), (x + 20, 0), mn4c["D"])
     b.wire(mnf["B"], (x + 80, -160), (x + 80, -80), (x + 20, -80))
@@ -330,7 +364,7 @@ def buf(name, P):
     body(mn4, "VSS")
 
     # PMOS follower MPF in its own n-well, on the cascoded source MP4/MP4c
-    x = 2900
+    x = 3740
     mp4, mp4c = stack(x, [
         ("pmos", "MP4", Y_P1, mos(P["kp"], wp, lp, fp), f"source of the PMOS follower, {P['kp']:g} x IB"),
         ("pmos", "MP4c", Y_P2, mos(P["kp"], wpc, lpc, fp),
@@ -339,10 +373,10 @@ def buf(name, P):
     mpf = b.dev("pmos", "MPF", x, 80, {"w": um(P["wpf"]), "l": um(P["lpf"]), "ng": round(P["wpf"] / P["fpf"])},
                 P["npf"])
     b.wire((x - 80, 0), (x - 80, 80), mpf["G"])
-    b.wire((2340, 0), (x - 80, 0))
+    b.wire((3180, 0), (x - 80, 0))
     b.wire(mp4c["D"], (x + 20, -100), (x + 20, 20), mpf["S"])
     b.wire(mpf["B"], (x + 60, 80), (x + 60, 20), (x + 20, 20))
-    b.wire((x + 20, -100), (3300, -100))
+    b.wire((x + 20, -100), (4140, -100))
     to_rail(mpf["D"], Y_VSS, vss)
     gate(mp4, Y_VGP, vgp)
     gate(mp4c, Y_VBPC, vbpc)

@@ -11,9 +11,9 @@
 set here [file dirname [file normalize [info script]]]
 
 # fractional units, as in the schematic (Ca trimmed for the gain, Ci1 less X1's extracted strays)
-set ca_fraction_l 7.23
+set ca_fraction_l 7.78
 set cb_fraction_l 6.76
-set ci1_fraction_l 9.08
+set ci1_fraction_l 8.61
 source [file join $here ugb_buf.tcl]
 source [file join $here int_a_caps.tcl]
 
@@ -106,17 +106,20 @@ proc gate_to_bus {device bus_y} {
 }
 
 # ---- switch block
-# name, left net, right net, NMOS and PMOS width (um), their gates. Fingers are 6 um (NMOS) and
-# 8 um (PMOS) wide, so that every column's NMOS and PMOS have the same number of fingers.
+# name, left net, right net, fingers, NMOS and PMOS width (um), their gates. PMOS fingers are all
+# 8 um wide, so that the rings' tops meet the VDD rail, and a column's NMOS has as many fingers as
+# its PMOS, each at most 6 um wide. At AVDD 3.0 V the PMOS carries nearly all the current near VCM
+# and above it, so the p1 switches are PMOS-heavy: the NMOS is kept for the half whose X1 sits below
+# VCM, where the PMOS weakens.
 set gates {
-    {ca_vh  VH  CAX 12 16 P2  P2B}
-    {ca_x   CAX X1  18 24 P1A P1AB}
-    {cb_x   X1  CBX 18 24 P1A P1AB}
-    {cb_vcm CBX VCM 12 16 P2A P2AB}
-    {ca_vcm VCM CAY 12 16 P2A P2AB}
-    {ca_y   CAY V1  30 40 P1  P1B}
-    {cb_y   V1  CBY 30 40 P1  P1B}
-    {cb_out CBY OUT 12 16 P2  P2B}
+    {ca_vh  VH  CAX 2 12 16 P2  P2B}
+    {ca_x   CAX X1  6 12 48 P1A P1AB}
+    {cb_x   X1  CBX 6 12 48 P1A P1AB}
+    {cb_vcm CBX VCM 2 12 16 P2A P2AB}
+    {ca_vcm VCM CAY 2 12 16 P2A P2AB}
+    {ca_y   CAY V1  8 40 64 P1  P1B}
+    {cb_y   V1  CBY 8 40 64 P1  P1B}
+    {cb_out CBY OUT 2 12 16 P2  P2B}
 }
 set n_finger 6
 set p_finger 8
@@ -162,9 +165,9 @@ proc draw_switches {x0} {
     set line [expr {$x - $::gap / 2}]
     dict set lines VH $line
     foreach entry $::gates {
-        lassign $entry name left right wn wp gn gp
-        set n [mos ${name}_n n $::n_finger [expr {$wn / $::n_finger}] $x $::y_n]
-        set p [mos ${name}_p p $::p_finger [expr {$wp / $::p_finger}] $x 0]
+        lassign $entry name left right nf wn wp gn gp
+        set n [mos ${name}_n n [expr {double($wn) / $nf}] $nf $x $::y_n]
+        set p [mos ${name}_p p [expr {double($wp) / $nf}] $nf $x 0]
         set next [expr {[dict get $n ring_right] + $::gap / 2}]
         foreach device [list $n $p] {
             strap $device drain [dict get $lines $left]

@@ -52,10 +52,10 @@ N -600 -350 -600 -400 {}
 N -600 -400 0 -400 {}
 
 T {ca_x: Ca onto X1 in p1, opens first
-Ron ~180 ohm: in the loop in p1; at 12/16
-int_a alone missed 0.1 % at ss_cold} -210 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_ca_x l=0.45u w=18u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_ca_x l=0.45u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+PMOS-heavy: at 3.0 V the NMOS is off above VCM,
+12 um kept for X1 below it; Ron 300-340 ohm} -210 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_ca_x l=0.45u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_ca_x l=0.45u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -500 0 0 {name=l5 lab=P1A}
 C {lab_pin.sym} 160 -500 0 1 {name=l6 lab=P1AB}
 C {lab_pin.sym} -50 -500 0 1 {name=l7 lab=VSS}
@@ -73,12 +73,12 @@ N 120 -450 120 -470 {}
 N 0 -550 0 -650 {}
 N 0 -450 0 -400 {}
 
-T {Ca = 2.562 Cu (2.505 refit, +2.3 %
+T {Ca = 2.603 Cu (2.505 refit, +3.9 %
 for the DC gain of the extracted
 int_a): its top plate takes Vh in p2
 and meets X1 in p1 (+Ca.Vh)} -370 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CA model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CAf model=cap_cmim w=12.9e-6 l=7.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CAf model=cap_cmim w=12.9e-6 l=7.78e-6 m=1 spiceprefix=X}
 N 0 -400 0 -330 {}
 N 0 -400 280 -400 {}
 N 280 -400 280 -330 {}
@@ -110,10 +110,10 @@ N 700 -350 700 -380 {}
 C {lab_pin.sym} 700 -380 0 1 {name=l13 lab=VCM}
 
 T {ca_y: Ca's other plate onto V1 in p1
-Ron 107 ohm: inside the loop in p1;
-junctions on V1 only} -210 -42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 -100 0 0 {name=MN_ca_y l=0.45u w=30u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -100 2 0 {name=MP_ca_y l=0.45u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+in the loop, junctions on V1 only: as wide as
+the row allows; Ron 130-240 ohm at ss_hot} -210 -42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -100 0 0 {name=MN_ca_y l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -100 2 0 {name=MP_ca_y l=0.45u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -100 0 0 {name=l14 lab=P1}
 C {lab_pin.sym} 160 -100 0 1 {name=l15 lab=P1B}
 C {lab_pin.sym} -50 -100 0 1 {name=l16 lab=VSS}
@@ -155,9 +155,9 @@ N 1200 -250 1200 -200 {}
 N 1200 -200 1800 -200 {}
 
 T {cb_x: Cb's VCM plate onto X1 in p1
-(the minus sign); Ron ~180 ohm, as ca_x} 1590 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_cb_x l=0.45u w=18u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_cb_x l=0.45u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+(the minus sign); sized as ca_x} 1590 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_cb_x l=0.45u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_cb_x l=0.45u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -500 0 0 {name=l22 lab=P1A}
 C {lab_pin.sym} 1960 -500 0 1 {name=l23 lab=P1AB}
 C {lab_pin.sym} 1750 -500 0 1 {name=l24 lab=VSS}
@@ -211,10 +211,9 @@ N 2500 -550 2500 -580 {}
 C {lab_pin.sym} 2500 -580 0 1 {name=l30 lab=VCM}
 
 T {cb_y: Cb's OUT plate onto V1 in p1
-Ron 107 ohm: inside the loop in p1;
-junctions on V1 only} 1590 -42 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MN_cb_y l=0.45u w=30u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -100 2 0 {name=MP_cb_y l=0.45u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+sized as ca_y; junctions on V1 only} 1590 -42 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -100 0 0 {name=MN_cb_y l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -100 2 0 {name=MP_cb_y l=0.45u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -100 0 0 {name=l31 lab=P1}
 C {lab_pin.sym} 1960 -100 0 1 {name=l32 lab=P1B}
 C {lab_pin.sym} 1750 -100 0 1 {name=l33 lab=VSS}
@@ -232,11 +231,11 @@ N 1920 -50 1920 -70 {}
 N 1800 -200 1800 -150 {}
 N 1800 -50 1800 0 {}
 
-T {Ci1 = 3.704 Cu: 3.843 less the 35 fF
-that extraction finds at X1 beyond the 8 fF
-estimated; top plate on X1, bottom on VCM} 2725 -560 0 0 0.2 0.2 {}
+T {Ci1 = 3.667 Cu: 3.843 less the 44 fF that
+the extraction and the X-side switches add at
+X1; top plate on X1, bottom on VCM} 2725 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 -500 0 0 {name=CI1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=3 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3280 -500 0 0 {name=CI1f model=cap_cmim w=12.9e-6 l=9.08e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3280 -500 0 0 {name=CI1f model=cap_cmim w=12.9e-6 l=8.61e-6 m=1 spiceprefix=X}
 N 3000 -650 3000 -530 {}
 N 3280 -650 3280 -530 {}
 N 3000 -470 3000 -400 {}

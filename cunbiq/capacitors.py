@@ -41,7 +41,7 @@ UNITS = dict(ca=2.505, cb=2.526, cc=1.341, cd=2.854, ce1=4.375, ce2=5.620, ci1=3
 # Magic finds at X1 to VSS, VDD, VCM and the clocks beyond the 8 fF estimated before layout; Ca is
 # 2.3 % larger because the whole filter with the extracted int_a and int_a's X-side switches at
 # 18/24 um read 0.934 at 1 MHz (resp at tt, 50 MS/s), and the DC gain is Ca/Cb.
-DRAWN = dict(UNITS, ca=2.562, ci1=3.704, ce1=4.348, cd=2.806, ce2=5.200, ci2=4.642)
+DRAWN = dict(UNITS, ca=2.603, ci1=3.667, ce1=4.348, cd=2.806, ce2=5.200, ci2=4.642)
 
 
 def refit(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0, plate=None, start=NOMINAL):

@@ -92,8 +92,9 @@ B = dict(COMMON, about="1.2 mA at IB = 10 uA: int_b, into 2.5 pF",
          wpf=800, lpf=0.4, fpf=5,
          npf="PMOS follower, 875 uA, gm 9.3 mS at tt for >= 7 mS at ss_hot; W from 600 to 1000u moves tau "
              "by < 3%, 800u for gm")
-B.update(kfp=3, wfp=120, kfn=1, wfn=40)
-B["nfp"] = "VBPC follower, 3 x IB, gm 0.65 mS at tt: MP4c (437.5u) and MP1c load VBPC with about 0.6 pF"
+B.update(kfp=6, wfp=240, kfn=1, wfn=40)
+B["nfp"] = ("VBPC follower, 6 x IB, gm about 1.2 mS at tt: MP4c (437.5u) and MP1c load VBPC with about 0.6 pF, "
+            "and at 3 x IB int_b still read 0.07-0.09 % at tt and ss_hot from the kick's tail")
 B["nfn"] = "VBNC follower, 1 x IB, gm 0.29 mS: MN4c, MN1c and MN0c load VBNC with about 0.2 pF"
 
 def iso_side(w, l):

@@ -35,11 +35,11 @@ i2 0 x2 dc 0 ac 0
 * The kit's isolbox diode model has a false DC solution (a buffer's NS near 0.49 V, its supply
 * current unchanged): the nodesets start the operating point from the biased state, and the guard
 * stops the run with an error if a buffer still sits outside it.
-.nodeset v(xth.xbuf.ns)=1.1 v(xia.xbuf.ns)=1.1 v(xib.xbuf.ns)=1.1
+.nodeset v(xth.xbuf.ns)=1.1 v(xia.xbuf_ns)=1.1 v(xib.xbuf.ns)=1.1
 .control
 op
 let gth = 1000*(v(xth.xbuf.ns)-v(xth.ch))
-let ga = 1000*(v(xia.xbuf.ns)-v(x1))
+let ga = 1000*(v(xia.xbuf_ns)-v(x1))
 let gb = 1000*(v(xib.xbuf.ns)-v(x2))
 let gi = -1000*i(vavdd)
 echo ns_in_th_mv = $&gth

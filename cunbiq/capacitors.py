@@ -6,7 +6,7 @@ scaled for dynamic range (ch. 6, Table 6.4): Cc = 1 unit, and V1's peak gain equ
 makes Ci1 and Ce1 0.730 of Ci2 and Ce2. UNITS are NOMINAL refitted by
 `refit` at the buffer gain and strays found at typical (ch. 4, eqs. 4.1-4.4; ch. 5), keeping Ci1,
 the ratio Ce1/Ci1 and the sum Ci2 + Cc. The figures that made UNITS are in REFIT_FROM. DRAWN are
-what the schematics draw: UNITS with int_a's two trims from its extracted layout. C_H (ch) is
+what the schematics draw, refitted to the built filter (below). C_H (ch) is
 4 units, 1 pF, chosen by the noise estimate.
 """
 
@@ -37,11 +37,13 @@ REFIT_FROM = dict(a_th=0.99906, a1=0.99906, a2=0.99906, stray1=0.3412, stray2=0.
 # refit(**REFIT_FROM without run), rounded to 1e-3 unit (tests/test_charge.py checks it).
 UNITS = dict(ca=2.505, cb=2.526, cc=1.341, cd=2.854, ce1=4.375, ce2=5.620, ci1=3.843, ci2=4.923, ch=4.0)
 
-# int_a drawn (layout/int_a.tcl) and extracted: Ci1 gives up the 35 fF (0.139 Cu) of wiring that
-# Magic finds at X1 to VSS, VDD, VCM and the clocks beyond the 8 fF estimated before layout; Ca is
-# 2.3 % larger because the whole filter with the extracted int_a and int_a's X-side switches at
-# 18/24 um read 0.934 at 1 MHz (resp at tt, 50 MS/s), and the DC gain is Ca/Cb.
-DRAWN = dict(UNITS, ca=2.603, ci1=3.667, ce1=4.348, cd=2.806, ce2=5.200, ci2=4.642)
+# What the schematics and int_a's drawing hold. Ci1 gives up the wiring that the extraction finds at
+# X1 and the junctions of int_a's wider X-side switches (3.843 to 3.667), Ce1 the junction that
+# e1_x adds to its plate (4.375 to 4.348). The rest come from `refit` with the gains and strays that
+# scripts/refit.py fitted to the whole filter's impulse response at tt, 50 MS/s, with int_a
+# extracted, the switches sized for 3.0 V and the buffers' own cascode bias (largest residual 1.1e-4
+# of the peak), keeping Ci1, Ce1/Ci1 and Ci2 + Cc. Design note 34 gives the runs.
+DRAWN = dict(ca=2.506, cb=2.404, cc=1.415, cd=2.835, ce1=4.348, ce2=4.932, ci1=3.667, ci2=4.568, ch=4.0)
 
 
 def refit(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0, plate=None, start=NOMINAL):

@@ -71,10 +71,10 @@ N 120 -450 120 -470 {}
 N 0 -550 0 -650 {}
 N 0 -450 0 -400 {}
 
-T {Ce1 = 4.375 Cu: its top plate
+T {Ce1 = 4.348 Cu: its top plate
 takes V1 in p2 and meets X2
-in p1 (+Ce1.V1); drawn 4.348,
-less e1_x's 7 fF of added junction} -370 -330 0 0 0.2 0.2 {}
+in p1 (+Ce1.V1); 4.375 less
+e1_x's 7 fF of added junction} -370 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CE1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CE1f model=cap_cmim w=12.9e-6 l=4.45e-6 m=1 spiceprefix=X}
 N 0 -400 0 -330 {}
@@ -173,13 +173,11 @@ N 1920 -450 1920 -470 {}
 N 1800 -550 1800 -650 {}
 N 1800 -450 1800 -400 {}
 
-T {Cd = 2.854 Cu: its top plate
-takes Vh in p2 and meets X2
-in p1 (+Cd.Vh, a plain sample);
-drawn 2.806, less d_x's 12 fF
-of added junction} 1430 -330 0 0 0.2 0.2 {}
+T {Cd = 2.835 Cu (refit): its top
+plate takes Vh in p2 and meets X2
+in p1 (+Cd.Vh, a plain sample)} 1430 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=CD model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CDf model=cap_cmim w=12.9e-6 l=10.39e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CDf model=cap_cmim w=12.9e-6 l=10.76e-6 m=1 spiceprefix=X}
 N 1800 -400 1800 -330 {}
 N 1800 -400 2080 -400 {}
 N 2080 -400 2080 -330 {}
@@ -252,14 +250,14 @@ N 3720 -450 3720 -470 {}
 N 3600 -550 3600 -650 {}
 N 3600 -450 3600 -400 {}
 
-T {Ce2 = 5.620 Cu: its bottom plate
-stays on OUT, its top plate is at
+T {Ce2 = 4.932 Cu (refit): its bottom
+plate stays on OUT, its top plate is at
 VCM in p2 and meets X2 in p1
-(-Ce2.OUT, the damping); drawn 5.200,
-because the X-side switches' channel
-charge left on X2 damps it as well} 3230 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 -300 0 0 {name=CE2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=5 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3880 -300 0 0 {name=CE2f model=cap_cmim w=12.9e-6 l=2.54e-6 m=1 spiceprefix=X}
+(-Ce2.OUT, the damping); less than
+before because the X-side switches'
+channel charge left on X2 damps too} 3230 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -300 0 0 {name=CE2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3880 -300 0 0 {name=CE2f model=cap_cmim w=12.9e-6 l=12.02e-6 m=1 spiceprefix=X}
 N 3600 -400 3600 -330 {}
 N 3600 -400 3880 -400 {}
 N 3880 -400 3880 -330 {}
@@ -291,12 +289,12 @@ N 4300 -400 4300 -450 {}
 N 4300 -550 4300 -580 {}
 C {lab_pin.sym} 4300 -580 0 1 {name=l43 lab=VCM}
 
-T {Cc = 1.341 Cu,
+T {Cc = 1.415 Cu (refit),
 unswitched, Vh to X2
 (the z^2 term of the
 numerator)} 4600 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4800 -500 0 0 {name=CC model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5080 -500 0 0 {name=CCf model=cap_cmim w=12.9e-6 l=4.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5080 -500 0 0 {name=CCf model=cap_cmim w=12.9e-6 l=5.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5080 -420 0 1 {name=l44 lab=VH}
 N 4800 -650 4800 -530 {}
 N 5080 -650 5080 -530 {}
@@ -304,13 +302,12 @@ N 4800 -470 4800 -420 {}
 N 4800 -420 5080 -420 {}
 N 5080 -470 5080 -420 {}
 
-T {Ci2 = 4.923 Cu, top plate on X2;
-drawn 4.642: 4.765 after the 40 fF
-of junction that the larger X-side
-switches add on X2, then trimmed
-with Ce2 to the response at tt} 5300 -600 0 0 0.2 0.2 {}
+T {Ci2 = 4.568 Cu, top plate on X2:
+Ci2 + Cc kept at 5.983 by the refit,
+after the 40 fF of junction that the
+larger X-side switches add on X2} 5300 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5500 -500 0 0 {name=CI2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5780 -500 0 0 {name=CI2f model=cap_cmim w=12.9e-6 l=8.26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5780 -500 0 0 {name=CI2f model=cap_cmim w=12.9e-6 l=7.30e-6 m=1 spiceprefix=X}
 N 5500 -650 5500 -530 {}
 N 5780 -650 5780 -530 {}
 N 5500 -470 5500 -400 {}

@@ -21,15 +21,15 @@
 *.ipin PRSTB
 xbuf VDD VSS X2 OUT IB ugb_bufb
 XCI2 X2 VCM cap_cmim w=12.9e-6 l=12.9e-6 m=4
-XCI2f X2 VCM cap_cmim w=12.9e-6 l=8.26e-6 m=1
+XCI2f X2 VCM cap_cmim w=12.9e-6 l=7.30e-6 m=1
 XCC X2 VH cap_cmim w=12.9e-6 l=12.9e-6 m=1
-XCCf X2 VH cap_cmim w=12.9e-6 l=4.36e-6 m=1
+XCCf X2 VH cap_cmim w=12.9e-6 l=5.33e-6 m=1
 XCE1 CE1_T CE1_B cap_cmim w=12.9e-6 l=12.9e-6 m=4
 XCE1f CE1_T CE1_B cap_cmim w=12.9e-6 l=4.45e-6 m=1
-XCE2 CE2_T OUT cap_cmim w=12.9e-6 l=12.9e-6 m=5
-XCE2f CE2_T OUT cap_cmim w=12.9e-6 l=2.54e-6 m=1
+XCE2 CE2_T OUT cap_cmim w=12.9e-6 l=12.9e-6 m=4
+XCE2f CE2_T OUT cap_cmim w=12.9e-6 l=12.02e-6 m=1
 XCD CD_T CD_B cap_cmim w=12.9e-6 l=12.9e-6 m=2
-XCDf CD_T CD_B cap_cmim w=12.9e-6 l=10.39e-6 m=1
+XCDf CD_T CD_B cap_cmim w=12.9e-6 l=10.76e-6 m=1
 XMN_e1_v1 V1 P2 CE1_T VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
 XMP_e1_v1 V1 P2B CE1_T VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
 XMN_e1_vcm CE1_B P2A VCM VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1

@@ -1,14 +1,15 @@
 int_a settle: the first integrator alone, V1 settling within one transfer phase at 50 MS/s
-* Two int_a, as the two halves use them, each fed 10 uA at IB,
-* the reference current that the bias block gives a buffer. The ten switch phases come from bench
-* sources through 50 ohm, timed as ncgen drives them at tt (clkgen bench; 0.3 ns edges, p1 from 1.79
-* to 13.04 ns of a 20 ns period, p1a 0.28 ns ahead of p1's fall), so every corner gets the window of
-* tt, which is shorter than ncgen's own at ss_hot (11.1 ns against 10.7 ns from p1's rise). VH comes
-* through 300 ohm (the T/H buffer's 1/gm), OUT through 110 ohm (ugb_bufb's 1/gm). V1 carries int_b's
-* input branch: its Ce1 switch and Ce1, reset in p1. VH steps by full scale in antiphase for one p2
-* only, so that one charge packet reaches X1 in the p1 after it, which is stretched by nstr periods;
-* V1P - V1N at the nominal end of that p1 is compared with its value at the stretched end
-* (benches/post_int_a_settle.py).
+* Two int_a, as the two halves use them, each fed 10 uA at IB, the reference current that the bias
+* block gives a buffer. V1 carries int_b's input branch as drawn in the filter (e1_v1, Ce1 and its
+* plate switches, reset in p1) and the route to it. VH comes through 300 ohm (th's buffer), OUT
+* through 110 ohm (ugb_bufb). VH steps by full scale in antiphase for one p2 only, so that one charge
+* packet reaches X1 in the p1 after it, which is stretched by nstr periods; V1P - V1N at the nominal
+* end of that p1 is compared with its value at the stretched end (benches/post_int_a_settle.py).
+* The ten switch phases come from bench sources through 50 ohm, timed as ncgen drives them at tt
+* (0.3 ns edges, p1 from 1.79 to 13.04 ns of a 20 ns period, p1a 0.28 ns ahead of p1's fall). The
+* whole filter's settle_int1 differs from this bench for that reason: at ss_hot ncgen's own p1 ends
+* later than tt's, so the bench leaves int_a less time there and reads higher (0.032 % against the
+* filter's 0.025 %); at the other corners the two agree within 0.003 %.
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
 .param ts = {spd > 0.5 ? 8/fclk : 2/fclk}
 .param tramp = 10n
@@ -96,10 +97,10 @@ xn avdd 0 vhn outn v1n x1n vcm ibn p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb in
 .subckt ce1_load V1 VCM P1 P1B P1A P1AB P2 P2B P2A P2AB VDD VSS
 xmnv V1 P2 a VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
 xmpv V1 P2B a VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
-xmnx a P1A VCM VSS sg13_hv_nmos w=72u l=0.45u ng=6 m=1
-xmpx a P1AB VCM VDD sg13_hv_pmos w=48u l=0.45u ng=6 m=1
+xmnx a P1A VCM VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
+xmpx a P1AB VCM VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
 xce a b cap_cmim w=12.9e-6 l=12.9e-6 m=4
-xcef a b cap_cmim w=12.9e-6 l=4.45e-6 m=1
+xcef a b cap_cmim w=12.9e-6 l=4.8e-6 m=1
 xmnc b P2A VCM VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
 xmpc b P2AB VCM VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
 xmny b P1 VCM VSS sg13_hv_nmos w=24u l=0.45u ng=3 m=1

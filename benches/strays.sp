@@ -5,7 +5,8 @@ cunbiq strays: capacitance at X1 and X2 beyond Ci1 and Ci2 + Cc (for the capacit
 * to VCM, reads C = 1/(2 pi f |Z|); the drawn Ci is then taken away (the capacitor units of
 * cunbiq/capacitors.py at 251.7 fF a unit, typical).
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
-* drawn: Ci1 3.843 units = 967.3 fF; Ci2 + Cc 6.264 units = 1576.6 fF (the units drawn at this run)
+* drawn: Ci1 3.667 units = 923.0 fF; Ci2 + Cc 5.983 units = 1505.9 fF (cunbiq/capacitors.py, DRAWN).
+* int_a runs from its extraction, whose buffer's follower source is the flat net xbuf_ns.
 vavdd avdd 0 {vdd}
 vvcm vcm_s 0 1.8
 rvcm vcm_s vcm 100
@@ -52,13 +53,13 @@ if gth < -1000 | gth > -400 | ga < -1000 | ga > -400 | gb < -1000 | gb > -400 | 
 end
 ac lin 1 1e6 1e6
 let cx1_ff = 1e15/(2*pi*1e6*mag(v(x1)))
-let stray1_ff = cx1_ff - 967.3
+let stray1_ff = cx1_ff - 923.0
 print cx1_ff stray1_ff
 alter i1 ac = 0
 alter i2 ac = 1
 ac lin 1 1e6 1e6
 let cx2_ff = 1e15/(2*pi*1e6*mag(v(x2)))
-let stray2_ff = cx2_ff - 1576.6
+let stray2_ff = cx2_ff - 1505.9
 print cx2_ff stray2_ff
 .endc
 .end

@@ -49,11 +49,11 @@ N -600 -200 -600 -250 {}
 N -600 -350 -600 -400 {}
 N -600 -400 0 -400 {}
 
-T {e1_x: Ce1 onto X2 in p1, opens first, 163 ohm
-NMOS wider than the PMOS: their channel charges
-into X2 cancel at 3.0 V, which holds V1's level} -210 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_e1_x l=0.45u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_e1_x l=0.45u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {e1_x: Ce1 onto X2 in p1, opens first, 288 ohm;
+kept small: its junctions and channel charge
+land on X2 (wider gates cost the model its fit)} -210 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 -500 2 1 {name=MN_e1_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 1 {name=MP_e1_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -500 0 0 {name=l5 lab=P1A}
 C {lab_pin.sym} 160 -500 0 1 {name=l6 lab=P1AB}
 C {lab_pin.sym} -50 -500 0 1 {name=l7 lab=VSS}
@@ -71,12 +71,11 @@ N 120 -450 120 -470 {}
 N 0 -550 0 -650 {}
 N 0 -450 0 -400 {}
 
-T {Ce1 = 4.348 Cu: its top plate
+T {Ce1 = 4.375 Cu: its top plate
 takes V1 in p2 and meets X2
-in p1 (+Ce1.V1); 4.375 less
-e1_x's 7 fF of added junction} -370 -330 0 0 0.2 0.2 {}
+in p1 (+Ce1.V1)} -370 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CE1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CE1f model=cap_cmim w=12.9e-6 l=4.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CE1f model=cap_cmim w=12.9e-6 l=4.8e-6 m=1 spiceprefix=X}
 N 0 -400 0 -330 {}
 N 0 -400 280 -400 {}
 N 280 -400 280 -330 {}
@@ -152,10 +151,10 @@ N 1200 -200 1200 -250 {}
 N 1200 -350 1200 -400 {}
 N 1200 -400 1800 -400 {}
 
-T {d_x: Cd onto X2 in p1, opens first, 276 ohm
-as e1_x; Cd's branch was the slowest} 1590 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_d_x l=0.45u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_d_x l=0.45u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {d_x: Cd onto X2 in p1, opens first,
+698 ohm; kept small as e1_x} 1590 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_d_x l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_d_x l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -500 0 0 {name=l22 lab=P1A}
 C {lab_pin.sym} 1960 -500 0 1 {name=l23 lab=P1AB}
 C {lab_pin.sym} 1750 -500 0 1 {name=l24 lab=VSS}
@@ -173,11 +172,11 @@ N 1920 -450 1920 -470 {}
 N 1800 -550 1800 -650 {}
 N 1800 -450 1800 -400 {}
 
-T {Cd = 2.835 Cu (refit): its top
+T {Cd = 2.577 Cu (refit): its top
 plate takes Vh in p2 and meets X2
 in p1 (+Cd.Vh, a plain sample)} 1430 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=CD model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CDf model=cap_cmim w=12.9e-6 l=10.76e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CDf model=cap_cmim w=12.9e-6 l=7.42e-6 m=1 spiceprefix=X}
 N 1800 -400 1800 -330 {}
 N 1800 -400 2080 -400 {}
 N 2080 -400 2080 -330 {}
@@ -230,9 +229,9 @@ N 1800 -200 1800 -150 {}
 N 1800 -50 1800 0 {}
 
 T {e2_x: Ce2 onto X2 in p1, the branch's
-only switch, 143 ohm; NMOS-heavy as e1_x} 3390 -442 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3460 -500 2 1 {name=MN_e2_x l=0.45u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3740 -500 0 1 {name=MP_e2_x l=0.45u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+only switch, 288 ohm; kept small as e1_x} 3390 -442 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3460 -500 2 1 {name=MN_e2_x l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3740 -500 0 1 {name=MP_e2_x l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3440 -500 0 0 {name=l35 lab=P1A}
 C {lab_pin.sym} 3760 -500 0 1 {name=l36 lab=P1AB}
 C {lab_pin.sym} 3550 -500 0 1 {name=l37 lab=VSS}
@@ -250,14 +249,14 @@ N 3720 -450 3720 -470 {}
 N 3600 -550 3600 -650 {}
 N 3600 -450 3600 -400 {}
 
-T {Ce2 = 4.932 Cu (refit): its bottom
+T {Ce2 = 4.919 Cu (refit): its bottom
 plate stays on OUT, its top plate is at
 VCM in p2 and meets X2 in p1
 (-Ce2.OUT, the damping); less than
 before because the X-side switches'
 channel charge left on X2 damps too} 3230 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 -300 0 0 {name=CE2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3880 -300 0 0 {name=CE2f model=cap_cmim w=12.9e-6 l=12.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3880 -300 0 0 {name=CE2f model=cap_cmim w=12.9e-6 l=11.85e-6 m=1 spiceprefix=X}
 N 3600 -400 3600 -330 {}
 N 3600 -400 3880 -400 {}
 N 3880 -400 3880 -330 {}
@@ -289,12 +288,12 @@ N 4300 -400 4300 -450 {}
 N 4300 -550 4300 -580 {}
 C {lab_pin.sym} 4300 -580 0 1 {name=l43 lab=VCM}
 
-T {Cc = 1.415 Cu (refit),
+T {Cc = 1.276 Cu (refit),
 unswitched, Vh to X2
 (the z^2 term of the
 numerator)} 4600 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4800 -500 0 0 {name=CC model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5080 -500 0 0 {name=CCf model=cap_cmim w=12.9e-6 l=5.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5080 -500 0 0 {name=CCf model=cap_cmim w=12.9e-6 l=3.52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5080 -420 0 1 {name=l44 lab=VH}
 N 4800 -650 4800 -530 {}
 N 5080 -650 5080 -530 {}
@@ -302,12 +301,10 @@ N 4800 -470 4800 -420 {}
 N 4800 -420 5080 -420 {}
 N 5080 -470 5080 -420 {}
 
-T {Ci2 = 4.568 Cu, top plate on X2:
-Ci2 + Cc kept at 5.983 by the refit,
-after the 40 fF of junction that the
-larger X-side switches add on X2} 5300 -600 0 0 0.2 0.2 {}
+T {Ci2 = 4.707 Cu, top plate on X2:
+Ci2 + Cc kept at 5.983 by the refit} 5300 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5500 -500 0 0 {name=CI2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5780 -500 0 0 {name=CI2f model=cap_cmim w=12.9e-6 l=7.30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5780 -500 0 0 {name=CI2f model=cap_cmim w=12.9e-6 l=9.11e-6 m=1 spiceprefix=X}
 N 5500 -650 5500 -530 {}
 N 5780 -650 5780 -530 {}
 N 5500 -470 5500 -400 {}

@@ -487,4 +487,90 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   without it, and gives no mean or sigma over a mix.
 - Result: `signoff sim signoff/cunbiq.toml resp --corner tt --at spd=0 --at fclk=100e6 --samples 2`
   gave response figures in both samples (gain at 1 MHz 0.94907 to 0.94966, offset -9.85 and
-  +1.25 mV), on a copy of the tree with the refit capacitors of note 34.
+  +1.25 mV), on a copy of the tree before notes 34 to 36, with its capacitors refitted as in
+  note 37.
+
+## 34. int_b's p1 switches at 3.0 V
+- Seen: settle_int2 missed at ss_hot and ss_cold (0.247 and 0.211 %). A review's scratch runs
+  showed the cause: at AVDD 3.3 V the same deck read 0.081 %, with int_b's switches at twice the
+  width 0.038 %, with IREF 25 % higher only 0.163 %. With X2 near VCM at 3.0 V a gate's NMOS has
+  almost no drive left, and int_b's loop factor (2.97) multiplies the switch resistance. Notes 19
+  and 21 had put it on ugb_bufb's time constant, which was wrong.
+- Tried, with the shared bias of note 21 (ss_hot, `signoff sim signoff/cunbiq.toml settle
+  --corner ss_hot`, int1 / int2 %): PMOS-heavy X-side gates (e1_x, d_x, e2_x at 18/72, 8/32,
+  24/96 um NMOS/PMOS) gave 0.140 / 0.083. Their channel charge no longer cancels, and at the fall
+  of P1A it moved V1's common mode up by 58 mV and OUT's down by 82 mV, which slowed int_a.
+  X-side gates with the NMOS at least as wide as the PMOS (72/48, 30/40, 72/64 um) brought both
+  back (0.123 / 0.041; 0.057 / 0.023 at ss_cold), but with the buffers of note 36 the model bench
+  then read +0.287 dB at tt against the 0.3 dB limit (0.158 before): the wide X-side gates' charge
+  step on X2 (hold2 1.106 to 1.210, cp_ce2 1.25 to 2.58 units) is not carried from int_b's block
+  run to the filter well enough.
+- Fix: only the OUT-side gates e1_y and d_y change, to 24/48 um (PMOS-heavy), since their charge
+  and junctions land on OUT, which the buffer drives. The X-side gates keep 30/40, 12/16 and 30/40
+  um. On copies of the tree with the buffers of note 36 (int1 / int2 %): these sizes gave 0.024 /
+  0.032 at ss_hot and 0.011 / 0.017 at ss_cold, and the model bench +0.114 dB at tt; every p1 gate
+  at its first size gave 0.026 / 0.099 and 0.011 / 0.103; balanced X-side gates of 48/48, 20/24
+  and 48/56 um gave 0.025 / 0.040 and 0.011 / 0.040.
+
+## 35. int_a's p1 switches at 3.0 V
+- Seen: settle_int1 read 0.123 % at ss_hot. Like int_b's, int_a's X-side gates (ca_x, cb_x,
+  24/18 um PMOS/NMOS) lose their NMOS near VCM, and int_a's loop factor (2.0) multiplies them.
+- Fix: ca_x and cb_x at 48/12 um (six fingers): in the worst phase X1 runs to 2.00 V in one half
+  and 1.51 V in the other, so 12 um of NMOS stays for the low half; about 300-340 ohm at ss_hot,
+  against 330-580. The output-side ca_y and cb_y grow to 64/40 um, since their junctions hang on V1
+  only; 64 um is the widest PMOS that the drawn row takes. Each switch column of the drawing has its
+  own finger count; DRC passes and `make layout-files` matches. Ci1 gives up the 9 fF that the
+  switches add at X1 (3.704 to 3.667 units).
+- Tried (ss_hot, int1 %): 40/10 and 64/24 um gave 0.083; the sizes above 0.066.
+- Result, before the other changes: int1 0.0278 / 0.0706 / 0.0331 / 0.0222 % at tt / ss_hot /
+  ss_cold / ff_cold.
+
+## 36. One cascode bias per buffer
+- Seen: note 21 joined each pair of twin buffers' VBPC and VBNC across the halves. That cancelled
+  only the differential kick, each node still recovered through its diode in about 8 ns, and the
+  halves' mismatch was coupled (offset 3 sigma 10.9 mV before, 13.6 to 15.2 mV after).
+- Tried first: decoupling each node to its rail. Split halves with no decoupling read 0.362 /
+  0.278 % at tt (int1 / int2), 3 pF on each node 0.172 / 0.111, 4 to 6 pF left a reference still
+  moving by 0.02-0.04 % (no figure), and with 12 pF the filter did not start in the bench's 80 ns.
+  A cap shrinks the kick by the ratio of the node's gate capacitance (about 0.6 pF in ugb_bufb) to
+  C, but the node then recovers with C over the diode's gm (about 100 ns at 5 pF), so the tail
+  falls only slowly with C. Larger diode currents would have cost about 3 mW.
+- Fix: each node is driven by a source follower whose level shift is cancelled by a level diode at
+  the same current density in the reference stack (VBPC: MPB, MPBL and the PMOS follower MPBF fed by
+  MPBS; VBNC: MNB, MNBL and the NMOS follower MNBF on MNBS). Every follower current is a mirror of IB,
+  so it follows SPD's quarter bias, and the references depend on IB alone, so there is no new all-off
+  state. ugb_buf's followers run at 2 and 0.5 x IB. In ugb_bufb, whose VBPC carries 0.6 pF, int2 was
+  limited by the VBPC follower's current, not its width (int2 at tt 0.082 % at 3 x IB, 0.075 at
+  twice the width, 0.044 at 6 x IB with the old switches), so it runs at 6 x IB. The ports are gone:
+  no bias net joins the halves. The six devices are drawn in int_a's buffer within its outline.
+- Result: the followers add 0.63 mW at 3 x IB in ugb_bufb's VBPC follower and about 0.2 mW more at
+  6 x IB. On the buffers alone (bench buf at tt) start-up is 100 / 130 ns and the gains are
+  unchanged (0.9866 / 0.9832). With the halves apart and the first-cut switches, offset read 3 sigma
+  13.66 mV (sigma 4.53; `signoff sim signoff/cunbiq.toml offset --corner tt --samples 30`, 3 x IB in
+  ugb_bufb). The whole run's settle, offset and power are in the README (R7).
+
+## 37. The capacitors refitted to every coefficient of H(z)
+- Seen: since int_a was drawn, only Ca had been trimmed, for the gain (note 25), so the -3 dB point
+  sat at 0.1392-0.1408 fs (R4), 2.4 to 3.5 % above the target's 0.1357, although the DC gain was on
+  target (0.9446 at tt). Each change of the switches and buffers moved both again.
+- Fix: scripts/refit.py samples a resp run at tt, 50 MS/s, as resp does, and fits the charge
+  equations with the drawn units to its impulse response: a gain for each of the three buffers,
+  fixed strays at X1 and X2, and a scale on each integrator's plate strays (largest residual about
+  1e-4 of the peak). The fitted parameters trade against each other, but the units that `refit`
+  then gives for the target H(z) move by less than 0.01 unit between fits that match equally well
+  (tests/test_refit.py). Ci1, Ce1/Ci1 and Ci2 + Cc are kept; Ca, Cb, Cc, Cd and Ce2 are refitted, and
+  the drawing takes Ca's and Cb's fractions. One refit of the design before notes 34 to 36 gave
+  DC gain 0.9424 and -3 dB 0.1360 fs at tt (from 0.9446 and 0.1402).
+- Result on this design: see the README (R7) for every corner; the refit's own check run is given
+  there as well.
+
+## 38. int_a's own settling bench against the filter
+- Seen: int_a_settle read 0.090 % at ss_hot where the whole filter's settle_int1 read 0.123 %.
+- Tried: a deck that ran the filter's whole settle sequence with ncgen's phase timing at each
+  corner and VH and OUT as targets per phase, typed in from scratch copies of the filter's runs.
+  Its tables went stale with each change of the switches, its generator was not part of the
+  tree, and its ss_hot run stalled at the operating point. It is not used.
+- Fix: the bench keeps its own clock, timed as ncgen drives it at tt, and loads V1 with int_b's
+  input branch as drawn now. Its deck says why it still differs from the filter at ss_hot (ncgen's
+  own p1 ends later there than tt's, so the bench's window is shorter).
+- Result (int_a_settle in L2 against settle_int1 in R7): see the README.

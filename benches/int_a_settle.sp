@@ -8,8 +8,8 @@ int_a settle: the first integrator alone, V1 settling within one transfer phase 
 * The ten switch phases come from bench sources through 50 ohm, timed as ncgen drives them at tt
 * (0.3 ns edges, p1 from 1.79 to 13.04 ns of a 20 ns period, p1a 0.28 ns ahead of p1's fall). The
 * whole filter's settle_int1 differs from this bench for that reason: at ss_hot ncgen's own p1 ends
-* later than tt's, so the bench leaves int_a less time there and reads higher (0.032 % against the
-* filter's 0.025 %); at the other corners the two agree within 0.003 %.
+* later than tt's, so the bench leaves int_a less time there and reads higher (0.038 % against the
+* filter's 0.033 %); at the other corners the two agree within 0.001 %.
 .param dvdd=1.2 spd=0 fclk=100e6 vdd=3.3
 .param ts = {spd > 0.5 ? 8/fclk : 2/fclk}
 .param tramp = 10n

@@ -271,6 +271,47 @@ Found while building the model, its parameter bench, clkctl's testbench and the 
      - The flow bench.
      - R5: 0 router, antenna and DRC violations; 15 density items, printed apart.
 
+Review after int_a was drawn
+----------------------------
+
+Found by a review of a clean clone of b4e1a8f, which reran settle at ss_hot with scratch copies of
+its deck and read the mismatch runs of ``make mc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 22 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - RV-7
+     - The settling misses at 3.0 V came from the transmission gates, not from ugb_bufb: settle at ss_hot read 0.123 / 0.247 % (int1 / int2), 0.055 / 0.081 at AVDD 3.3 V, and int2 0.038 with int_b's switches at twice the width. Near VCM at 3.0 V a gate's NMOS has almost no drive, and the loop factor multiplies the switch's resistance.
+     - high
+     - int_b's OUT-side gates PMOS-heavy (24/48 um NMOS/PMOS) and its X-side gates kept at their size, since wider ones cost the model its fit; int_a's X-side gates PMOS-heavy (12/48 um) and its output-side gates wider; the buffers' own cascode bias (RV-9); the capacitors refitted to every coefficient of H(z) (design notes 34 to 37).
+     - settle at the four corners in R7; resp at every corner in R7.
+     - R7: settle_int1 0.0055 / 0.0330 / 0.0095 / 0.0048 % and settle_int2 0.0422 / 0.0143 / 0.0254 / 0.0328 % at tt / ss_hot / ss_cold / ff_cold; cutoff 0.1356 to 0.1366 fs, gain_1mhz 0.9346 to 0.9475, model_agree +0.037 to +0.264 dB.
+   * - RV-8
+     - ``make mc`` printed nan for the response in 29 of 30 samples: the impulse came 6 periods after reset release, with about 10 % of the offset's settling left, and the baseline read it as a tail. The page still gave a mean over the samples.
+     - medium
+     - The impulse 20 periods after release and 28 samples after it; the page gives each figure's count of samples, lists those without it and gives no mean over a mix (design note 33).
+     - ``make mc`` (M2).
+     - @RV8@
+   * - RV-9
+     - Sharing each pair of twin buffers' cascode biases across the halves cancelled only the differential kick, left each node a slow diode branch and coupled the halves' mismatch (offset 3 sigma 10.9 mV before, 13.6 to 15.2 mV after).
+     - high
+     - Each buffer drives its own VBPC and VBNC through source followers whose level shift a matched diode cancels; no bias net joins the halves. Decoupling alone was tried and recovered too slowly (design note 36).
+     - settle and offset in R7.
+     - R7: settle as in RV-7; offset 3 sigma -14.21 / +13.03 mV about the mean (met, with 0.8 mV to spare; the aim of 13 mV is listed as offset_margin); power_50 18.76 mW.
+   * - RV-10
+     - int_a alone read 0.090 % at ss_hot where the whole filter read 0.123 % for the same output: the block's bench did not load int_a as the filter does.
+     - medium
+     - int_a_settle loads V1 with int_b's input branch as now drawn; its deck says why it still differs at ss_hot (its switch phases are tt's) (design note 38).
+     - int_a_settle in L2 against settle_int1 in R7, four corners.
+     - L2 against R7 (int_a_settle / settle_int1, %): 0.0055 / 0.0055 at tt, 0.0376 / 0.0330 at ss_hot, 0.0098 / 0.0095 at ss_cold, 0.0039 / 0.0048 at ff_cold: within 0.01 % at every corner.
+
 Tolerance-halving run
 ---------------------
 

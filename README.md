@@ -22,8 +22,8 @@ off through the kit's stock OpenROAD flow.
                          +---------------- Cb: OUT into X1 --------------------------+
  INN --[th]-- the same half, mirrored -----------------------------------------------+--> OUTN
  each half has its own [ncgen]: CK33 -> p1, p2, advanced p1a, p2a, their complements, and P1D;
- p1 (transfer) is about 2 ns longer than p2 (sampling); twin buffers of the two halves share
- their cascode bias
+ p1 (transfer) is about 2 ns longer than p2 (sampling); each buffer drives its own cascode
+ bias through source followers, so no bias net joins the halves
 
  DVDD 1.2 V:  CLK, RST_N, SPD --> [clkctl] --CKS, SPDB, PRST--> [lshift] x3 --> CK33, SPDQ, PRSTQ
  AVDD 3.3 V:  ncgen(P).P1D --> [dshift] --> CKOUT (DVDD): OUT is valid at its falling edge
@@ -33,64 +33,59 @@ off through the kit's stock OpenROAD flow.
 
 ## Results
 
-Each figure names its run and its source. In R4 the whole filter runs with **int_a from its
+Each figure names its run and its source. In R7 the whole filter runs with **int_a from its
 extracted layout** (Magic's extraction of the drawing, the isolbox put back, design note 27) and
 every other block from its **schematic** (the xschem netlists with estimated wire loads), the logic
-as its Yosys netlist of kit cells where a bench includes it. R3 is the last run with every block
-from the schematic. The model's rows say so. The runs:
+as its Yosys netlist of kit cells where a bench includes it. The model's rows say so. The runs:
 
-- **R4**: `signoff run signoff/cunbiq.toml` in a clean clone of commit b1a6dd1 (`bash .ci/run`, 8 cores),
-  at the corners of the limits file (tt; ss_hot: ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -20 C;
-  ff_cold: ff, 3.6 V, -20 C). Its verdict: SIGNOFF OPEN, with every failure on signoff/pending.
-- **L1**: `signoff run signoff/int_a.toml` in the same clone: int_a's DRC, extraction, its own
+- **R7**: `signoff run signoff/cunbiq.toml` in a clean clone of commit 9e858e2 (`bash .ci/run`,
+  8 cores shared with the runs of C2, M2 and X2), at the corners of the limits file (tt; ss_hot:
+  ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -20 C; ff_cold: ff, 3.6 V, -20 C). Its verdict: SIGNOFF PASS
+  (22 of 22 rows and 3 of 3 faults); int_a's configuration (L2) ends SIGNOFF OPEN on its 'tool:' row.
+- **L2**: `signoff run signoff/int_a.toml` in the same clone: int_a's DRC, extraction, its own
   settling bench on the extracted netlist at the four corners, and the layout fault.
-- **R5**: the same two commands in a clean clone of commit cf80426 (`bash .ci/run`, 8 cores),
-  which adds the model, logic and flow benches and their faults. Every figure of R4's rows came
-  out the same in R5 (the netlists and benches are unchanged). doc/datasheet.md is written by
-  `make datasheet` from R5's records, after `make layout` and `make model` in the same clone.
-- **R6**: the same in a clean clone of commit 04ea3d5, whose second circuit fault is one that the
-  model carries (design note 32); doc/datasheet.md is now written from R6's records.
-- **R3**: the same command on commit 25492a7, every block from the schematic.
-- **B3**: `signoff sim signoff/cunbiq.toml buf --corner tt` and `... --samples 30` (block bench).
-- **X1**: `make crossings`, whose figures are in doc/results/crossings.md; **C1** and **M1**:
-  `make corners` and `make mc` (doc/results/corners.md, doc/results/mc.md), both on the schematic.
+- **C2**, **M2** and **X2**: `make corners`, `make mc` and `make crossings` on commit 9e858e2
+  (doc/results/corners.md, mc.md and crossings.md), int_a from its extraction.
+- **B4**: `signoff sim signoff/cunbiq.toml buf --corner tt --samples 30` (block bench).
+- Earlier runs (R1 to R6) are quoted in the design notes with the design they ran on.
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB, 50 MS/s (main_typ, cutoff) | 0.1224-0.1496 fs | 0.1402 | 0.1392 | 0.1400 | 0.1398 | R4 | met |
-| -3 dB, 12.5 MS/s (cutoff) | 0.1224-0.1496 fs | 0.1408 | 0.1403 | 0.1405 | 0.1406 | R4 | met |
-| gain at 1 MHz, 50 MS/s (gain_1mhz) | 0.92-0.98 | 0.9507 | 0.9353 | 0.9451 | 0.9435 | R4 | met |
-| gain at fs/10 less DC, 50 MS/s (flat_fs10) | +-0.5 dB | 0.109 | 0.116 | 0.177 | 0.011 | R4 | met |
-| gain at fs/10 less DC, 12.5 MS/s (flat_fs10) | +-0.5 dB | 0.143 | 0.186 | 0.202 | 0.057 | R4 | met |
-| gain at fs/4 less DC, 50 MS/s (stopband) | <= -20 dB | -22.4 | -24.1 | -23.5 | -21.9 | R4 | met |
-| gain at fs/4 less DC, 12.5 MS/s (stopband) | <= -20 dB | -22.1 | -22.9 | -22.9 | -21.5 | R4 | met |
-| THD, 1 Vpp diff., fs/64 (thd) | <= -50 dBc | -65.1 | -67.7 | -64.6 | -66.2 | R4 | met |
-| int_a settling in its phase (settle_int1) | <= 0.1 % | 0.029 | 0.123 | 0.056 | 0.021 | R4 | **missed** at ss_hot, pending |
-| int_b settling in its phase (settle_int2) | <= 0.1 % | 0.021 | 0.247 | 0.211 | 0.0072 | R4 | **missed**, pending |
-| int_a alone, settling in its phase (int_a_settle) | <= 0.1 % | 0.029 | 0.090 | 0.059 | 0.020 | L1 | met |
-| offset, 30 samples at tt (offset) | +-15 mV | -13.59 / +12.47 mV (3 sigma about the mean) | | | | R4 | met |
-| noise estimate, diff., Nyquist band (noise) | <= 500 uVrms | 379.5 | 409.4 | 342.2 | 354.3 | R4 | met |
-| power, 50 MS/s (power_50) | <= 20 mW | 17.77 mW | (15.74) | (15.69) | (19.99) | R4 | met |
-| power, 12.5 MS/s, logic left out (power_12) | <= 6 mW | 4.52 mW | (4.02) | (3.99) | (5.08) | R4 | met |
-| loop peaking, both bias settings (loop_peaking) | <= 1 dB | 0.004 | 0.003 | 0.004 | 0.005 | R4 | met |
-| start-up to 1% after reset, 1 us ramp (startup) | <= 2000 ns | 267.0 | 269.1 | 267.7 | 265.8 | R4 | met |
-| model magnitude at fs/10 less the transistors' (model_agree) | +-0.3 dB | +0.158 | +0.161 | +0.188 | +0.217 | R5 | met |
-| clkctl testbench around the model, RTL and kit cells (logic_bench) | 0 failures | 0 | | | | R5 | met |
-| reset test, kit cells: unknown outputs (logic_reset) | 0 | 0 | | | | R5 | met |
-| stock OpenROAD flow on clkctl: routing and DRC violations (flow_drc) | 0 | 0 | | | | R5 | met |
-| worst setup / hold slack, slow corner, 5 % derate (setup_slow, hold_slow) | >= 0 ns | 8.62 / 0.386 | | | | R5 | met |
-| worst setup / hold slack, fast corner, 5 % derate (setup_fast, hold_fast) | >= 0 ns | 9.37 / 0.101 | | | | R5 | met |
+| -3 dB, 50 MS/s (main_typ, cutoff) | 0.1224-0.1496 fs | 0.1360 | 0.1356 | 0.1359 | 0.1356 | R7 | met |
+| -3 dB, 12.5 MS/s (cutoff) | 0.1224-0.1496 fs | 0.1366 | 0.1360 | 0.1361 | 0.1363 | R7 | met |
+| gain at 1 MHz, 50 MS/s (gain_1mhz) | 0.92-0.98 | 0.9475 | 0.9401 | 0.9467 | 0.9346 | R7 | met |
+| gain at fs/10 less DC, 50 MS/s (flat_fs10) | +-0.5 dB | 0.014 | 0.089 | 0.110 | -0.119 | R7 | met |
+| gain at fs/10 less DC, 12.5 MS/s (flat_fs10) | +-0.5 dB | 0.059 | 0.119 | 0.130 | -0.063 | R7 | met |
+| gain at fs/4 less DC, 50 MS/s (stopband) | <= -20 dB | -24.1 | -25.8 | -25.3 | -23.3 | R7 | met |
+| gain at fs/4 less DC, 12.5 MS/s (stopband) | <= -20 dB | -23.7 | -24.8 | -24.8 | -22.9 | R7 | met |
+| THD, 1 Vpp diff., fs/64 (thd) | <= -50 dBc | -65.2 | -65.3 | -63.4 | -61.2 | R7 | met |
+| int_a settling in its phase (settle_int1) | <= 0.1 % | 0.0055 | 0.0330 | 0.0095 | 0.0048 | R7 | met |
+| int_b settling in its phase (settle_int2) | <= 0.1 % | 0.0422 | 0.0143 | 0.0254 | 0.0328 | R7 | met |
+| int_a alone, settling in its phase (int_a_settle) | <= 0.1 % | 0.0055 | 0.0376 | 0.0098 | 0.0039 | L2 | met |
+| offset, 30 samples at tt (offset) | +-15 mV | -14.21 / +13.03 mV (3 sigma about the mean) | | | | R7 | met |
+| noise estimate, diff., Nyquist band (noise) | <= 500 uVrms | 389.4 | 420.2 | 351.2 | 363.5 | R7 | met |
+| power, 50 MS/s (power_50) | <= 20 mW | 18.76 mW | (16.60) | (16.55) | (21.11) | R7 | met |
+| power, 12.5 MS/s, logic left out (power_12) | <= 6 mW | 4.77 mW | (4.24) | (4.21) | (5.37) | R7 | met |
+| loop peaking, both bias settings (loop_peaking) | <= 1 dB | 0.000 | 0.000 | 0.000 | 0.000 | R7 | met |
+| start-up to 1% after reset, 1 us ramp (startup) | <= 2000 ns | 267.1 | 269.1 | 267.7 | 265.9 | R7 | met |
+| model magnitude at fs/10 less the transistors' (model_agree) | +-0.3 dB | +0.127 | +0.045 | +0.037 | +0.264 | R7 | met |
+| clkctl testbench around the model, RTL and kit cells (logic_bench) | 0 failures | 0 | | | | R7 | met |
+| reset test, kit cells: unknown outputs (logic_reset) | 0 | 0 | | | | R7 | met |
+| stock OpenROAD flow on clkctl: routing and DRC violations (flow_drc) | 0 | 0 | | | | R7 | met |
+| worst setup / hold slack, slow corner, 5 % derate (setup_slow, hold_slow) | >= 0 ns | 8.62 / 0.386 | | | | R7 | met |
+| worst setup / hold slack, fast corner, 5 % derate (setup_fast, hold_fast) | >= 0 ns | 9.37 / 0.101 | | | | R7 | met |
+| stretch: -3 dB at 100 MS/s (cutoff_100) | 0.1224-0.1496 fs | 0.1261 | no value | 0.0905 | 0.1394 | R7 | printed, gates nothing |
 
-Values in parentheses are not judged at that corner. What is open: settling at ss_hot (int_a and
-int_b) and ss_cold (int_b), where the loops' own time constants are too slow (design notes 19 to
-21, 24); the buffers' level shift over corners and at the mos_sf / mos_fs crossings; the hv
-devices' gate voltage at AVDD 3.6 V. Each is a row of signoff/pending with its figures. The offset
-row is met in R4 with 3 sigma of 13.59 mV (sigma 4.34 mV) against 15.23 (sigma 4.93) in R3: the
-30 samples draw afresh when the netlist's instances change, and with 30 samples the sigma itself
-is known to about 13 %, so the margin is thin. Under mismatch (M1, on the schematic) the resp
-bench gives no response figures in 29 of 30 samples, because its baseline is taken while the
-output still settles to its offset (listed as resp_under_mismatch); THD over the same samples is
--60.73 dBc on average.
+Values in parentheses are not judged at that corner. The settling rows are met at every corner
+since the switches were sized for 3.0 V (design notes 34 and 35), each buffer drives its own
+cascode bias (note 36), and the capacitors were refitted to every coefficient of H(z) (note 37):
+at tt the DC gain is 0.9405 and the -3 dB point 0.1360 fs against the target's 0.9434 and 0.1357.
+Power at 50 MS/s rose from 17.77 to 18.76 mW, mostly for the bias followers. The offset row is met
+with the halves' biases apart, by 0.8 mV: the aim of 13 mV at 3 sigma is not reached (listed as
+offset_margin). What else is open: the buffers' level shift over corners and at the mos_sf / mos_fs
+crossings; the hv devices' gate voltage at AVDD 3.6 V. Each is a row of signoff/pending with its
+figures. Under mismatch (M2) resp now gives its response figures in every sample it ran
+(doc/results/mc.md).
 
 Which benches include what: resp at 50 MS/s, startup and the two circuit faults run the logic as
 kit cells. thd, offset, settle and resp at 12.5 MS/s run the analog core alone, with CKS, SPDB and PRST
@@ -104,15 +99,15 @@ loaded buffer and sampled kT/C of each switched capacitor, each through the char
 fitted strays. benches/noise.py prints every term, the buffers' guard figures and the loop factors.
 Power is AVDD and DVDD together, over whole periods.
 
-The buffers (B3: `signoff sim signoff/cunbiq.toml buf --corner tt` and `... --samples 30` on this
-cut's schematics; the bench runs the buffers alone):
+The buffers (B4: `signoff sim signoff/cunbiq.toml buf --corner tt --samples 30` on this cut's
+schematics; the bench runs the buffers alone, and each figure is the mean over the 30 samples):
 
 | Buffer | Used in | Supply current | Gain | Output gm | -3 dB into its load | Loop factor 1/(1-A.beta) | Level-shift sigma (mean), 30 samples |
 |---|---|---|---|---|---|---|---|
-| ugb_buf | th, int_a | 0.497 mA | 0.987 | 3.36 mS | 245 MHz into 1.5 pF | int_a: 2.34 | 1.61 mV (-7.4 mV) |
-| ugb_bufb | int_b | 1.194 mA | 0.983 | 9.33 mS | 322 MHz into 2.5 pF | int_b: 2.97 | 2.33 mV (-0.1 mV) |
+| ugb_buf | th, int_a | 0.524 mA | 0.987 | 3.36 mS | 250 MHz into 1.5 pF | int_a: 2.21 | 1.33 mV (-6.7 mV) |
+| ugb_bufb | int_b | 1.266 mA | 0.983 | 9.32 mS | 328 MHz into 2.5 pF | int_b: 2.91 | 2.57 mV (-0.7 mV) |
 
-The loop factors come from R4's noise bench at tt (A from .ac of the loaded buffer, beta from the
+The loop factors come from R7's noise bench at tt (A from .ac of the loaded buffer, beta from the
 capacitor units and fitted strays). Every bench that starts from an operating point sets a nodeset
 on each buffer's follower source and stops if it sits outside the biased state, because the kit's
 isolbox diode model has a false DC solution there (design note 15).
@@ -168,35 +163,38 @@ merge each output's complement register as mk/clkctl.mk's does (11).
 
 ## CI cost
 
-Core-minutes per bench of R6 (both configurations), from the start and end times of each run's
-logs (`python3 scripts/ci_cost.py build/signoff/cunbiq`, and `build/signoff/int_a`); each run
-takes one core, except the flow, which runs OpenROAD on two threads and is counted twice:
+Minutes per bench of R7 (both configurations), from the start and end times of each run's logs
+(`python3 scripts/ci_cost.py build/signoff/cunbiq`, and `build/signoff/int_a`). **R7 shared its
+8 cores** with the runs of C2, M2 and X2 (a load of 12 to 15 simulations for most of its 66
+minutes), so each run's wall time is about twice the core time that it used, and the table
+overstates the cost by about that much. It is printed as measured:
 
-| Configuration | Bench | Logged steps (runs and post scripts) | Core-minutes | Longest step (min) |
+| Configuration | Bench | Logged steps (runs and post scripts) | Minutes, summed over runs | Longest step (min) |
 |---|---|---|---|---|
-| cunbiq | fault cd_fraction_decimal (gain_1mhz, four corners) | 12 | 17.9 | 4.6 |
-| cunbiq | fault ce1_plates_crossed | 6 | 4.6 | 4.6 |
+| cunbiq | fault cd_fraction_decimal (gain_1mhz, four corners) | 12 | 42.2 | 11.9 |
+| cunbiq | fault ce1_plates_crossed | 6 | 12.3 | 12.2 |
 | cunbiq | fault spdb_before_slow_clock | 3 | 0.0 | 0.0 |
-| cunbiq | flow (two threads) | 1 | 2.2 | 1.1 |
+| cunbiq | flow (OpenROAD on two threads) | 1 | 2.2 | 2.2 |
 | cunbiq | logic | 1 | 0.0 | 0.0 |
-| cunbiq | loop | 8 | 0.2 | 0.0 |
-| cunbiq | model | 4 | 16.8 | 4.3 |
-| cunbiq | noise | 4 | 0.3 | 0.1 |
-| cunbiq | offset | 60 | 37.4 | 1.4 |
-| cunbiq | resp | 24 | 33.2 | 4.5 |
-| cunbiq | settle | 8 | 6.7 | 1.8 |
-| cunbiq | startup | 8 | 15.2 | 3.9 |
-| cunbiq | thd | 8 | 20.7 | 5.3 |
-| int_a | drc, int_a (int_a_settle, four corners), fault cb_drop_on_cay | 16 | 1.3 | 0.3 |
-| all | | 165 | 156.4 | |
+| cunbiq | loop | 8 | 0.4 | 0.1 |
+| cunbiq | model | 4 | 40.9 | 10.6 |
+| cunbiq | noise | 4 | 0.4 | 0.1 |
+| cunbiq | offset | 60 | 72.1 | 3.0 |
+| cunbiq | resp | 24 | 115.4 | 15.7 |
+| cunbiq | settle | 8 | 16.8 | 4.6 |
+| cunbiq | startup | 8 | 32.8 | 8.9 |
+| cunbiq | thd | 8 | 45.8 | 12.0 |
+| int_a | drc, int_a (int_a_settle, four corners), fault cb_drop_on_cay | 16 | 2.5 | 0.4 |
+| all | | 165 | 383.8 | |
 
-`bash .ci/run` took 1656 s of wall time in R6 on an 8-core machine; pytest, the isolbox test
-cell, the netlists, the logic's synthesis and int_a's drawing and extraction take seconds. No run
-took more than 5.3 minutes. R5 took 168.0 core-minutes on a busier machine, R4 (without the
-model, logic and flow) 124.3. Both configurations run ngspice with its KLU solver (design note
-30). The logic's kit cells cost about half of each whole-filter run and the points it adds at
-every CLK edge (design note 23), which is why only resp at 50 MS/s, startup and the two circuit
-faults keep them.
+`bash .ci/run` took 3989 s for `make test` in R7. The last quiet measurement is R6's: 156.4
+core-minutes on an 8-core machine with nothing else running, no run over 5.3 minutes. Since then
+resp's runs are about 1.5 times as long (its impulse 20 periods after release and 28 samples after
+it, design note 33), which scales R6's resp and circuit faults to about 186 core-minutes for this
+cut. That is an estimate, not a measurement: a whole run on a quiet machine is owed (signoff/pending,
+ci_cost_quiet). The logic's kit cells cost about half of each whole-filter run and the points it adds
+at every CLK edge (design note 23), which is why only resp at 50 MS/s, startup and the two circuit
+faults keep them. Both configurations run ngspice with its KLU solver (design note 30).
 
 ## Set-up and test
 
@@ -239,7 +237,7 @@ failures included.
 | flow/, benches/flow.py | clkctl through the kit's stock OpenROAD flow (the `flow` bench) |
 | model/, mk/model.mk, cunbiq/model.py, cunbiq/model_report.py, benches/model*.py, benches/model_*.sp | the real-number model, its parameter bench (`model`) and `make model` |
 | scripts/datasheet.py, mk/datasheet.mk, scripts/layout_results.py | `make datasheet` (doc/datasheet.md from recorded runs only) and `make layout`'s page doc/results/layout.md |
-| cunbiq/charge.py, cunbiq/capacitors.py | the charge/phase equations of both integrators (the seed of the model) and the capacitor units with their refit |
+| cunbiq/charge.py, cunbiq/capacitors.py, scripts/refit.py | the charge/phase equations of both integrators (the seed of the model), the capacitor units, and their refit to every coefficient of H(z) from a whole-filter impulse response |
 | cunbiq/measure.py, cunbiq/rawfile.py | the measurements of the benches (sampling at CKOUT, impulse-response figures, THD, settling, worst-of) and the raw-file reader |
 | benches/ | ngspice decks and their post scripts; benches/noise.py is a command bench; top_env.spice and core_env.spice the surroundings of the whole filter and of the core |
 | layout/, mk/layout.mk | int_a drawn in Magic Tcl with the kit's device generators: int_a.tcl (switch rows, channels, top cell), ugb_buf.tcl (the buffer), int_a_caps.tcl (the capacitor array); int_a_magic.toml configures `signoff extract` for `make layout-files` |

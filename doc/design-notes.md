@@ -561,8 +561,10 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   (tests/test_refit.py). Ci1, Ce1/Ci1 and Ci2 + Cc are kept; Ca, Cb, Cc, Cd and Ce2 are refitted, and
   the drawing takes Ca's and Cb's fractions. One refit of the design before notes 34 to 36 gave
   DC gain 0.9424 and -3 dB 0.1360 fs at tt (from 0.9446 and 0.1402).
-- Result on this design: see the README (R7) for every corner; the refit's own check run is given
-  there as well.
+- Result on this design: two refits, each checked by a resp run at tt (`signoff sim
+  signoff/cunbiq.toml resp --corner tt`): the last gave DC gain 0.9405, -3 dB 0.1360 fs, gain at
+  1 MHz 0.9475, +0.014 dB at fs/10 and -24.10 dB at fs/4. R7 gives 0.1356 to 0.1366 fs at every
+  corner and both speeds.
 
 ## 38. int_a's own settling bench against the filter
 - Seen: int_a_settle read 0.090 % at ss_hot where the whole filter's settle_int1 read 0.123 %.
@@ -573,4 +575,5 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Fix: the bench keeps its own clock, timed as ncgen drives it at tt, and loads V1 with int_b's
   input branch as drawn now. Its deck says why it still differs from the filter at ss_hot (ncgen's
   own p1 ends later there than tt's, so the bench's window is shorter).
-- Result (int_a_settle in L2 against settle_int1 in R7): see the README.
+- Result (int_a_settle in L2 against settle_int1 in R7, %): 0.0055 / 0.0055 at tt, 0.0376 / 0.0330 at
+  ss_hot, 0.0098 / 0.0095 at ss_cold, 0.0039 / 0.0048 at ff_cold.

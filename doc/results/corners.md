@@ -2,14 +2,14 @@ Written by `make corners` (scripts/results.py corners) from `signoff sim signoff
 
 # Corners
 
-Runs made 2026-12-24 07:37 to 2026-12-24 08:01 UTC, on commit 25492a7 with local changes, from the schematic, at SPD=0 (50 MS/s). The corners are those of the limits file.
+Runs made 2026-12-25 01:17 to 2026-12-25 01:54 UTC, on commit 9e858e2, from the extracted layout of int_a and the schematics of the other blocks, at SPD=0 (50 MS/s). The corners are those of the limits file.
 
 | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| Gain at 1 MHz | 0.92 to 0.98 | V/V | 0.9648 | 0.9457 | 0.955 | 0.9604 |
-| Gain at fs/10 less the DC gain | -0.5 to 0.5 | dB | 0.06424 | 0.03621 | 0.0999 | -0.01588 |
-| -3 dB frequency | 0.1224 to 0.1496 | x fs | 0.1361 | 0.1351 | 0.1358 | 0.1358 |
-| THD, 1 Vpp differential | <= -50 | dBc | -60.91 | -69.91 | -63.27 | -64.09 |
+| Gain at 1 MHz | 0.92 to 0.98 | V/V | 0.9475 | 0.9401 | 0.9467 | 0.9346 |
+| Gain at fs/10 less the DC gain | -0.5 to 0.5 | dB | 0.01428 | 0.08869 | 0.1099 | -0.1186 |
+| -3 dB frequency | 0.1224 to 0.1496 | x fs | 0.136 | 0.1356 | 0.1359 | 0.1356 |
+| THD, 1 Vpp differential | <= -50 | dBc | -65.16 | -65.28 | -63.45 | -61.17 |
 
 ## Failed runs
 

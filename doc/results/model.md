@@ -12,10 +12,10 @@ A coherent tone at fs/64 (64 cycles in 4096 samples) at 50 MS/s, scaled for 1 Vp
 
 | Figure | Value |
 |---|---|
-| input, differential | 1.0437 Vpp |
-| output, differential | 0.9994 Vpp |
-| THD | -89.1 dBc |
-| SFDR | 89.1 dB |
+| input, differential | 1.0516 Vpp |
+| output, differential | 0.9993 Vpp |
+| THD | -89.5 dBc |
+| SFDR | 89.5 dB |
 
 ## Magnitude
 
@@ -23,12 +23,12 @@ Coherent cosines on every other bin of a 320-point record, DC to fs/2, at each s
 
 | Figure | Ideal H(z) | 50 MS/s | 12.5 MS/s |
 |---|---|---|---|
-| DC gain | 0.9434 | 0.9541 | 0.9541 |
-| gain at fs/10 less DC (dB) | +0.002 | +0.181 | +0.181 |
-| gain at fs/10 (dB) | -0.503 | -0.227 | -0.227 |
-| gain at fs/4 less DC (dB) | -24.07 | -22.33 | -22.33 |
-| -3 dB (f/fs) | 0.1357 | 0.1412 | 0.1412 |
-| peaking (dB) | 0.501 | 0.510 | 0.509 |
+| DC gain | 0.9434 | 0.9466 | 0.9466 |
+| gain at fs/10 less DC (dB) | +0.002 | +0.082 | +0.082 |
+| gain at fs/10 (dB) | -0.503 | -0.395 | -0.395 |
+| gain at fs/4 less DC (dB) | -24.07 | -24.30 | -24.30 |
+| -3 dB (f/fs) | 0.1357 | 0.1368 | 0.1368 |
+| peaking (dB) | 0.501 | 0.530 | 0.530 |
 
 ## Parameters
 
@@ -37,35 +37,35 @@ Voltages are from VCM, capacitors and strays in units of Cu, times in ns. The ca
 | Parameter | Value |
 |---|---|
 | vcm | 1.8 |
-| ca | 2.562 |
-| cb | 2.526 |
-| cc | 1.341 |
-| cd | 2.854 |
+| ca | 2.239 |
+| cb | 2.228 |
+| cc | 1.276 |
+| cd | 2.577 |
 | ce1 | 4.375 |
-| ce2 | 5.62 |
-| ci1 | 3.704 |
-| ci2 | 4.923 |
-| a_th | 0.98661 |
-| a1 | 0.986611 |
-| a2 | 0.983241 |
-| vos_th | -0.00701555 |
-| vos1 | -0.00701555 |
-| vos2 | -0.00031351 |
-| k3_th | -0.000793395 |
-| k3_1 | -0.00079348 |
-| k3_2 | -0.00088308 |
-| stray1 | 0.314942 |
-| stray2 | 0.507871 |
-| cp_ca | 0.274775 |
-| cp_cb | 0.691567 |
-| cp_cd | 0.21414 |
-| cp_ce1 | 0.610034 |
-| cp_ce2 | 1.24947 |
-| tau1_ns | 0.861526 |
-| tau2_ns | 1.05856 |
-| tau1_q_ns | 2.0123 |
-| tau2_q_ns | 2.07495 |
+| ce2 | 4.919 |
+| ci1 | 3.667 |
+| ci2 | 4.707 |
+| a_th | 0.986618 |
+| a1 | 0.986619 |
+| a2 | 0.983217 |
+| vos_th | -0.00703862 |
+| vos1 | -0.00703862 |
+| vos2 | -0.000334609 |
+| k3_th | -0.000792305 |
+| k3_1 | -0.00079233 |
+| k3_2 | -0.000884655 |
+| stray1 | 0.331726 |
+| stray2 | 0.503385 |
+| cp_ca | 0.30822 |
+| cp_cb | 0.898128 |
+| cp_cd | 0.21842 |
+| cp_ce1 | 0.607346 |
+| cp_ce2 | 1.24733 |
+| tau1_ns | 0.692929 |
+| tau2_ns | 0.826641 |
+| tau1_q_ns | 1.7503 |
+| tau2_q_ns | 1.84082 |
 | p1_extra_ns | 0.7 |
-| hold_th | 1.04905 |
-| hold1 | 1.06802 |
-| hold2 | 1.10612 |
+| hold_th | 1.04917 |
+| hold1 | 1.09293 |
+| hold2 | 1.11105 |

@@ -143,7 +143,7 @@ a charge step into each loop for tau), runs the model, and compares its magnitud
 the transistors' from an impulse into the analog core at the same corner. `make model` runs the
 model at tt's parameters (model/tt.params, written by `make model-params`) for a 4096-point
 spectrum and a sweep from DC to fs/2 at both speeds: doc/results/model.md, doc/model_spectrum.png
-and doc/model_sweep.png. Its THD (-89.1 dBc) is that of the buffers' cubic terms alone: the model
+and doc/model_sweep.png. Its THD (-89.5 dBc) is that of the buffers' cubic terms alone: the model
 leaves out the switches' and junctions' nonlinearity, so the transistors' THD row stands.
 
 ## Logic

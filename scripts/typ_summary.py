@@ -2,7 +2,7 @@
 """Prints the four figures of `make typ` from the logs of `signoff sim ... resp` and `... thd`.
 
 Each log holds one line a run, "BENCH tt [fclk=F ]spd=S: name=value, ..."; only the line of the
-100 MHz master clock counts.
+100 MHz master clock and the asked SPD counts.
 """
 
 import re
@@ -15,9 +15,9 @@ want = [("resp", "gain_1mhz", "gain at 1 MHz", "V/V"), ("resp", "droop_fs10_db",
 runs = {}
 for bench, path in (("resp", resp), ("thd", thd)):
     for line in open(path):
-        match = re.match(rf"{bench} tt (?:fclk=(\S+) )?spd=[\d.]+: (.*)$", line.strip())
-        if match and (match[1] is None or float(match[1]) == 100e6):
-            runs[bench] = dict(re.findall(r"(\w+)=([^,\s]+)", match[2]))
+        match = re.match(rf"{bench} tt (?:fclk=(\S+) )?spd=([\d.]+): (.*)$", line.strip())
+        if match and (match[1] is None or float(match[1]) == 100e6) and float(match[2]) == float(spd):
+            runs[bench] = dict(re.findall(r"(\w+)=([^,\s]+)", match[3]))
 fs = 50e6 if spd == "0" else 12.5e6
 drawn = [c["name"] for c in tomllib.loads(open(config).read()).get("cell", []) if c.get("extracted")]
 source = (f"{', '.join(drawn)} from the extracted layout, the other blocks from their schematics" if drawn

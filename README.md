@@ -215,7 +215,8 @@ signoff/pending, which CI prints; this cut ends OPEN.
 
 `make model` and `make datasheet` run after `make test` (matplotlib for their PNGs; .ci/run installs
 it): the first writes doc/results/model.md, the second doc/datasheet.md from the last whole run's
-records and doc/results/, and stops when a figure it needs is missing.
+records and doc/results/, and stops when a figure it needs is missing. It reads the hv MOS ratings from
+the kit's process specification with pdftotext (Debian's poppler-utils), which .ci/run does not install.
 `make layout` draws int_a in Magic, extracts it and runs `signoff run signoff/int_a.toml` (CI
 runs the same as part of `make test`); `make layout-png` renders doc/int_a_layout.png with
 KLayout's Python module ($PYTHON_EXE). Outside CI, `make crossings` runs each block's shortest bench once at the crossings that the

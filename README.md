@@ -84,8 +84,9 @@ Power at 50 MS/s rose from 17.77 to 18.76 mW, mostly for the bias followers. The
 with the halves' biases apart, by 0.8 mV: the aim of 13 mV at 3 sigma is not reached (listed as
 offset_margin). What else is open: the buffers' level shift over corners and at the mos_sf / mos_fs
 crossings; the hv devices' gate voltage at AVDD 3.6 V. Each is a row of signoff/pending with its
-figures. Under mismatch (M2) resp now gives its response figures in every sample it ran
-(doc/results/mc.md).
+figures. Under mismatch (M2) resp now gives its response figures in all 30 samples, gain at 1 MHz
+0.9463 to 0.9494 (doc/results/mc.md; its page says "with local changes" because C2's page had
+been written into the same clone minutes before, which changed nothing that the runs read).
 
 Which benches include what: resp at 50 MS/s, startup and the two circuit faults run the logic as
 kit cells. thd, offset, settle and resp at 12.5 MS/s run the analog core alone, with CKS, SPDB and PRST

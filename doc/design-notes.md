@@ -488,7 +488,8 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Result: `signoff sim signoff/cunbiq.toml resp --corner tt --at spd=0 --at fclk=100e6 --samples 2`
   gave response figures in both samples (gain at 1 MHz 0.94907 to 0.94966, offset -9.85 and
   +1.25 mV), on a copy of the tree before notes 34 to 36, with its capacitors refitted as in
-  note 37.
+  note 37. `make mc` on the final design (M2 of the README) gave response figures in all 30
+  samples, gain at 1 MHz 0.9463 to 0.9494.
 
 ## 34. int_b's p1 switches at 3.0 V
 - Seen: settle_int2 missed at ss_hot and ss_cold (0.247 and 0.211 %). A review's scratch runs

@@ -227,6 +227,8 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Open: the fix belongs to the buffers. Sharing each pair's cascode bias nodes between the halves
   cancels the differential kick at no cost in power; decoupling them to their rails costs start-up
   time.
+- Corrected later (note 34): the slow settling left at ss_hot was not ugb_bufb's own time constant
+  but the transmission gates at AVDD 3.0 V, whose NMOS has almost no drive near VCM.
 
 ## 20. Transfer phase longer than the sampling phase; int_a's output-side switches at the big size
 - Seen: with the tail of note 19 held off, int_a settled with a time constant of 1.21 ns and
@@ -263,7 +265,7 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Open: int_b misses at every corner, mostly from the tail of note 19, and int_a misses at tt,
   ss_hot and ff_cold. At ss_hot the loops themselves are too slow as well (note 19).
 
-## 21. Twin buffers share their cascode biases across the halves
+## 21. Twin buffers share their cascode biases across the halves (undone in note 36)
 - Seen: the slow tail of note 19 dominated the settling error. On the design as merged (the
   buffers' new mirror units included), int1_err_pct / int2_err_pct were 0.461 / 0.324 % at tt
   against 0.1 %.
@@ -290,7 +292,7 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - At the slow corners the tail had the opposite sign to the loop's own slow settling and hid part
   of it (note 19). With the tail gone, ss_hot and ss_cold show the loop alone. int_b misses there
   by more than with the tail (0.256 against 0.127 % at ss_hot), and int_a still misses at ss_hot.
-  The loop's speed at ss is still open.
+  The loop's speed at ss was the switches at 3.0 V, not the buffers (note 34).
 - Response: `signoff sim signoff/cunbiq.toml resp --corner tt --at spd=0` gives a DC gain of
   0.9576, gain_1mhz 0.9648, -3 dB at 0.1361 fs, +0.064 dB at fs/10, -24.09 dB at fs/4 and
   17.76 mW at 50 MS/s. The same run.sp with half N's six bias pins renamed apart, run by `ngspice

@@ -298,7 +298,7 @@ its deck and read the mismatch runs of ``make mc``.
      - medium
      - The impulse 20 periods after release and 28 samples after it; the page gives each figure's count of samples, lists those without it and gives no mean over a mix (design note 33).
      - ``make mc`` (M2).
-     - M2: response figures in all 30 samples (gain at 1 MHz 0.9463 to 0.9494, offset before the impulse -8.44 to +6.77 mV); the page gives counts and no mean over a mix.
+     - M2: response figures in all 30 samples (gain at 1 MHz 0.9463 to 0.9494, offset before the impulse -8.44 to +6.77 mV), THD -64.67 dBc mean, -62.54 at worst; the page gives counts and no mean over a mix.
    * - RV-9
      - Sharing each pair of twin buffers' cascode biases across the halves cancelled only the differential kick, left each node a slow diode branch and coupled the halves' mismatch (offset 3 sigma 10.9 mV before, 13.6 to 15.2 mV after).
      - high

@@ -247,4 +247,4 @@ failures included.
 | signoff/ | cunbiq.toml (the whole filter), int_a.toml (int_a drawn: DRC, extraction, its own settling bench), cunbiq.limits.toml and int_a.limits.toml (the locked limits), pending; crossings/ the configuration of `make crossings` |
 | mk/results.mk, scripts/results.py, doc/results/ | `make crossings`, `make corners`, `make mc` and their committed summaries |
 | tests/ | pytest; tests/cases/ inputs the project wrote; tests/faults/ planted faults; tests/extract/ the isolbox test cell |
-| doc/ | datasheet.md (written by `make datasheet` from R6's records), design_review.rst (every case found in the plan and the built circuit, with its test or run), design-notes.md (design failures, cause and fix), results/ (the pages of `make corners`, `make mc`, `make crossings`, `make layout` and `make model`) |
+| doc/ | datasheet.md (written by `make datasheet` from R7's records), design_review.rst (every case found in the plan and the built circuit, with its test or run), design-notes.md (design failures, cause and fix), results/ (the pages of `make corners`, `make mc`, `make crossings`, `make layout` and `make model`) |

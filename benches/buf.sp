@@ -9,11 +9,16 @@
 * starts each operating point from the biased state, and the guard after each .op stops the run
 * with an error when a buffer still sits outside it.
 .nodeset v(xa.ns)={vin-0.7} v(xb.ns)={vin-0.7}
+* 1 Gohm from every node to ground, as in startup (design note 29): without it the 1 us ramp below
+* stopped at 118 ns in the p-well diode of one of vref's isolboxes
+.options rshunt=1e9
+.nodeset v(xr.ns1)=1.1 v(xr.ns2)=1.1 v(xr.ns3)=1.1
 
 * one AVDD source per block, so that each block's current reads alone
 vdbias vdbias 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
 vda vda 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
 vdb vdb 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
+vdr vdr 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
 
 * IREF: 20 uA drawn out of the pin (ramped with AVDD at start-up), 10 Mohm in parallel
 iref iref 0 pwl(0 {20u*(1-su)} {tr} 20u)
@@ -23,13 +28,20 @@ vspdq spdqs 0 pwl(0 {spdq*vdd*(1-su)} {tr} {spdq*vdd})
 rspdq spdqs spdq 50
 vspdqb spdqbs 0 pwl(0 {(1-spdq)*vdd*(1-su)} {tr} {(1-spdq)*vdd})
 rspdqb spdqbs spdqb 50
-xbias vdbias 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
+xbias vdbias 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 * IB3..IB5: NMOS diodes standing for the other buffers' IB pins (MN0's size); IB6 into a voltage
 * source, swept over the IB pin's range to read the outputs' compliance
 xd3 ib3 ib3 0 0 sg13_hv_nmos w=16u l=2u ng=4 m=1
 xd4 ib4 ib4 0 0 sg13_hv_nmos w=16u l=2u ng=4 m=1
 xd5 ib5 ib5 0 0 sg13_hv_nmos w=16u l=2u ng=4 m=1
 vib6 ib6 0 {vib}
+
+* vref on IB7, its VCM at 1.80 V through 100 ohm, out of reset; its references unloaded
+vvcmr vcmrs 0 pwl(0 {1.8*(1-su)} {tr} 1.8)
+rvcmr vcmrs vcmr 100
+vprst prst 0 0
+vprstb prstb 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
+xr vdr 0 vcmr ib7 prst prstb vrx vry1 vry2 vref
 
 * input: VCM 1.80 V through 50 ohm; AC for gain and bandwidth, the sine for the transient only
 vin ins 0 dc {vin} ac {vac} sin({vin} {va} 781.25k)
@@ -71,6 +83,18 @@ let x = -1000*i(vdb)
 echo i_b_ma = $&x
 let x = -1000*v(vdbias)*i(vdbias)
 echo p_bias_mw = $&x
+
+* vref against ugb_buf at the same bias: each reference less VCM, less the multiple of the shift
+* that it stands for (VRY1 +s, VRY2 +2s, VRX -s)
+let sa = v(outa)-v(in)
+let x = 1000*(v(vry1)-v(vcmr)-sa)
+echo vry1_err_mv = $&x
+let x = 1000*(v(vry2)-v(vcmr)-2*sa)
+echo vry2_err_mv = $&x
+let x = 1000*(v(vcmr)-v(vrx)-sa)
+echo vrx_err_mv = $&x
+let x = -1000*i(vdr)
+echo i_ref_ma = $&x
 let x = 1e6*i(vib6)
 echo ib6_ua = $&x
 
@@ -183,6 +207,16 @@ let x = -1000*v(vdbias)*i(vdbias)
 echo p_bias_q_mw = $&x
 let x = 1000*(v(outa)-v(in))
 echo shift_a_q_mv = $&x
+
+let sa = v(outa)-v(in)
+let x = 1000*(v(vry1)-v(vcmr)-sa)
+echo vry1_err_q_mv = $&x
+let x = 1000*(v(vry2)-v(vcmr)-2*sa)
+echo vry2_err_q_mv = $&x
+let x = 1000*(v(vcmr)-v(vrx)-sa)
+echo vrx_err_q_mv = $&x
+let x = -1000*i(vdr)
+echo i_ref_q_ma = $&x
 let x = 1000*v(xa.n4)
 echo vds_sink_a_q_mv = $&x
 let x = 1000*(v(vda)-v(xa.p4))
@@ -233,18 +267,23 @@ echo hd2_b_dbc = $&x
 alterparam va=0
 alterparam su=1
 reset
-save i(vda) i(vdb)
+save i(vda) i(vdb) i(vdr)
 tran 0.1n 200n uic
 let ia = -i(vda)
 let ib = -i(vdb)
+let ir = -i(vdr)
 let fa = ia[length(ia)-1]
 let fb = ib[length(ib)-1]
+let fr = ir[length(ir)-1]
 let ta = time*(abs(ia-fa) gt 0.01*fa)
 let tb = time*(abs(ib-fb) gt 0.01*fb)
+let tr = time*(abs(ir-fr) gt 0.01*fr)
 let x = 1e9*vecmax(ta)
 echo su_a_ns = $&x
 let x = 1e9*vecmax(tb)
 echo su_b_ns = $&x
+let x = 1e9*vecmax(tr)
+echo su_ref_ns = $&x
 let x = 1000*fa
 echo i_a_su_ma = $&x
 let x = 1000*fb

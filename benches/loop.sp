@@ -18,7 +18,7 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 vin in_s 0 1.8
 rin in_s in 50
-xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
+xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 xth avdd 0 in vh ib1 hi lo th
 xia avdd 0 vh out v1 x1 vcm ib2 hi lo hi lo lo hi lo hi lo hi int_a
 xib avdd 0 vh v1 out x2 vcm ib3 hi lo hi lo lo hi lo hi lo hi int_b

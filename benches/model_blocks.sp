@@ -22,7 +22,7 @@ iiref iref 0 20u
 rrefp iref 0 10meg
 vspdq spdq 0 {spdq*vdd}
 vspdqb spdqb 0 {(1-spdq)*vdd}
-xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
+xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 
 * part 1
 vbuf bin_s 0 dc 1.8 ac 1 sin(1.8 {va} {fsin})

@@ -35,7 +35,7 @@ vspdq spdq 0 0
 vspdqb spdqb 0 {{vdd}}
 vin in_s 0 dc 1.8 ac 1
 rin in_s in 1
-xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 bias
+xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 xd2 ib2 ib2 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xd3 ib3 ib3 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xd4 ib4 ib4 0 0 sg13_hv_nmos w=16u l=2u ng=4

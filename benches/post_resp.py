@@ -7,7 +7,7 @@ from post_common import env, load, measure, rawfile, run, sampled
 def main():
     table = load("resp.raw")
     t = rawfile.vector(table, "time")
-    edges, s = sampled(table, "outp-outn", "inp-inn")
+    edges, s = sampled(table, "outp-outn", "inp-inn", "outp", "outn", "vcm")
     fs = float(env("fclk")) / (8 if float(env("spd")) > 0.5 else 2)
     u = s["inp-inn"]
     amp = np.max(np.abs(u))
@@ -37,6 +37,8 @@ def main():
         print(f"resp: {why}; the filter has no frequency response, so its figures are nan")
         fig = dict.fromkeys(measure.RESPONSE_FIGURES, float("nan"))
     fig["offset_mv"] = base * 1e3
+    # OUT's common mode at the three samples before the impulse, against VCM at the pin's far side
+    fig["out_cm_mv"] = measure.common_mode_mv(s["outp"][k - 3:k], s["outn"][k - 3:k], s["vcm"][k - 3:k])
     # power over the whole periods from the second sample after the impulse to the last
     t0, t1 = edges[k + 2], edges[min(k + n, len(edges) - 1)]
     if t1 - t0 < 10 / fs:

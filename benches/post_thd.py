@@ -9,14 +9,16 @@ SETTLE = 24
 def main():
     table = load("thd.raw")
     t = rawfile.vector(table, "time")
-    edges, s = sampled(table, "outp-outn")
+    edges, s = sampled(table, "outp-outn", "outp", "outn", "vcm")
     vin = rawfile.vector(table, "inp") - rawfile.vector(table, "inn")
     start = t[np.argmax(np.abs(vin) > 1e-3)]
     after = np.where(edges > start)[0]
     if len(after) < SETTLE + 64:
         raise measure.MeasureError(f"only {len(after)} samples after the tone began, not {SETTLE + 64}")
-    y = s["outp-outn"][after[SETTLE:SETTLE + 64]]
-    return {"thd_dbc": measure.thd(y, 1), "vout_pp": float(np.ptp(y))}
+    period = after[SETTLE:SETTLE + 64]
+    y = s["outp-outn"][period]
+    cm = measure.common_mode_mv(s["outp"][period], s["outn"][period], s["vcm"][period])
+    return {"thd_dbc": measure.thd(y, 1), "vout_pp": float(np.ptp(y)), "out_cm_mv": cm}
 
 
 run(main)

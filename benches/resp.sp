@@ -37,8 +37,8 @@ rinp inp_s inp 50
 rinn inn_s inn 50
 .tran 1n {tend}
 .control
-save v(inp) v(inn) v(inp_s) v(inn_s) v(outp) v(outn) v(ckout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+save v(inp) v(inn) v(inp_s) v(inn_s) v(outp) v(outn) v(vcm) v(ckout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
 run
-write resp.raw v(inp) v(inn) v(inp_s) v(inn_s) v(outp) v(outn) v(ckout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+write resp.raw v(inp) v(inn) v(inp_s) v(inn_s) v(outp) v(outn) v(vcm) v(ckout) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
 .endc
 .end

@@ -19,8 +19,8 @@ rinp inp_s inp 50
 rinn inn_s inn 50
 .tran 1n {tend}
 .control
-save v(inp) v(inn) v(outp) v(outn) v(ckout)
+save v(inp) v(inn) v(outp) v(outn) v(vcm) v(ckout)
 run
-write thd.raw v(inp) v(inn) v(outp) v(outn) v(ckout)
+write thd.raw v(inp) v(inn) v(outp) v(outn) v(vcm) v(ckout)
 .endc
 .end

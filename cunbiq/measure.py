@@ -47,6 +47,16 @@ def average(t, v, t0, t1):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (t1 - t0))
 
 
+def common_mode_mv(outp, outn, ref):
+    """Mean of (OUTP + OUTN) / 2 less the reference over the given samples, in mV."""
+    outp, outn, ref = (np.asarray(x, float) for x in (outp, outn, ref))
+    if not (len(outp) and len(outp) == len(outn) == len(ref)):
+        raise MeasureError("the common mode needs OUTP, OUTN and VCM at the same samples")
+    if not np.all(np.isfinite(outp + outn + ref)):
+        raise MeasureError("a sample of OUTP, OUTN or VCM is not a number")
+    return float(np.mean((outp + outn) / 2 - ref) * 1e3)
+
+
 def dc_gain(h):
     return float(np.sum(h))
 

@@ -453,17 +453,17 @@ def raise_pins(path, dy):
     path.write_text("\n".join(lines) + "\n")
 
 
-# ---- Bias: IREF (20 uA drawn out of the pin) on a PMOS diode; six outputs of 4 equal 2.5 uA units,
+# ---- Bias: IREF (20 uA drawn out of the pin) on a PMOS diode; seven outputs of 4 equal 2.5 uA units,
 # one fixed and three on a gate line that SPDQ cuts from the diode and pulls to VDD (1/4 bias).
 BIAS = dict(wu=1.5, lu=1, cdr=0, cds=0)
 
 
 def bias(name="bias", P=BIAS):
     s = Sch(BANNER,
-            "bias: IREF (20 uA drawn out) on a PMOS diode, six 10 uA PMOS outputs, each 4 equal units of "
+            "bias: IREF (20 uA drawn out) on a PMOS diode, seven 10 uA PMOS outputs, each 4 equal units of "
             "2.5 uA of which 3 sit on a gate line that SPDQ disconnects and pulls to VDD (1/4 bias)")
     ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "IREF"), ("ipin", "SPDQ"), ("ipin", "SPDQB")] + \
-            [("opin", f"IB{k}") for k in range(1, 7)]
+            [("opin", f"IB{k}") for k in range(1, 8)]
     for i, (kind, net) in enumerate(ports):
         s.port(kind, net, 100 * i, -120)
     wu, lu = P["wu"], P["lu"]
@@ -482,7 +482,7 @@ def bias(name="bias", P=BIAS):
          f"{0.25 * P['cds']:g} pF on the switched line to VDD, so that the pass switch's charge moves it "
          "little"),
     ]
-    for k in range(1, 7):
+    for k in range(1, 8):
         d.append(("pmos", f"MO{k}", dict(D=f"IB{k}", G="IREF", S="VDD", B="VDD"), mos(1, wu, lu, wu),
                   f"IB{k}: fixed unit, 2.5 uA, always on"))
         d.append(("pmos", f"MS{k}", dict(D=f"IB{k}", G="VGS", S="VDD", B="VDD"), mos(3, wu, lu, wu),
@@ -491,10 +491,108 @@ def bias(name="bias", P=BIAS):
     for i, (kind, nm, pins, par, note) in enumerate(d):
         s.dev(kind, nm, pins, par, note, 1000 * (i % 3), 100 + 220 * (i // 3))
     s.write(OUT / f"{name}.sch")
-    sym(OUT / f"{name}.sym", [p for _, p in ports], ["inout", "inout", "in", "in", "in"] + ["out"] * 6)
+    sym(OUT / f"{name}.sym", [p for _, p in ports], ["inout", "inout", "in", "in", "in"] + ["out"] * 7)
+
+
+# ---- Replica reference: the plate references of both halves from scaled copies of ugb_buf.
+# Three follower pairs at 1/10 of ugb_buf's widths and currents (so at its current densities) share
+# one copy of its bias section, fed from the bias block's IB7, which follows SPD as the buffers'
+# references do. A1 (in at VCM) gives VRY1 = VCM + s, A2 (in at VRY1) gives VRY2 = VCM + 2s, and
+# A3, whose output an OTA holds at VCM, gives VRX = VCM - s at its input.
+REPLICA = dict(scale=10, k1=1, k3=0.5, kfp=0.5, wfp=20, kfn=0.25, wfn=10, ota_w=20, ota_l=2,
+               ota_pw=10, ota_pl=2, kt=0.5, decap=4)
+
+
+def vref(name="vref", P=A, R=REPLICA):
+    s = Sch(BANNER,
+            "vref: the plate references VRY1 = VCM + s, VRY2 = VCM + 2s and VRX = VCM - s, s being ugb_buf's "
+            "level shift, from three 1/10 copies of its follower pairs on one copy of its bias section")
+    ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VCM"), ("ipin", "IB"), ("ipin", "PRST"),
+             ("ipin", "PRSTB"), ("opin", "VRX"), ("opin", "VRY1"), ("opin", "VRY2")]
+    for i, (kind, net) in enumerate(ports):
+        s.port(kind, net, 100 * i, -120)
+    wn, ln, fn, wnc, lnc = P["wn"], P["ln"], P["fn"], P["wnc"], P["lnc"]
+    wp, lp, fp, wpc, lpc = P["wp"], P["lp"], P["fp"], P["wpc"], P["lpc"]
+    k1, k3, kfp, kfn, lf = R["k1"], R["k3"], R["kfp"], R["kfn"], P["lf"]
+    level_p, level_n = k3 * R["wfp"] / kfp, k3 * R["wfn"] / kfn
+    d = [
+        # bias section: ugb_buf's, with leaner branches since it serves DC references only
+        ("nmos", "MN0c", dict(D="IB", G="VBNC", S="n0", B="VSS"), mos(1, wnc, lnc, fn), "reference cascode, as in ugb_buf"),
+        ("nmos", "MN0", dict(D="n0", G="IB", S="VSS", B="VSS"), mos(1, wn, ln, fn), "reference unit, 1 x IB: gate line IB"),
+        ("pmos", "MPB", dict(D="VBPR", G="VBPR", S="VDD", B="VDD"), mos(k3, P["wpb"], P["lpb"], 5), "VBPC reference diode, as in ugb_buf"),
+        ("pmos", "MPBL", dict(D="VBPL", G="VBPL", S="VBPR", B="VDD"), mos(1, level_p, lf, P["ff"]), "level diode at MPBF's density"),
+        ("nmos", "MN3", dict(D="VBPL", G="IB", S="VSS", B="VSS"), mos(k3, wn, ln, fn), f"sinks {k3:g} x IB from MPB"),
+        ("pmos", "MP2", dict(D="VBNL", G="VBPR", S="VDD", B="VDD"), mos(k3, P["wpb"], P["lpb"], 5), "copy of MPB: VBNC from IB alone"),
+        ("nmos", "MNBL", dict(D="VBNL", G="VBNL", S="VBNR", B="VSS"), mos(1, level_n, lf, fn), "level diode at MNBF's density"),
+        ("nmos", "MNB", dict(D="VBNR", G="VBNR", S="VSS", B="VSS"), mos(k3, P["wnb"], P["lnb"], 4), "VBNC reference diode, as in ugb_buf"),
+        ("pmos", "MPBS", dict(D="VBPC", G="VBPR", S="VDD", B="VDD"), mos(kfp, P["wpb"], P["lpb"], 5), f"{kfp:g} x IB into MPBF"),
+        ("pmos", "MPBF", dict(D="VSS", G="VBPL", S="VBPC", B="VDD"), mos(1, R["wfp"], lf, P["ff"]),
+         "VBPC follower; the references draw no signal current, so its gm need only hold VBPC"),
+        ("nmos", "MNBF", dict(D="VDD", G="VBNL", S="VBNC", B="VSS"), mos(1, R["wfn"], lf, fn), "VBNC follower"),
+        ("nmos", "MNBS", dict(D="VBNC", G="VBNR", S="VSS", B="VSS"), mos(kfn, P["wnb"], P["lnb"], 4), f"sinks {kfn:g} x IB from MNBF"),
+        ("pmos", "MP1", dict(D="p1", G="VGP", S="VDD", B="VDD"), mos(k1, wp, lp, fp), "PMOS reference, 1 unit"),
+        ("pmos", "MP1c", dict(D="VGP", G="VBPC", S="p1", B="VDD"), mos(k1, wpc, lpc, fp), "its cascode"),
+        ("nmos", "MN1c", dict(D="VGP", G="VBNC", S="n1", B="VSS"), mos(k1, wnc, lnc, fn), "cascode, MN1 at MN0's Vds"),
+        ("nmos", "MN1", dict(D="n1", G="IB", S="VSS", B="VSS"), mos(k1, wn, ln, fn), "sinks 1 x IB from MP1"),
+        ("pmos", "MPKS", dict(D="KS", G="VGP", S="VDD", B="VDD"), mos(1, P["wpks"], lp, 99), "VGP kick sense, as in ugb_buf"),
+        ("nmos", "MNK", dict(D="KS", G="IB", S="VSS", B="VSS"), mos(1, P["wnk"], P["lnk"], 99), "kick sense sink"),
+        ("pmos", "MPK", dict(D="VSS", G="KS", S="VGP", B="VDD"), mos(1, P["wpk"], P["lpk"], 99), "start-up kick on VGP"),
+        ("cap", "CK", dict(c0="VDD", c1="KN"), {"w": um(P["ck"]), "l": um(P["ck"]), "m": 1}, "IB kick timing, as in ugb_buf"),
+        ("nmos", "MNKI", dict(D="VDD", G="KN", S="IB", B="VSS"), mos(1, P["wki"], P["lki"], 99), "charges IB at power-up"),
+        ("nmos", "MNKV", dict(D="VDD", G="KN", S="VBNC", B="VSS"), mos(1, P["wki"], P["lki"], 99), "lifts VBNC with IB"),
+        ("nmos", "MNKP", dict(D="VBPC", G="KN", S="VSS", B="VSS"), mos(1, P["wki"], P["lki"], 99), "pulls VBPC down at power-up"),
+        ("nmos", "MNKN", dict(D="KN", G="IB", S="VSS", B="VSS"), mos(1, P["wkn"], 1, 4), "ends the kick"),
+    ]
+
+    # three follower pairs at ugb_buf's densities: A1 VCM -> VRY1, A2 VRY1 -> VRY2, A3 VRX -> VXS
+    n = R["scale"]
+    wnf, wpf = P["wnf"] / n, P["wpf"] / n
+    kn, kp = P["kn"] / n, P["kp"] / n
+    for tag, vin, vout in (("1", "VCM", "VRY1"), ("2", "VRY1", "VRY2"), ("3", "VRX", "VXS")):
+        ns, n4, p4 = f"NS{tag}", f"n4_{tag}", f"p4_{tag}"
+        side = iso_side(wnf, P["lnf"])
+        d += [
+            ("nmos", f"MNF{tag}", dict(D="VDD", G=vin, S=ns, B=ns),
+             {"w": um(wnf), "l": um(P["lnf"]), "ng": max(1, round(wnf / P["fnf"]))},
+             f"NMOS follower A{tag}, 1/{n} of MNF at its length and current density, so at its Vgs"),
+            ("iso", f"DISO{tag}", {"isosub": ns, "nwell": "VDD", "sub!": "VSS"}, {"w": um(side), "l": um(side)},
+             "its isolbox, bulk = source; side estimated from the fingers"),
+            ("nmos", f"MN4c{tag}", dict(D=ns, G="VBNC", S=n4, B="VSS"), mos(kn, wnc, lnc, fn), "sink cascode"),
+            ("nmos", f"MN4{tag}", dict(D=n4, G="IB", S="VSS", B="VSS"), mos(kn, wn, ln, fn), f"sink, {kn:g} x IB"),
+            ("pmos", f"MP4{tag}", dict(D=p4, G="VGP", S="VDD", B="VDD"), mos(kp, wp, lp, fp), f"source, {kp:g} x IB"),
+            ("pmos", f"MP4c{tag}", dict(D=vout, G="VBPC", S=p4, B="VDD"), mos(kp, wpc, lpc, fp), "source cascode"),
+            ("pmos", f"MPF{tag}", dict(D="VSS", G=ns, S=vout, B=vout),
+             {"w": um(wpf), "l": um(P["lpf"]), "ng": max(1, round(wpf / P["fpf"]))},
+             f"PMOS follower A{tag}, 1/{n} of MPF; n-well = source"),
+        ]
+
+    # OTA: VXS (A3's output) against VCM drives VRX, A3's input
+    ow, ol, pw, pl, kt = R["ota_w"], R["ota_l"], R["ota_pw"], R["ota_pl"], R["kt"]
+    d += [
+        ("nmos", "MOL", dict(D="dl", G="VCM", S="tail", B="VSS"), mos(1, ow, ol, 5),
+         f"input pair, {ow * ol:g} um2 a side: its offset reaches OUT's common mode one to one"),
+        ("nmos", "MOR", dict(D="VRX", G="VXS", S="tail", B="VSS"), mos(1, ow, ol, 5),
+         "input pair: VXS above VCM pulls VRX down, through A3 a negative loop"),
+        ("pmos", "MOPL", dict(D="dl", G="dl", S="VDD", B="VDD"), mos(1, pw, pl, 5), "mirror load diode"),
+        ("pmos", "MOPR", dict(D="VRX", G="dl", S="VDD", B="VDD"), mos(1, pw, pl, 5), "mirror load: VRX"),
+        ("nmos", "MOT", dict(D="tail", G="IB", S="VSS", B="VSS"), mos(kt, wn, ln, fn),
+         f"tail, {kt:g} x IB: VRX slews {10 * kt:g} uA into about 5 pF of plates, hence the preset below"),
+        # preset: VRX at VCM in reset, so it moves only by s at release, not from the supply ramp
+        ("nmos", "MNPR", dict(D="VRX", G="PRST", S="VCM", B="VSS"), {"w": "2u", "l": "0.45u", "ng": 1},
+         "VRX to VCM while PRST is high"),
+        ("pmos", "MPPR", dict(D="VRX", G="PRSTB", S="VCM", B="VDD"), {"w": "2u", "l": "0.45u", "ng": 1}, "its PMOS"),
+    ]
+    for net in ("VRX", "VRY1", "VRY2"):
+        d.append(("cap", f"CD{net}", dict(c0=net, c1="VSS"), {"w": "12.9u", "l": "12.9u", "m": R["decap"]},
+                  f"{0.25 * R['decap']:g} pF: holds {net} against the plates' kicks, which cancel between the halves"))
+    for i, (kind, nm, pins, par, note) in enumerate(d):
+        s.dev(kind, nm, pins, par, note, 1000 * (i % 4), 100 + 220 * (i // 4))
+    s.write(OUT / f"{name}.sch")
+    sym(OUT / f"{name}.sym", [p for _, p in ports], [{"iopin": "inout", "ipin": "in", "opin": "out"}[k] for k, _ in ports])
 
 
 if __name__ == "__main__":
     buf("ugb_buf", A)
     buf("ugb_bufb", B)
     bias()
+    vref()

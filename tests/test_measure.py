@@ -118,3 +118,21 @@ def test_average_over_whole_periods():
     assert measure.average(t, v, 0.0, 10e-9) == pytest.approx(2.0 + 2 / np.pi, abs=1e-4)   # half a period: not 2
     with pytest.raises(measure.MeasureError):
         measure.average(t, v, 0.0, 50e-9)
+
+
+def test_common_mode_is_the_mean_less_vcm():
+    p = np.array([2.05, 1.60, 1.90])
+    n = np.array([1.49, 1.94, 1.64])
+    assert measure.common_mode_mv(p, n, [1.8] * 3) == pytest.approx(-30.0, abs=1e-9)
+    assert measure.common_mode_mv(n, p, [1.8] * 3) == pytest.approx(-30.0, abs=1e-9)
+    assert measure.common_mode_mv(p + 0.06, n + 0.06, [1.8] * 3) == pytest.approx(+30.0, abs=1e-9)
+    assert measure.common_mode_mv(p, n, [1.77] * 3) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_common_mode_refuses_missing_or_uneven_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_mv([], [], [])
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_mv([1.8, 1.8], [1.8], [1.8, 1.8])
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_mv([1.8, np.nan], [1.8, 1.8], [1.8, 1.8])

@@ -11,6 +11,9 @@ C {ipin.sym} -900 -200 0 0 {name=p4 lab=V1}
 C {opin.sym} 7000 0 0 0 {name=p5 lab=OUT}
 C {iopin.sym} 6700 -720 3 0 {name=p6 lab=X2}
 C {ipin.sym} 5400 -400 0 0 {name=p7 lab=VCM}
+C {ipin.sym} 5400 -360 0 0 {name=p19 lab=VRX}
+C {ipin.sym} 5400 -320 0 0 {name=p20 lab=VRY1}
+C {ipin.sym} 5400 -280 0 0 {name=p21 lab=VRY2}
 C {ipin.sym} 6880 -570 0 0 {name=p8 lab=IB}
 C {ipin.sym} -880 340 0 0 {name=p9 lab=P1}
 C {ipin.sym} -880 380 0 0 {name=p10 lab=P1B}
@@ -84,8 +87,8 @@ N 280 -270 280 -200 {}
 N 0 -200 280 -200 {}
 N 280 -200 700 -200 {}
 
-T {e1_vcm: Ce1's VCM plate in p2,
-opens first} 490 -242 0 0 0.2 0.2 {}
+T {e1_vcm: Ce1's plate facing OUT, at VRY1
+(VCM + the buffer's shift) in p2, opens first} 490 -242 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -300 2 1 {name=MN_e1_vcm l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 0 1 {name=MP_e1_vcm l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -300 0 0 {name=l9 lab=P2A}
@@ -104,7 +107,7 @@ N 700 -250 820 -250 {}
 N 820 -250 820 -270 {}
 N 700 -200 700 -250 {}
 N 700 -350 700 -380 {}
-C {lab_pin.sym} 700 -380 0 1 {name=l13 lab=VCM}
+C {lab_pin.sym} 700 -380 0 1 {name=l13 lab=VRY1}
 
 T {e1_y: Ce1's other plate onto OUT in p1, 267 ohm
 PMOS-heavy for OUT above VCM; its junctions
@@ -185,8 +188,8 @@ N 2080 -270 2080 -200 {}
 N 1800 -200 2080 -200 {}
 N 2080 -200 2500 -200 {}
 
-T {d_vcm: Cd's VCM plate in p2,
-opens first} 2290 -242 0 0 0.2 0.2 {}
+T {d_vcm: Cd's plate facing OUT, at VRY2
+(VCM + VH's shift + the buffer's) in p2, opens first} 2290 -242 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2360 -300 2 1 {name=MN_d_vcm l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -300 0 1 {name=MP_d_vcm l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 -300 0 0 {name=l26 lab=P2A}
@@ -205,7 +208,7 @@ N 2500 -250 2620 -250 {}
 N 2620 -250 2620 -270 {}
 N 2500 -200 2500 -250 {}
 N 2500 -350 2500 -380 {}
-C {lab_pin.sym} 2500 -380 0 1 {name=l30 lab=VCM}
+C {lab_pin.sym} 2500 -380 0 1 {name=l30 lab=VRY2}
 
 T {d_y: Cd's other plate onto OUT in p1
 as e1_y, 267 ohm} 1590 -42 0 0 0.2 0.2 {}
@@ -266,8 +269,8 @@ N 3880 -270 3880 -200 {}
 N 3880 -200 3600 -200 {}
 N 3600 -200 3600 0 {}
 
-T {e2_vcm: Ce2's top plate at VCM
-in p2, opens first} 4090 -442 0 0 0.2 0.2 {}
+T {e2_vcm: Ce2's top plate at VRX (X2's level,
+VCM - the buffer's shift) in p2, opens first} 4090 -442 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4160 -500 2 1 {name=MN_e2_vcm l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4440 -500 0 1 {name=MP_e2_vcm l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4140 -500 0 0 {name=l39 lab=P2A}
@@ -286,7 +289,7 @@ N 4300 -450 4420 -450 {}
 N 4420 -450 4420 -470 {}
 N 4300 -400 4300 -450 {}
 N 4300 -550 4300 -580 {}
-C {lab_pin.sym} 4300 -580 0 1 {name=l43 lab=VCM}
+C {lab_pin.sym} 4300 -580 0 1 {name=l43 lab=VRX}
 
 T {Cc = 1.276 Cu (refit),
 unswitched, Vh to X2

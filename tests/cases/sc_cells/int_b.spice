@@ -1,6 +1,6 @@
 * int_b as xschem netlisted it from the schematic that scripts/draw_sc.py typed out, before the cell was
 * drawn; tests/test_generated.py holds the drawn cell to it. A deliberate change of a device is made here too.
-**.subckt int_b VDD VSS VH V1 OUT X2 VCM IB P1 P1B P1A P1AB P2 P2B P2A P2AB PRST PRSTB
+**.subckt int_b VDD VSS VH V1 OUT X2 VCM VRX VRY1 VRY2 IB P1 P1B P1A P1AB P2 P2B P2A P2AB PRST PRSTB
 *.iopin VDD
 *.iopin VSS
 *.ipin VH
@@ -8,6 +8,9 @@
 *.opin OUT
 *.iopin X2
 *.ipin VCM
+*.ipin VRX
+*.ipin VRY1
+*.ipin VRY2
 *.ipin IB
 *.ipin P1
 *.ipin P1B
@@ -32,20 +35,20 @@ XCD CD_T CD_B cap_cmim w=12.9e-6 l=12.9e-6 m=2
 XCDf CD_T CD_B cap_cmim w=12.9e-6 l=7.42e-6 m=1
 XMN_e1_v1 V1 P2 CE1_T VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
 XMP_e1_v1 V1 P2B CE1_T VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
-XMN_e1_vcm CE1_B P2A VCM VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
-XMP_e1_vcm CE1_B P2AB VCM VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
+XMN_e1_vcm CE1_B P2A VRY1 VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
+XMP_e1_vcm CE1_B P2AB VRY1 VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
 XMN_e1_x CE1_T P1A X2 VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
 XMP_e1_x CE1_T P1AB X2 VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
 XMN_e1_y CE1_B P1 OUT VSS sg13_hv_nmos w=24u l=0.45u ng=3 m=1
 XMP_e1_y CE1_B P1B OUT VDD sg13_hv_pmos w=48u l=0.45u ng=6 m=1
-XMN_e2_vcm CE2_T P2A VCM VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
-XMP_e2_vcm CE2_T P2AB VCM VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
+XMN_e2_vcm CE2_T P2A VRX VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
+XMP_e2_vcm CE2_T P2AB VRX VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
 XMN_e2_x CE2_T P1A X2 VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
 XMP_e2_x CE2_T P1AB X2 VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
 XMN_d_vh VH P2 CD_T VSS sg13_hv_nmos w=12u l=0.45u ng=1 m=1
 XMP_d_vh VH P2B CD_T VDD sg13_hv_pmos w=16u l=0.45u ng=1 m=1
-XMN_d_vcm CD_B P2A VCM VSS sg13_hv_nmos w=12u l=0.45u ng=1 m=1
-XMP_d_vcm CD_B P2AB VCM VDD sg13_hv_pmos w=16u l=0.45u ng=1 m=1
+XMN_d_vcm CD_B P2A VRY2 VSS sg13_hv_nmos w=12u l=0.45u ng=1 m=1
+XMP_d_vcm CD_B P2AB VRY2 VDD sg13_hv_pmos w=16u l=0.45u ng=1 m=1
 XMN_d_x CD_T P1A X2 VSS sg13_hv_nmos w=12u l=0.45u ng=1 m=1
 XMP_d_x CD_T P1AB X2 VDD sg13_hv_pmos w=16u l=0.45u ng=1 m=1
 XMN_d_y CD_B P1 OUT VSS sg13_hv_nmos w=24u l=0.45u ng=3 m=1

@@ -28,6 +28,12 @@ vavdd avdd 0 pwl(0 0 {tramp} {vdd})
 vvcm vcm_s 0 pwl(0 0 {tramp} 1.8)
 rvcm vcm_s vcm 100
 xcvcm vcm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=8
+* VRX and VRY2 are held at VCM, each through its own source like VCM's: the buffer's level shift is
+* only -7 mV at tt, and this bench measures settling, not the common mode.
+rvrx vcm_s vrx 100
+xcvrx vrx 0 cap_cmim w=12.9e-6 l=12.9e-6 m=8
+rvry2 vcm_s vry2 100
+xcvry2 vry2 0 cap_cmim w=12.9e-6 l=12.9e-6 m=8
 iibp 0 ibp pwl(0 0 {tramp} 10u)
 iibn 0 ibn pwl(0 0 {tramp} 10u)
 ribp ibp 0 10meg
@@ -89,8 +95,8 @@ rvhn vhn_s vhn 300
 rop vcm_s outp 110
 ron vcm_s outn 110
 
-xp avdd 0 vhp outp v1p x1p vcm ibp p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
-xn avdd 0 vhn outn v1n x1n vcm ibn p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
+xp avdd 0 vhp outp v1p x1p vcm vrx vry2 ibp p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
+xn avdd 0 vhn outn v1n x1n vcm vrx vry2 ibn p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
 
 * int_b's input branch on each V1: Ce1's V1 switch, Ce1 (4.37 units), and its plates' switches,
 * which here return both plates to VCM in p1

@@ -5,8 +5,8 @@
 # buffer's IN and OUT; the PMOS row of the switches under the complement clock buses; the NMOS row
 # under the true clock buses; a channel where the plate nets jog onto the pins of the capacitor array
 # (layout/int_a_caps.tcl). Each transmission gate is one column, NMOS over PMOS, between two vertical
-# Metal3 net lines, so that the chain VH-CAX-X1-CBX-VCM-CAY-V1-CBY-OUT runs left to right with no
-# crossing. The preset switch (X1 to VCM) sits apart at the left and reaches its nets on Metal4.
+# Metal3 net lines, so that the chain VH-CAX-X1-CBX-VRX-VCM-VRY2-CAY-V1-CBY-OUT runs left to right with
+# no crossing. The preset switch (X1 to VCM) sits apart at the left and reaches its nets on Metal4.
 
 set here [file dirname [file normalize [info script]]]
 
@@ -110,13 +110,16 @@ proc gate_to_bus {device bus_y} {
 # 8 um wide, so that the rings' tops meet the VDD rail, and a column's NMOS has as many fingers as
 # its PMOS, each at most 6 um wide. At AVDD 3.0 V the PMOS carries nearly all the current near VCM
 # and above it, so the p1 switches are PMOS-heavy: the NMOS is kept for the half whose X1 sits below
-# VCM, where the PMOS weakens.
+# VCM, where the PMOS weakens. A row named - has no device and draws only its right net's line,
+# line_pitch right of its left net's.
 set gates {
     {ca_vh  VH  CAX 2 12 16 P2  P2B}
     {ca_x   CAX X1  6 12 48 P1A P1AB}
     {cb_x   X1  CBX 6 12 48 P1A P1AB}
-    {cb_vcm CBX VCM 2 12 16 P2A P2AB}
-    {ca_vcm VCM CAY 2 12 16 P2A P2AB}
+    {cb_vcm CBX VRX 2 12 16 P2A P2AB}
+    {-      VRX VCM}
+    {-      VCM VRY2}
+    {ca_vcm VRY2 CAY 2 12 16 P2A P2AB}
     {ca_y   CAY V1  8 40 64 P1  P1B}
     {cb_y   V1  CBY 8 40 64 P1  P1B}
     {cb_out CBY OUT 2 12 16 P2  P2B}
@@ -124,6 +127,11 @@ set gates {
 set n_finger 6
 set p_finger 8
 set gap 2.4            ;# ring to ring, with a net line in the middle
+
+# Two lines with no device between them keep Metal3's space for lines over 0.39 um wide (Mn.e,
+# 0.24 um) and no more: the wider pitch of a whole gap would push OUT's line into the VSS riser at
+# the array's VSS pin.
+set line_pitch 0.7
 
 # Heights: the PMOS row from y = 0, the VDD rail on its rings' tops, the VSS rail under the NMOS
 # rings, the NMOS row from y_n, and one clock bus a net on each side.
@@ -166,6 +174,12 @@ proc draw_switches {x0} {
     dict set lines VH $line
     foreach entry $::gates {
         lassign $entry name left right nf wn wp gn gp
+        if {$name eq "-"} {
+            set next [expr {[dict get $lines $left] + $::line_pitch}]
+            dict set lines $right $next
+            set x [expr {$next + $::gap / 2}]
+            continue
+        }
         set n [mos ${name}_n n [expr {double($wn) / $nf}] $nf $x $::y_n]
         set p [mos ${name}_p p [expr {double($wp) / $nf}] $nf $x 0]
         set next [expr {[dict get $n ring_right] + $::gap / 2}]
@@ -312,7 +326,7 @@ proc draw_int_a {} {
     # ports, in the order of the schematic's .subckt line
     pin VDD metal1 [expr {$x_vdd - 0.5}] [expr {$vdd_y - 0.5}] $x_vdd [expr {$vdd_y + 0.5}]
     pin VSS metal1 $x_edge [expr {$vss_y - 0.5}] [expr {$x_edge + 0.5}] [expr {$vss_y + 0.5}]
-    foreach net {VH OUT V1 X1 VCM} {
+    foreach net {VH OUT V1 X1 VCM VRX VRY2} {
         set x [dict get $line $net]
         pin $net metal3 [expr {$x - 0.22}] [expr {$top - 0.5}] [expr {$x + 0.22}] $top
     }

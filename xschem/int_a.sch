@@ -11,17 +11,19 @@ C {ipin.sym} 1000 -400 0 0 {name=p4 lab=OUT}
 C {opin.sym} 4400 0 0 0 {name=p5 lab=V1}
 C {iopin.sym} 4100 -720 3 0 {name=p6 lab=X1}
 C {ipin.sym} 2900 -400 0 0 {name=p7 lab=VCM}
-C {ipin.sym} 4280 -570 0 0 {name=p8 lab=IB}
-C {ipin.sym} -880 340 0 0 {name=p9 lab=P1}
-C {ipin.sym} -880 380 0 0 {name=p10 lab=P1B}
-C {ipin.sym} -880 420 0 0 {name=p11 lab=P1A}
-C {ipin.sym} -880 460 0 0 {name=p12 lab=P1AB}
-C {ipin.sym} -880 500 0 0 {name=p13 lab=P2}
-C {ipin.sym} -880 540 0 0 {name=p14 lab=P2B}
-C {ipin.sym} -880 580 0 0 {name=p15 lab=P2A}
-C {ipin.sym} -880 620 0 0 {name=p16 lab=P2AB}
-C {ipin.sym} -880 660 0 0 {name=p17 lab=PRST}
-C {ipin.sym} -880 700 0 0 {name=p18 lab=PRSTB}
+C {ipin.sym} 2900 -340 0 0 {name=p8 lab=VRX}
+C {ipin.sym} 2900 -300 0 0 {name=p9 lab=VRY2}
+C {ipin.sym} 4280 -570 0 0 {name=p10 lab=IB}
+C {ipin.sym} -880 340 0 0 {name=p11 lab=P1}
+C {ipin.sym} -880 380 0 0 {name=p12 lab=P1B}
+C {ipin.sym} -880 420 0 0 {name=p13 lab=P1A}
+C {ipin.sym} -880 460 0 0 {name=p14 lab=P1AB}
+C {ipin.sym} -880 500 0 0 {name=p15 lab=P2}
+C {ipin.sym} -880 540 0 0 {name=p16 lab=P2B}
+C {ipin.sym} -880 580 0 0 {name=p17 lab=P2A}
+C {ipin.sym} -880 620 0 0 {name=p18 lab=P2AB}
+C {ipin.sym} -880 660 0 0 {name=p19 lab=PRST}
+C {ipin.sym} -880 700 0 0 {name=p20 lab=PRSTB}
 T {int_a: first damped integrator} -900 -1000 0 0 0.6 0.6 {}
 T {X1 integrates +Ca.Vh - Cb.OUT in p1, and the buffer drives V1 = X1. Both caps sample in p2.} -900 -920 0 0 0.35 0.35 {}
 T {Switch sizes: w of each device (hv MOS, L = 0.45 um). Caps: m units of Cu = 12.9 um square plus one trimmed unit.} -900 -870 0 0 0.35 0.35 {}
@@ -85,7 +87,7 @@ N 280 -270 280 -200 {}
 N 0 -200 280 -200 {}
 N 280 -200 700 -200 {}
 
-T {ca_vcm: Ca's VCM plate in p2,
+T {ca_vcm: Ca's bottom plate at VRY2 in p2,
 opens first (bottom-plate sampling)} 490 -242 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -300 2 1 {name=MN_ca_vcm l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -300 0 1 {name=MP_ca_vcm l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -105,7 +107,7 @@ N 700 -250 820 -250 {}
 N 820 -250 820 -270 {}
 N 700 -200 700 -250 {}
 N 700 -350 700 -380 {}
-C {lab_pin.sym} 700 -380 0 1 {name=l13 lab=VCM}
+C {lab_pin.sym} 700 -380 0 1 {name=l13 lab=VRY2}
 
 T {ca_y: Ca's other plate onto V1 in p1
 in the loop, junctions on V1 only: as wide as
@@ -152,7 +154,7 @@ N 1200 -400 1200 -350 {}
 N 1200 -250 1200 -200 {}
 N 1200 -200 1800 -200 {}
 
-T {cb_x: Cb's VCM plate onto X1 in p1
+T {cb_x: Cb's top plate onto X1 in p1
 (the minus sign); sized as ca_x} 1590 -442 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -500 2 1 {name=MN_cb_x l=0.45u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -500 0 1 {name=MP_cb_x l=0.45u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -186,7 +188,7 @@ N 1800 -270 1800 -200 {}
 N 2080 -270 2080 -200 {}
 N 2080 -200 1800 -200 {}
 
-T {cb_vcm: Cb's top plate at VCM
+T {cb_vcm: Cb's top plate at VRX
 in p2, opens first} 2290 -442 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2360 -500 2 1 {name=MN_cb_vcm l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -500 0 1 {name=MP_cb_vcm l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -206,7 +208,7 @@ N 2500 -450 2620 -450 {}
 N 2620 -450 2620 -470 {}
 N 2500 -400 2500 -450 {}
 N 2500 -550 2500 -580 {}
-C {lab_pin.sym} 2500 -580 0 1 {name=l30 lab=VCM}
+C {lab_pin.sym} 2500 -580 0 1 {name=l30 lab=VRX}
 
 T {cb_y: Cb's OUT plate onto V1 in p1
 sized as ca_y; junctions on V1 only} 1590 -42 0 0 0.2 0.2 {}

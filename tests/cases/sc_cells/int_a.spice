@@ -1,6 +1,6 @@
 * int_a as xschem netlisted it from the schematic that scripts/draw_sc.py typed out, before the cell was
 * drawn; tests/test_generated.py holds the drawn cell to it. A deliberate change of a device is made here too.
-**.subckt int_a VDD VSS VH OUT V1 X1 VCM IB P1 P1B P1A P1AB P2 P2B P2A P2AB PRST PRSTB
+**.subckt int_a VDD VSS VH OUT V1 X1 VCM VRX VRY2 IB P1 P1B P1A P1AB P2 P2B P2A P2AB PRST PRSTB
 *.iopin VDD
 *.iopin VSS
 *.ipin VH
@@ -8,6 +8,8 @@
 *.opin V1
 *.iopin X1
 *.ipin VCM
+*.ipin VRX
+*.ipin VRY2
 *.ipin IB
 *.ipin P1
 *.ipin P1B
@@ -28,16 +30,16 @@ XCB CB_T CB_B cap_cmim w=12.9e-6 l=12.9e-6 m=2
 XCBf CB_T CB_B cap_cmim w=12.9e-6 l=2.91e-6 m=1
 XMN_ca_vh VH P2 CA_T VSS sg13_hv_nmos w=12u l=0.45u ng=2 m=1
 XMP_ca_vh VH P2B CA_T VDD sg13_hv_pmos w=16u l=0.45u ng=2 m=1
-XMN_ca_vcm CA_B P2A VCM VSS sg13_hv_nmos w=12u l=0.45u ng=2 m=1
-XMP_ca_vcm CA_B P2AB VCM VDD sg13_hv_pmos w=16u l=0.45u ng=2 m=1
+XMN_ca_vcm CA_B P2A VRY2 VSS sg13_hv_nmos w=12u l=0.45u ng=2 m=1
+XMP_ca_vcm CA_B P2AB VRY2 VDD sg13_hv_pmos w=16u l=0.45u ng=2 m=1
 XMN_ca_x CA_T P1A X1 VSS sg13_hv_nmos w=12u l=0.45u ng=6 m=1
 XMP_ca_x CA_T P1AB X1 VDD sg13_hv_pmos w=48u l=0.45u ng=6 m=1
 XMN_ca_y CA_B P1 V1 VSS sg13_hv_nmos w=40u l=0.45u ng=8 m=1
 XMP_ca_y CA_B P1B V1 VDD sg13_hv_pmos w=64u l=0.45u ng=8 m=1
 XMN_cb_out CB_B P2 OUT VSS sg13_hv_nmos w=12u l=0.45u ng=2 m=1
 XMP_cb_out CB_B P2B OUT VDD sg13_hv_pmos w=16u l=0.45u ng=2 m=1
-XMN_cb_vcm CB_T P2A VCM VSS sg13_hv_nmos w=12u l=0.45u ng=2 m=1
-XMP_cb_vcm CB_T P2AB VCM VDD sg13_hv_pmos w=16u l=0.45u ng=2 m=1
+XMN_cb_vcm CB_T P2A VRX VSS sg13_hv_nmos w=12u l=0.45u ng=2 m=1
+XMP_cb_vcm CB_T P2AB VRX VDD sg13_hv_pmos w=16u l=0.45u ng=2 m=1
 XMN_cb_x CB_T P1A X1 VSS sg13_hv_nmos w=12u l=0.45u ng=6 m=1
 XMP_cb_x CB_T P1AB X1 VDD sg13_hv_pmos w=48u l=0.45u ng=6 m=1
 XMN_cb_y CB_B P1 V1 VSS sg13_hv_nmos w=40u l=0.45u ng=8 m=1

@@ -20,8 +20,11 @@ vin in_s 0 1.8
 rin in_s in 50
 xbias avdd 0 iref spdq spdqb ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 xth avdd 0 in vh ib1 hi lo th
-xia avdd 0 vh out v1 x1 vcm ib2 hi lo hi lo lo hi lo hi lo hi int_a
-xib avdd 0 vh v1 out x2 vcm ib3 hi lo hi lo lo hi lo hi lo hi int_b
+* int_a's VRX and VRY2 and int_b's VRX, VRY1 and VRY2 (the plate references that vref sets a
+* level shift away from VCM in the filter) sit on VCM here: the block is judged alone, and at tt
+* the shift is 7 mV
+xia avdd 0 vh out v1 x1 vcm vcm vcm ib2 hi lo hi lo lo hi lo hi lo hi int_a
+xib avdd 0 vh v1 out x2 vcm vcm vcm vcm ib3 hi lo hi lo lo hi lo hi lo hi int_b
 * unused reference currents go into diodes like a buffer's input
 xd4 ib4 ib4 0 0 sg13_hv_nmos w=16u l=2u ng=4
 xd5 ib5 ib5 0 0 sg13_hv_nmos w=16u l=2u ng=4

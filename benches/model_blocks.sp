@@ -49,8 +49,11 @@ vin in_s 0 1.8
 rin in_s in 50
 * th tracks in both states, so that VH is driven as in p1 and X2's Cc sees a driven plate
 xth avdd 0 in vh ib1 hi lo th
-xia avdd 0 vh out v1 x1 vcm ib2 p1 p1b p1a p1ab p2 p2b p2a p2ab lo hi int_a
-xib avdd 0 vh v1 out x2 vcm ib3 p1 p1b p1a p1ab p2 p2b p2a p2ab lo hi int_b
+* int_a's VRX and VRY2 and int_b's VRX, VRY1 and VRY2 (the plate references that vref sets a
+* level shift away from VCM in the filter) sit on VCM here: the block is judged alone, and at tt
+* the shift is 7 mV
+xia avdd 0 vh out v1 x1 vcm vcm vcm ib2 p1 p1b p1a p1ab p2 p2b p2a p2ab lo hi int_a
+xib avdd 0 vh v1 out x2 vcm vcm vcm vcm ib3 p1 p1b p1a p1ab p2 p2b p2a p2ab lo hi int_b
 xwth 0 in vh wl_th
 xwib 0 x2 out v1 vh wl_int_b
 xlo out 0 cap_cmim w=12.9e-6 l=12.9e-6 m=2

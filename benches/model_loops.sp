@@ -96,10 +96,13 @@ roan oan_s oan 110
 rv1p v1p_s v1bp 300
 rv1n v1n_s v1bn 300
 
-xap avdd 0 vhp oap v1ap x1ap vcm ibap p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
-xan avdd 0 vhn oan v1an x1an vcm iban p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
-xbp avdd 0 vhp v1bp obp x2bp vcm ibbp p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_b
-xbn avdd 0 vhn v1bn obn x2bn vcm ibbn p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_b
+* int_a's VRX and VRY2 and int_b's VRX, VRY1 and VRY2 (the plate references that vref sets a
+* level shift away from VCM in the filter) sit on VCM here: the block is judged alone, and at tt
+* the shift is 7 mV
+xap avdd 0 vhp oap v1ap x1ap vcm vcm vcm ibap p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
+xan avdd 0 vhn oan v1an x1an vcm vcm vcm iban p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_a
+xbp avdd 0 vhp v1bp obp x2bp vcm vcm vcm vcm ibbp p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_b
+xbn avdd 0 vhn v1bn obn x2bn vcm vcm vcm vcm ibbn p1 p1b p1a p1ab p2 p2b p2a p2ab prst prstb int_b
 rtip vhp_s tip 50
 rtin vhn_s tin 50
 xthp avdd 0 tip thp ibtp p1a p1ab th

@@ -500,7 +500,7 @@ def bias(name="bias", P=BIAS):
 # references do. A1 (in at VCM) gives VRY1 = VCM + s, A2 (in at VRY1) gives VRY2 = VCM + 2s, and
 # A3, whose output an OTA holds at VCM, gives VRX = VCM - s at its input.
 REPLICA = dict(scale=10, k1=1, k3=0.5, kfp=0.5, wfp=20, kfn=0.25, wfn=10, ota_w=20, ota_l=2,
-               ota_pw=10, ota_pl=2, kt=0.5, decap=4)
+               ota_pw=5, ota_pl=2, kt=0.5, comp=8, wx=20, lx=0.5, kx=2, decap=4)
 
 
 def vref(name="vref", P=A, R=REPLICA):
@@ -566,17 +566,24 @@ def vref(name="vref", P=A, R=REPLICA):
              f"PMOS follower A{tag}, 1/{n} of MPF; n-well = source"),
         ]
 
-    # OTA: VXS (A3's output) against VCM drives VRX, A3's input
+    # OTA: VXS (A3's output) against VCM, through a PMOS follower onto VRX, A3's input. The plates
+    # that VRX serves form switched-capacitor resistors (about 7 kohm) to X1 and X2, so VRX needs a
+    # low impedance of its own: on the OTA's output alone the loop's gain fell to about 0.5.
     ow, ol, pw, pl, kt = R["ota_w"], R["ota_l"], R["ota_pw"], R["ota_pl"], R["kt"]
     d += [
-        ("nmos", "MOL", dict(D="dl", G="VCM", S="tail", B="VSS"), mos(1, ow, ol, 5),
+        ("pmos", "MOT", dict(D="tail", G="VGP", S="VDD", B="VDD"), mos(kt, wp, lp, fp), f"tail, {kt:g} x IB"),
+        ("pmos", "MOL", dict(D="dl", G="VCM", S="tail", B="VDD"), mos(1, ow, ol, 5),
          f"input pair, {ow * ol:g} um2 a side: its offset reaches OUT's common mode one to one"),
-        ("nmos", "MOR", dict(D="VRX", G="VXS", S="tail", B="VSS"), mos(1, ow, ol, 5),
-         "input pair: VXS above VCM pulls VRX down, through A3 a negative loop"),
-        ("pmos", "MOPL", dict(D="dl", G="dl", S="VDD", B="VDD"), mos(1, pw, pl, 5), "mirror load diode"),
-        ("pmos", "MOPR", dict(D="VRX", G="dl", S="VDD", B="VDD"), mos(1, pw, pl, 5), "mirror load: VRX"),
-        ("nmos", "MOT", dict(D="tail", G="IB", S="VSS", B="VSS"), mos(kt, wn, ln, fn),
-         f"tail, {kt:g} x IB: VRX slews {10 * kt:g} uA into about 5 pF of plates, hence the preset below"),
+        ("pmos", "MOR", dict(D="OA", G="VXS", S="tail", B="VDD"), mos(1, ow, ol, 5),
+         "input pair: VXS below VCM lifts OA and VRX, through A3 a negative loop"),
+        ("nmos", "MONL", dict(D="dl", G="dl", S="VSS", B="VSS"), mos(1, pw, pl, 5), "mirror load diode"),
+        ("nmos", "MONR", dict(D="OA", G="dl", S="VSS", B="VSS"), mos(1, pw, pl, 5), "mirror load: OA"),
+        ("cap", "CC", dict(c0="OA", c1="VSS"), {"w": "12.9u", "l": "12.9u", "m": R["comp"]},
+         f"{0.25 * R['comp']:g} pF: OA is the dominant pole, about 5 MHz against VRX's 10 MHz"),
+        ("pmos", "MPX", dict(D="VSS", G="OA", S="VRX", B="VRX"), mos(1, R["wx"], R["lx"], 5),
+         "PMOS follower onto VRX, n-well = source: VRX about 3 kohm against the plates' 7 kohm"),
+        ("pmos", "MPXS", dict(D="VRX", G="VGP", S="VDD", B="VDD"), mos(R["kx"], wp, lp, fp),
+         f"its source, {R['kx']:g} x IB"),
         # preset: VRX at VCM in reset, so it moves only by s at release, not from the supply ramp
         ("nmos", "MNPR", dict(D="VRX", G="PRST", S="VCM", B="VSS"), {"w": "2u", "l": "0.45u", "ng": 1},
          "VRX to VCM while PRST is high"),

@@ -55,11 +55,17 @@ class Cell:
         self.p("MP" + tag + "a", y, a, "x" + tag, vdd, wp, LP, why + " (series pair: 2x width)")
 
     def nand2(self, tag, a, b, y, wn, wp, vdd, vss, why):
-        # a is the late input: its NMOS sits at the output
-        self.n("MN" + tag + "a", y, a, "x" + tag, vss, wn, LN, why + " (series pair: 2x width)")
-        self.n("MN" + tag + "b", "x" + tag, b, vss, vss, wn, LN, why + " (series pair: 2x width)")
+        # a is the late input from a weak delay stage. Its NMOS sits at the rail: at the output its whole
+        # channel would swing with the output when b turns off and kick a beyond the rail.
+        self.n("MN" + tag + "b", y, b, "x" + tag, vss, wn, LN, why + " (series pair: 2x width)")
+        self.n("MN" + tag + "a", "x" + tag, a, vss, vss, wn, LN, why + " (series pair: 2x width)")
         self.p("MP" + tag + "a", y, a, vdd, vdd, wp, LP, why)
         self.p("MP" + tag + "b", y, b, vdd, vdd, wp, LP, why)
+
+    def load(self, tag, a, wn, wp, l, vdd, vss, why):
+        # gate capacitance to both rails: loads a node with no Miller path back into it
+        self.n("MC" + tag + "n", vss, a, vss, vss, wn, l, why)
+        self.p("MC" + tag + "p", vdd, a, vdd, vdd, wp, l, why)
 
     def tg(self, tag, a, y, wn, wp, vdd, vss, why):
         # always-on transmission gate: one inverter's delay without the inversion
@@ -136,12 +142,18 @@ def lshift(s):
               "OUT: two-stage buffer from M for 0.1 pF. OUTB: two more stages from the first buffer stage, one stage "
               "after OUT (no user of OUTB needs its edge: CK33B is unused, SPDQB and PRSTQB are static).",
               "Power: the only mixer is OUT's (its short crowbar while the two paths disagree); no static current "
-              "(the latch holds with one side's NMOS off and the other side's PMOS stack off)."])
+              "(the latch holds with one side's NMOS off and the other side's PMOS stack off).",
+              "MNC1/MNC2 (half of MN1's width, drain and source on the latch node, gate on the other input) take back "
+              "the gate charge of MN1/MN2: without them A fell 0.45 V below VSS at tt."])
     A, V = "AVDD", "VSS"
     c.n("MN1", "A", "IN", V, V, s["wn"], LN,
         "wide: at DVDD gate drive it must beat the limited PMOS with about 0.3 V of overdrive (mos_sf, DR-8)")
     c.n("MN2", "B", "INB", V, V, s["wn"], LN,
         "wide: at DVDD gate drive it must beat the limited PMOS with about 0.3 V of overdrive (mos_sf, DR-8)")
+    c.n("MNC1", "A", "INB", "A", V, s["wc"], LN,
+        "cancels the charge MN1's gate dumps on A when IN falls (A floats until B falls): INB rises at once")
+    c.n("MNC2", "B", "IN", "B", V, s["wc"], LN,
+        "cancels the charge MN2's gate dumps on B when INB falls (B floats until A falls): IN rises at once")
     c.p("MPL1", "nA", "IN", A, A, s["wl"], s["ll"],
         "current limit: |Vgs| = AVDD-DVDD while MN1 fights it, AVDD when A rises")
     c.p("MPL2", "nB", "INB", A, A, s["wl"], s["ll"],
@@ -204,8 +216,8 @@ def ncgen(s):
              ["ncgen: two-phase non-overlapping clock generator (cunbiq), all on AVDD",
               "p1 = NOR(CKD, P2) -> e1, p2 = NOR(not CKD, P1) -> e2: each phase rises only after the other's loaded "
               "output has fallen.",
-              "CKD is CK with its rising edge delayed: NAND of CK and CK through a chain of %d long inverters. "
-              "p1, the transfer phase, ends that much later" % s["skew_stages"],
+              "CKD is CK with its rising edge delayed: NAND of CK and CK through a chain of %d small inverters, each "
+              "loaded by gate capacitance to both rails. p1, the transfer phase, ends that much later" % s["skew_stages"],
               "(about 2.1 ns at tt, 2.9 at ss_hot, 1.5 at ff_cold), so it lasts about 4 ns longer than p2 at tt. "
               "The integrators' loops act only in p1; p2 samples open loop and needs less time.",
               "Per phase: l = e delayed two stages, l2 = l delayed two; the phase is l2 buffered, its advanced copy "
@@ -221,7 +233,9 @@ def ncgen(s):
     chain = ["CK"] + ["sk%d" % k for k in range(1, s["skew_stages"] + 1)]
     for k in range(1, len(chain)):
         c.inv("SK%d" % k, chain[k - 1], chain[k], s["skn"], s["skp"], V, G,
-              "rise delay of CK, long L: sets how much longer p1 is than p2", ln=s["skl"], lp=s["skl"])
+              "rise delay of CK, small and short: little gate charge to kick its output beyond the rails")
+        c.load("SK%d" % k, chain[k], s["skcn"], s["skcp"], s["skcl"], V, G,
+               "sets the delay of CK's rise with SK%d, so how much longer p1 is than p2" % k)
     c.nand2("CKD", chain[-1], "CK", "ckb", s["ckdn"], s["ckdp"], V, G,
             "not CKD for branch 2: rises with CK's fall at once, falls only after the delayed CK rises")
     c.inv("CK", "ckb", "ckd", s["ckn"], s["ckp"], V, G, "CKD for branch 1; one stage, small")
@@ -230,10 +244,10 @@ def ncgen(s):
         P = "P" + ph
         c.nor2("NOR" + ph, "P" + other, ckin, e, s["norn"], s["norp"], V, G,
                "phase gate: fed back from the other phase's loaded output")
-        c.inv("I1" + ph, e, i1, s["dn"], s["dp"], V, G, "delay stage e->l, long L: sets the p%sa advance" % ph,
-              ln=s["dln"], lp=s["dlp"])
-        c.inv("L" + ph, i1, l, s["dn"], s["dp"], V, G, "delay stage e->l, long L: sets the p%sa advance" % ph,
-              ln=s["dln"], lp=s["dlp"])
+        c.inv("I1" + ph, e, i1, s["dn"], s["dp"], V, G, "delay stage e->l: sets the p%sa advance" % ph)
+        c.load("I1" + ph, i1, s["dcn"], s["dcp"], s["dcl"], V, G, "delay e->l with I1%s" % ph)
+        c.inv("L" + ph, i1, l, s["dn"], s["dp"], V, G, "delay stage e->l: sets the p%sa advance" % ph)
+        c.load("L" + ph, l, s["dcn"], s["dcp"], s["dcl"], V, G, "delay e->l with L%s" % ph)
         c.inv("I2" + ph, l, i2, s["i2n"], s["i2p"], V, G, "delay stage l->l2, matches the AND gate a = e.l")
         c.inv("L2" + ph, i2, l2, s["l2n"], s["l2p"], V, G, "drives a pre-driver and, through a TG, a driver gate")
         c.nand2("ND" + ph, l, e, nd, s["ndn"], s["ndp"], V, G, "a = e AND l: falls with e (advanced), rises with l")

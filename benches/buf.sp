@@ -9,16 +9,15 @@
 * starts each operating point from the biased state, and the guard after each .op stops the run
 * with an error when a buffer still sits outside it.
 .nodeset v(xa.ns)={vin-0.7} v(xb.ns)={vin-0.7}
-* 1 Gohm from every node to ground, as in startup (design note 29): without it the 1 us ramp below
-* stopped at 118 ns in the p-well diode of one of vref's isolboxes
-.options rshunt=1e9
 .nodeset v(xr.ns1)=1.1 v(xr.ns2)=1.1 v(xr.ns3)=1.1
 
 * one AVDD source per block, so that each block's current reads alone
 vdbias vdbias 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
 vda vda 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
 vdb vdb 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
-vdr vdr 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
+* vref's own supply ramps over 10 ns in every start-up here: over the 1 us ramp ngspice stopped at
+* about 116 ns in the p-well diode of one of vref's isolboxes, whichever of the three (design note 39)
+vdr vdr 0 pwl(0 {vdd*(1-su)} 10n {vdd})
 
 * IREF: 20 uA drawn out of the pin (ramped with AVDD at start-up), 10 Mohm in parallel
 iref iref 0 pwl(0 {20u*(1-su)} {tr} 20u)
@@ -36,12 +35,13 @@ xd4 ib4 ib4 0 0 sg13_hv_nmos w=16u l=2u ng=4 m=1
 xd5 ib5 ib5 0 0 sg13_hv_nmos w=16u l=2u ng=4 m=1
 vib6 ib6 0 {vib}
 
-* vref on IB7, its VCM at 1.80 V through 100 ohm, out of reset; its references unloaded
+* vref on IB7, its VCM at 1.80 V through 100 ohm, its references unloaded. Its common-mode trim
+* is held in reset (VT at VCM), since no filter closes its loop here.
 vvcmr vcmrs 0 pwl(0 {1.8*(1-su)} {tr} 1.8)
 rvcmr vcmrs vcmr 100
-vprst prst 0 0
-vprstb prstb 0 pwl(0 {vdd*(1-su)} {tr} {vdd})
-xr vdr 0 vcmr ib7 prst prstb vrx vry1 vry2 vref
+vprst prst 0 pwl(0 {vdd*(1-su)} 10n {vdd})
+vprstb prstb 0 0
+xr vdr 0 vcmr ib7 vcmr vcmr prst prstb vrx vry1 vry2 vref
 
 * input: VCM 1.80 V through 50 ohm; AC for gain and bandwidth, the sine for the transient only
 vin ins 0 dc {vin} ac {vac} sin({vin} {va} 781.25k)

@@ -13,12 +13,14 @@ PINOFF = {
     "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
     "cap": {"c0": (0, -30), "c1": (0, 30)},
     "iso": {"isosub": (0, -60), "nwell": (0, 0), "sub!": (0, 60)},
+    "res": {"P": (0, -30), "M": (0, 30)},
 }
 SYM = {
     "nmos": "sg13g2_pr/sg13_hv_nmos.sym",
     "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
     "cap": "sg13g2_pr/cap_cmim.sym",
     "iso": "sg13g2_pr/isolbox.sym",
+    "res": "sg13g2_pr/rhigh.sym",
 }
 
 
@@ -50,7 +52,7 @@ class Sch:
                           f"{{name=l{self.n} sig_type=std_logic lab={net}}}")
 
     def dev(self, kind, name, pins, par, note, x, y):
-        """kind: nmos, pmos, cap, iso; pins: pin -> net; par: w, l (strings), ng, m."""
+        """kind: nmos, pmos, cap, iso, res (rhigh, body on VSS); pins: pin -> net; par: w, l (strings), ng, m."""
         if kind in ("nmos", "pmos"):
             model = "sg13_hv_nmos" if kind == "nmos" else "sg13_hv_pmos"
             attrs = (f"name={name}\nl={par['l']}\nw={par['w']}\nng={par.get('ng', 1)}\n"
@@ -58,6 +60,9 @@ class Sch:
         elif kind == "cap":
             attrs = (f"name={name}\nmodel=cap_cmim\nw={par['w']}\nl={par['l']}\n"
                      f"m={par.get('m', 1)}\nspiceprefix=X\n")
+        elif kind == "res":
+            attrs = (f"name={name}\nw={par['w']}\nl={par['l']}\nmodel=rhigh\nbody=VSS\nspiceprefix=X\n"
+                     f"b=0\nm=1\n")
         else:
             attrs = f"name={name}\nmodel=isolbox\nl={par['l']}\nw={par['w']}\nspiceprefix=X\n"
         self.lines.append(f"C {{{SYM[kind]}}} {x} {y} 0 0 {{{attrs}}}")

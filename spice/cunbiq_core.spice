@@ -14,7 +14,7 @@ xhp    AVDD VSS INP OUTP VCM VRX VRY1 VRY2 CK33 PRSTQ PRSTQB IB1 IB2 IB3 P1DP cu
 xhn    AVDD VSS INN OUTN VCM VRX VRY1 VRY2 CK33 PRSTQ PRSTQB IB4 IB5 IB6 P1DN cunbiq_half
 xds    AVDD DVDD VSS P1DP CKOUT dshift
 * plate references of both halves (VCM - s, VCM + s, VCM + 2s), s being ugb_buf's level shift
-xvref  AVDD VSS VCM IB7 PRSTQ PRSTQB VRX VRY1 VRY2 vref
+xvref  AVDD VSS VCM IB7 OUTP OUTN PRSTQ PRSTQB VRX VRY1 VRY2 vref
 * half N's P1D drives only a load like dshift's input, so both halves' clocks match
 xdmy   P1DN VSS cparasitic c=10f
 * VCM decoupling: 24 units (6 pF) against the 100 ohm source, since the switched caps draw about

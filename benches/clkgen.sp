@@ -80,6 +80,8 @@ let m_cm = -1
 meas tran m_cm trig v(ckout) val=$&vhd fall=1 td=105n targ v(p2) val=$&vh rise=1 td=105n
 let m_cd = -1
 meas tran m_cd trig v(p1d) val=$&vh fall=1 td=105n targ v(ckout) val=$&vhd fall=1 td=105n
+let m_cl = -1
+meas tran m_cl trig v(ckout) val=$&vhd fall=1 td=105n targ v(p1a) val=$&vh fall=1 td=105n
 * complements against their phases (signed: complement edge minus phase edge)
 let m_s1f = -99
 meas tran m_s1f trig v(p1) val=$&vh fall=1 td=105n targ v(p1b) val=$&vh rise=1 td=105n
@@ -190,6 +192,14 @@ if m_cd > 0
   echo "ckout_delay_ns = $&ckout_delay_ns"
 else
   echo "ERROR: ckout delay measure failed"
+  let fail = 1
+end
+* The ADC must take OUT before P1A opens the X-side switches, whose charge moves OUT at once.
+if m_cl > 0
+  let ckout_lead_ns = m_cl*1e9
+  echo "ckout_lead_ns = $&ckout_lead_ns"
+else
+  echo "ERROR: ckout lead measure failed (or CKOUT falls after P1A)"
   let fail = 1
 end
 * a signed result is accepted only if it left both the sentinel and zero (a void run reads 0)

@@ -172,11 +172,11 @@ def reference(params, vin, t_p1_ns, preset=2):
                           p["cp_ce1"] + p["cp_ce2"] + p["cp_cd"], p["a2"], p["k3_2"], p["vos2"], y, p["tau2_ns"])
             if n < preset:
                 x1 = x2 = 0.0
+            ys.append(buffer(x2, p["a2"], p["k3_2"], p["vos2"]))
             x1, x2 = p["hold1"] * x1, p["hold2"] * x2
             v1, y = buffer(x1, p["a1"], p["k3_1"], p["vos1"]), buffer(x2, p["a2"], p["k3_2"], p["vos2"])
             vh = buffer(p["hold_th"] * sign * u / 2, p["a_th"], p["k3_th"], p["vos_th"])
             s_vh, s_v1, s_y = vh, v1, y
-            ys.append(y)
         halves.append(np.array(ys))
     return halves[0] - halves[1]
 

@@ -1,9 +1,9 @@
 // cunbiq_model: real-number model of the whole filter around its clock and mode logic (clkctl).
 // Once per transfer phase p1 (CKS low) each half balances the charge at X1 and X2 with the
 // buffers' gains, offsets and cubic terms and the strays at X and at the switched plates, and lets
-// the loop settle over p1 as exp(-t/tau). As p1 ends the switches' charge steps X1, X2 and the
-// held Vh, the track-and-hold holds VIN, the capacitors sample in p2, and CKOUT falls once OUT has
-// taken its new value.
+// the loop settle over p1 as exp(-t/tau). CKOUT falls with OUT at that settled value, just before
+// the X-side switches open; their charge then steps X1, X2 and the held Vh, the track-and-hold
+// holds VIN, and the capacitors sample in p2.
 `timescale 1ns / 1ps
 
 module cunbiq_model (
@@ -123,6 +123,7 @@ module cunbiq_model (
   // state of each half (0: P, 1: N), from VCM
   real x1 [2], x2 [2];      // X1, X2 as held in p2
   real v1 [2], y [2];       // int_a's and int_b's buffer outputs
+  real y_adc [2];           // OUT as the ADC takes it, at the end of p1
   real vh [2];              // Vh held in p2
   real s_vh [2], s_v1 [2], s_y [2];    // as the capacitors sampled them in p2
   real vin [2];
@@ -135,6 +136,7 @@ module cunbiq_model (
       x1[h] = 0.0;  x2[h] = 0.0;
       v1[h] = buffer(0.0, a1, k3_1, vos1);
       y[h] = buffer(0.0, a2, k3_2, vos2);
+      y_adc[h] = y[h];
       vh[h] = buffer(0.0, a_th, k3_th, vos_th);
       s_vh[h] = vh[h];  s_v1[h] = v1[h];  s_y[h] = y[h];
     end
@@ -188,6 +190,9 @@ module cunbiq_model (
         x2[h] = 0.0;
       end
 
+      // the ADC's sample: CKOUT falls ahead of P1A
+      y_adc[h] = buffer(x2[h], a2, k3_2, vos2);
+
       // The X-side switches open: their channel charge steps X1 and X2 in proportion to the
       // signal, and the hold switch does the same to the track-and-hold's capacitor.
       x1[h] = hold1 * x1[h];
@@ -202,8 +207,8 @@ module cunbiq_model (
       s_y[h] = y[h];
     end
 
-    VOUTP = vcm + y[0];
-    VOUTN = vcm + y[1];
+    VOUTP = vcm + y_adc[0];
+    VOUTN = vcm + y_adc[1];
     CKOUT <= 1'b0;
   end
 

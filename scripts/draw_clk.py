@@ -192,8 +192,10 @@ def dshift(s):
 
 
 # ------------------------------------------------------------------ ncgen
-# P1D taps: node -> polarity against p1 (+1: two inverters to P1D, -1: one)
-TAPS = {"e1": 1, "i11": -1, "l1": 1, "i21": -1, "l21": 1, "r1": -1, "P1": 1}
+# P1D taps: node -> polarity against p1 (+1: two inverters to P1D, -1: one), and the node of
+# phase 2 that carries the matching dummy load
+TAPS = {"ckd": -1, "e1": 1, "i11": -1, "l1": 1, "i21": -1, "l21": 1, "r1": -1, "P1": 1}
+DUMMIES = {"ckd": "ckb"}
 
 
 def ncgen(s):
@@ -212,10 +214,10 @@ def ncgen(s):
               "a = e AND l",
               "(falls with e, two stages early; rises with l2), each driven by INV+driver (true) and TG+driver "
               "(complement, aligned).",
-              "CK low (reset) gives p1 high. P1D, the copy of p1 for dshift (CKOUT), is tapped at %s, the latest "
-              "node: dshift's critical devices have AVDD gate drive," % tap,
-              "so CKOUT falls after P1 and P1A, 0.27-0.33 ns before P2 rises at tt and at the DR-8 crossings "
-              "(>= 0.2 ns needed). A dummy on phase 2 keeps both phases' loads equal.",
+              "CK low (reset) gives p1 high. P1D, the copy of p1 for dshift (CKOUT), is tapped at %s, two "
+              "stages ahead of P1A," % tap,
+              "so CKOUT falls 0.28-0.39 ns before P1A at the four corners: the ADC takes OUT while int_b's loop "
+              "is still closed, before the X-side switches open. A dummy on phase 2 keeps both phases' loads equal.",
               "Each output drives about five transmission-gate gates (hv W=20u)."])
     V, G = "VDD", "VSS"
     chain = ["CK"] + ["sk%d" % k for k in range(1, s["skew_stages"] + 1)]
@@ -247,9 +249,9 @@ def ncgen(s):
                   "driver of %s: about 5 TG gates (0.25 pF) in about 0.2 ns" % out_t)
             c.inv("DB%s%s" % (tag, ph), "t%s%s" % (tag.lower(), ph), out_c, s["drn"], s["drp"], V, G,
                   "driver of %s: about 5 TG gates (0.25 pF) in about 0.2 ns" % out_c)
-    dummy = tap.replace("1", "2")
-    why_tap = ("P1D tapped at %s: CKOUT falls as late as it can while still >= 0.2 ns before P2 rises "
-               "(DR-8 crossings)" % tap)
+    dummy = DUMMIES.get(tap, tap.replace("1", "2"))
+    why_tap = ("P1D tapped at %s: CKOUT must fall before P1A, since OUT leaves its settled p1 value "
+               "as soon as the X-side switches open" % tap)
     if TAPS[tap] > 0:
         c.inv("Q1", tap, "q1", s["qn"], s["qp"], V, G, "P1D pre-driver: fan-out about 4 into Q2; " + why_tap)
         c.inv("QX", dummy, "qx", s["qn"], s["qp"], V, G,

@@ -495,14 +495,14 @@ def bias(name="bias", P=BIAS):
 
 
 # ---- Replica reference: the plate references of both halves from scaled copies of ugb_buf.
-# Three follower pairs at 1/10 of ugb_buf's widths and currents (so at its current densities) share
+# Three follower pairs at 1/20 of ugb_buf's widths and currents (so at its current densities) share
 # one copy of its bias section, fed from the bias block's IB7, which follows SPD as the buffers'
 # references do. A1 (in at VCM) gives VRY1 = VCM + s, A2 (in at VRY1) gives VRY2 = VCM + 2s, and
 # A3, whose output an OTA holds at VT, gives VRX = VT - s at its input. VT starts at VCM and a slow
 # trim loop moves it until OUT's common mode sits at VCM.
-REPLICA = dict(scale=10, k1=1, k3=0.5, kfp=0.5, wfp=20, kfn=0.25, wfn=10, ota_w=20, ota_l=2,
-               ota_pw=5, ota_pl=2, kt=2, comp=8, wx=40, lx=0.5, kx=4, decap=4,
-               sense_ohm=1e6, ktt=0.8, trim_cap=20, zero_ohm=15e3)
+REPLICA = dict(scale=20, k1=1, k3=0.5, kfp=0.5, wfp=20, kfn=0.25, wfn=10, ota_w=20, ota_l=2,
+               ota_pw=5, ota_pl=2, kt=1, comp=8, wx=20, lx=0.5, kx=2, decap=4,
+               sense_ohm=1e6, ktt=0.8, trim_cap=28)
 
 
 def vref(name="vref", P=A, R=REPLICA):
@@ -582,17 +582,19 @@ def vref(name="vref", P=A, R=REPLICA):
         ("nmos", "MONL", dict(D="dl", G="dl", S="VSS", B="VSS"), mos(1, pw, pl, 5), "mirror load diode"),
         ("nmos", "MONR", dict(D="OA", G="dl", S="VSS", B="VSS"), mos(1, pw, pl, 5), "mirror load: OA"),
         ("cap", "CC", dict(c0="OA", c1="VSS"), {"w": "12.9u", "l": "12.9u", "m": R["comp"]},
-         f"{0.25 * R['comp']:g} pF: OA is the dominant pole, about 20 MHz of loop bandwidth against "
-         "VRX's 40 MHz with the plates on it"),
+         f"{0.25 * R['comp']:g} pF: OA is the dominant pole, about 8 MHz of loop bandwidth against "
+         "VRX's 20 MHz with the plates on it"),
         ("pmos", "MPX", dict(D="VSS", G="OA", S="VRX", B="VRX"), mos(1, R["wx"], R["lx"], 5),
-         "PMOS follower onto VRX, n-well = source: VRX about 1 kohm against the plates' 7 kohm"),
+         "PMOS follower onto VRX, n-well = source: VRX about 2 kohm against the plates' 7 kohm"),
         ("pmos", "MPXS", dict(D="VRX", G="VGP", S="VDD", B="VDD"), mos(R["kx"], wp, lp, fp),
          f"its source, {R['kx']:g} x IB"),
     ]
 
     # common-mode trim: OUT's common mode, sensed through two 1 Mohm resistors, against VCM moves
-    # A3's target VT, about 2 MHz of loop bandwidth at full bias against the filter's own delay of
-    # about 50 ns (0.5 MHz and 200 ns at quarter bias), so the trim has settled 20 periods after reset. The switches' charge and the buffers' shift in the clocked filter
+    # A3's target VT, about 1.5 MHz of loop bandwidth at full bias against the filter's own delay of
+    # about 50 ns (0.4 MHz and 200 ns at quarter bias), so the trim has settled 20 periods after reset.
+    # A zero (15 kohm in series with CT) made the start worse: the OTA's full current through it
+    # stepped VT by 120 mV at release. The switches' charge and the buffers' shift in the clocked filter
     # leave OUT 4 to 113 mV below VCM with VT at VCM (the replicas see the shift only as it is at
     # DC), so the trim takes that out. VT starts at VCM.
     rl = R["sense_ohm"] * 0.46e-6 / 1360 * 1e6
@@ -605,12 +607,9 @@ def vref(name="vref", P=A, R=REPLICA):
         ("pmos", "MTR", dict(D="VT", G="CMS", S="tt", B="VDD"), mos(1, 10, 2, 5), "trim pair: OUT low lifts VT"),
         ("nmos", "MTNL", dict(D="tl", G="tl", S="VSS", B="VSS"), mos(1, 2, 4, 5), "mirror load diode"),
         ("nmos", "MTNR", dict(D="VT", G="tl", S="VSS", B="VSS"), mos(1, 2, 4, 5), "mirror load: VT"),
-        ("res", "RZ", dict(P="VT", M="vz"), {"w": "0.5u", "l": um(R["zero_ohm"] * 0.46e-6 / 1360 * 1e6)},
-         f"{R['zero_ohm'] / 1e3:g} kohm in series with CT: a zero near 2 MHz for phase margin (without it "
-         "the trim rang to +39 mV at sf_hot_3v0)"),
-        ("cap", "CT", dict(c0="vz", c1="VSS"), {"w": "12.9u", "l": "12.9u", "m": R["trim_cap"]},
-         f"{0.25 * R['trim_cap']:g} pF: the trim's integrator, about 60 uS over it; it slews 1.6 V/us, "
-         "so 100 mV of trim takes 60 ns"),
+        ("cap", "CT", dict(c0="VT", c1="VSS"), {"w": "12.9u", "l": "12.9u", "m": R["trim_cap"]},
+         f"{0.25 * R['trim_cap']:g} pF: the trim's integrator, about 60 uS over it; it slews 1.1 V/us, "
+         "so 100 mV of trim takes 90 ns"),
         ("nmos", "MNRT", dict(D="VT", G="PRST", S="VCM", B="VSS"), {"w": "2u", "l": "0.45u", "ng": 1}, "VT to VCM in reset"),
         ("pmos", "MPRT", dict(D="VT", G="PRSTB", S="VCM", B="VDD"), {"w": "2u", "l": "0.45u", "ng": 1}, "its PMOS"),
     ]

@@ -42,8 +42,9 @@ UNITS = dict(ca=2.505, cb=2.526, cc=1.341, cd=2.854, ce1=4.375, ce2=5.620, ci1=3
 # `refit` with the gains and strays that
 # scripts/refit.py fitted to the whole filter's impulse response at tt, 50 MS/s, with int_a
 # extracted, the switches sized for 3.0 V and the buffers' own cascode bias (largest residual 1.1e-4
-# of the peak), keeping Ci1, Ce1/Ci1 and Ci2 + Cc. Design note 34 gives the runs.
-DRAWN = dict(ca=2.239, cb=2.228, cc=1.276, cd=2.577, ce1=4.375, ce2=4.919, ci1=3.667, ci2=4.707, ch=4.0)
+# of the peak), keeping Ci1, Ce1/Ci1 and Ci2 + Cc, after CKOUT moved ahead of P1A (the ADC takes
+# OUT at its settled p1 value). Design notes 34 and 42 give the runs.
+DRAWN = dict(ca=2.506, cb=2.208, cc=1.439, cd=2.911, ce1=4.375, ce2=4.881, ci1=3.667, ci2=4.544, ch=4.0)
 
 
 def refit(a_th=1.0, a1=1.0, a2=1.0, stray1=0.0, stray2=0.0, plate=None, start=NOMINAL):

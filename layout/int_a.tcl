@@ -11,8 +11,8 @@
 set here [file dirname [file normalize [info script]]]
 
 # fractional units, as in the schematic (Ca trimmed for the gain, Ci1 less X1's extracted strays)
-set ca_fraction_l 3.04
-set cb_fraction_l 2.91
+set ca_fraction_l 6.50
+set cb_fraction_l 2.64
 set ci1_fraction_l 8.61
 source [file join $here ugb_buf.tcl]
 source [file join $here int_a_caps.tcl]

@@ -1,8 +1,8 @@
 # int_a capacitor array (Ca, Cb, Ci1) in unit cap_cmim with a dummy ring
 
 # Fractional unit lengths in um, kept if the caller has set them
-if {![info exists ::ca_fraction_l]} {set ::ca_fraction_l 3.04}
-if {![info exists ::cb_fraction_l]} {set ::cb_fraction_l 2.91}
+if {![info exists ::ca_fraction_l]} {set ::ca_fraction_l 6.50}
+if {![info exists ::cb_fraction_l]} {set ::cb_fraction_l 2.64}
 if {![info exists ::ci1_fraction_l]} {set ::ci1_fraction_l 8.61}
 
 namespace eval int_a_caps {

@@ -73,12 +73,12 @@ N 120 -450 120 -470 {}
 N 0 -550 0 -650 {}
 N 0 -450 0 -400 {}
 
-T {Ca = 2.239 Cu (refit of every
+T {Ca = 2.506 Cu (refit of every
 coefficient to the whole filter with
 int_a extracted): its top plate takes
 Vh in p2 and meets X1 in p1 (+Ca.Vh)} -370 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CA model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CAf model=cap_cmim w=12.9e-6 l=3.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 -300 0 0 {name=CAf model=cap_cmim w=12.9e-6 l=6.50e-6 m=1 spiceprefix=X}
 N 0 -400 0 -330 {}
 N 0 -400 280 -400 {}
 N 280 -400 280 -330 {}
@@ -175,11 +175,11 @@ N 1920 -450 1920 -470 {}
 N 1800 -550 1800 -650 {}
 N 1800 -450 1800 -400 {}
 
-T {Cb = 2.228 Cu (refit): its bottom plate
+T {Cb = 2.208 Cu (refit): its bottom plate
 takes OUT in p2, its top plate
 meets X1 in p1 (-Cb.OUT)} 1430 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=CB model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CBf model=cap_cmim w=12.9e-6 l=2.91e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CBf model=cap_cmim w=12.9e-6 l=2.64e-6 m=1 spiceprefix=X}
 N 1800 -400 1800 -330 {}
 N 1800 -400 2080 -400 {}
 N 2080 -400 2080 -330 {}

@@ -175,11 +175,11 @@ N 1920 -450 1920 -470 {}
 N 1800 -550 1800 -650 {}
 N 1800 -450 1800 -400 {}
 
-T {Cd = 2.577 Cu (refit): its top
+T {Cd = 2.911 Cu (refit): its top
 plate takes Vh in p2 and meets X2
 in p1 (+Cd.Vh, a plain sample)} 1430 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=CD model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CDf model=cap_cmim w=12.9e-6 l=7.42e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CDf model=cap_cmim w=12.9e-6 l=11.74e-6 m=1 spiceprefix=X}
 N 1800 -400 1800 -330 {}
 N 1800 -400 2080 -400 {}
 N 2080 -400 2080 -330 {}
@@ -252,14 +252,14 @@ N 3720 -450 3720 -470 {}
 N 3600 -550 3600 -650 {}
 N 3600 -450 3600 -400 {}
 
-T {Ce2 = 4.919 Cu (refit): its bottom
+T {Ce2 = 4.881 Cu (refit): its bottom
 plate stays on OUT, its top plate is at
 VCM in p2 and meets X2 in p1
 (-Ce2.OUT, the damping); less than
 before because the X-side switches'
 channel charge left on X2 damps too} 3230 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 -300 0 0 {name=CE2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3880 -300 0 0 {name=CE2f model=cap_cmim w=12.9e-6 l=11.85e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3880 -300 0 0 {name=CE2f model=cap_cmim w=12.9e-6 l=11.36e-6 m=1 spiceprefix=X}
 N 3600 -400 3600 -330 {}
 N 3600 -400 3880 -400 {}
 N 3880 -400 3880 -330 {}
@@ -291,12 +291,12 @@ N 4300 -400 4300 -450 {}
 N 4300 -550 4300 -580 {}
 C {lab_pin.sym} 4300 -580 0 1 {name=l43 lab=VRX}
 
-T {Cc = 1.276 Cu (refit),
+T {Cc = 1.439 Cu (refit),
 unswitched, Vh to X2
 (the z^2 term of the
 numerator)} 4600 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4800 -500 0 0 {name=CC model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5080 -500 0 0 {name=CCf model=cap_cmim w=12.9e-6 l=3.52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5080 -500 0 0 {name=CCf model=cap_cmim w=12.9e-6 l=5.64e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5080 -420 0 1 {name=l44 lab=VH}
 N 4800 -650 4800 -530 {}
 N 5080 -650 5080 -530 {}
@@ -304,10 +304,10 @@ N 4800 -470 4800 -420 {}
 N 4800 -420 5080 -420 {}
 N 5080 -470 5080 -420 {}
 
-T {Ci2 = 4.707 Cu, top plate on X2:
+T {Ci2 = 4.544 Cu, top plate on X2:
 Ci2 + Cc kept at 5.983 by the refit} 5300 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5500 -500 0 0 {name=CI2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5780 -500 0 0 {name=CI2f model=cap_cmim w=12.9e-6 l=9.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5780 -500 0 0 {name=CI2f model=cap_cmim w=12.9e-6 l=6.99e-6 m=1 spiceprefix=X}
 N 5500 -650 5500 -530 {}
 N 5780 -650 5780 -530 {}
 N 5500 -470 5500 -400 {}

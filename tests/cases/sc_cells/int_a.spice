@@ -25,9 +25,9 @@ xbuf VDD VSS X1 V1 IB ugb_buf
 XCI1 X1 VCM cap_cmim w=12.9e-6 l=12.9e-6 m=3
 XCI1f X1 VCM cap_cmim w=12.9e-6 l=8.61e-6 m=1
 XCA CA_T CA_B cap_cmim w=12.9e-6 l=12.9e-6 m=2
-XCAf CA_T CA_B cap_cmim w=12.9e-6 l=3.04e-6 m=1
+XCAf CA_T CA_B cap_cmim w=12.9e-6 l=6.50e-6 m=1
 XCB CB_T CB_B cap_cmim w=12.9e-6 l=12.9e-6 m=2
-XCBf CB_T CB_B cap_cmim w=12.9e-6 l=2.91e-6 m=1
+XCBf CB_T CB_B cap_cmim w=12.9e-6 l=2.64e-6 m=1
 XMN_ca_vh VH P2 CA_T VSS sg13_hv_nmos w=12u l=0.45u ng=2 m=1
 XMP_ca_vh VH P2B CA_T VDD sg13_hv_pmos w=16u l=0.45u ng=2 m=1
 XMN_ca_vcm CA_B P2A VRY2 VSS sg13_hv_nmos w=12u l=0.45u ng=2 m=1

@@ -24,15 +24,15 @@
 *.ipin PRSTB
 xbuf VDD VSS X2 OUT IB ugb_bufb
 XCI2 X2 VCM cap_cmim w=12.9e-6 l=12.9e-6 m=4
-XCI2f X2 VCM cap_cmim w=12.9e-6 l=9.11e-6 m=1
+XCI2f X2 VCM cap_cmim w=12.9e-6 l=6.99e-6 m=1
 XCC X2 VH cap_cmim w=12.9e-6 l=12.9e-6 m=1
-XCCf X2 VH cap_cmim w=12.9e-6 l=3.52e-6 m=1
+XCCf X2 VH cap_cmim w=12.9e-6 l=5.64e-6 m=1
 XCE1 CE1_T CE1_B cap_cmim w=12.9e-6 l=12.9e-6 m=4
 XCE1f CE1_T CE1_B cap_cmim w=12.9e-6 l=4.8e-6 m=1
 XCE2 CE2_T OUT cap_cmim w=12.9e-6 l=12.9e-6 m=4
-XCE2f CE2_T OUT cap_cmim w=12.9e-6 l=11.85e-6 m=1
+XCE2f CE2_T OUT cap_cmim w=12.9e-6 l=11.36e-6 m=1
 XCD CD_T CD_B cap_cmim w=12.9e-6 l=12.9e-6 m=2
-XCDf CD_T CD_B cap_cmim w=12.9e-6 l=7.42e-6 m=1
+XCDf CD_T CD_B cap_cmim w=12.9e-6 l=11.74e-6 m=1
 XMN_e1_v1 V1 P2 CE1_T VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1
 XMP_e1_v1 V1 P2B CE1_T VDD sg13_hv_pmos w=40u l=0.45u ng=1 m=1
 XMN_e1_vcm CE1_B P2A VRY1 VSS sg13_hv_nmos w=30u l=0.45u ng=1 m=1

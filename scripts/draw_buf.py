@@ -501,8 +501,8 @@ def bias(name="bias", P=BIAS):
 # A3, whose output an OTA holds at VT, gives VRX = VT - s at its input. VT starts at VCM and a slow
 # trim loop moves it until OUT's common mode sits at VCM.
 REPLICA = dict(scale=20, k1=1, k3=0.5, kfp=0.5, wfp=20, kfn=0.25, wfn=10, ota_w=20, ota_l=2,
-               ota_pw=5, ota_pl=2, kt=1, comp=8, wx=20, lx=0.5, kx=2, decap=4,
-               sense_ohm=1e6, ktt=0.8, trim_cap=28)
+               ota_pw=5, ota_pl=2, kt=2, comp=4, wx=40, lx=0.5, kx=4, decap=4,
+               sense_ohm=1e6, ktt=1.6, trim_cap=28)
 
 
 def vref(name="vref", P=A, R=REPLICA):
@@ -574,7 +574,9 @@ def vref(name="vref", P=A, R=REPLICA):
     # low impedance of its own: on the OTA's output alone the loop's gain fell to about 0.5.
     ow, ol, pw, pl, kt = R["ota_w"], R["ota_l"], R["ota_pw"], R["ota_pl"], R["kt"]
     d += [
-        ("pmos", "MOT", dict(D="tail", G="VGP", S="VDD", B="VDD"), mos(kt, wp, lp, fp), f"tail, {kt:g} x IB"),
+        ("pmos", "MOT", dict(D="tail", G="VGP", S="VDD", B="VDD"), mos(kt, wp, lp, fp),
+         f"tail, {kt:g} x IB: OA slews 20 V/us, so VRX is near its level at reset release; at half this "
+         "the trim integrated the start's error and VRX overshot by 0.4 V"),
         ("pmos", "MOL", dict(D="dl", G="VT", S="tail", B="VDD"), mos(1, ow, ol, 5),
          f"input pair, {ow * ol:g} um2 a side: its offset reaches OUT's common mode one to one"),
         ("pmos", "MOR", dict(D="OA", G="VXS", S="tail", B="VDD"), mos(1, ow, ol, 5),
@@ -582,17 +584,18 @@ def vref(name="vref", P=A, R=REPLICA):
         ("nmos", "MONL", dict(D="dl", G="dl", S="VSS", B="VSS"), mos(1, pw, pl, 5), "mirror load diode"),
         ("nmos", "MONR", dict(D="OA", G="dl", S="VSS", B="VSS"), mos(1, pw, pl, 5), "mirror load: OA"),
         ("cap", "CC", dict(c0="OA", c1="VSS"), {"w": "12.9u", "l": "12.9u", "m": R["comp"]},
-         f"{0.25 * R['comp']:g} pF: OA is the dominant pole, about 8 MHz of loop bandwidth against "
-         "VRX's 20 MHz with the plates on it"),
+         f"{0.25 * R['comp']:g} pF: OA is the dominant pole, about 15 MHz of loop bandwidth against "
+         "VRX's 40 MHz with the plates on it"),
         ("pmos", "MPX", dict(D="VSS", G="OA", S="VRX", B="VRX"), mos(1, R["wx"], R["lx"], 5),
-         "PMOS follower onto VRX, n-well = source: VRX about 2 kohm against the plates' 7 kohm"),
+         "PMOS follower onto VRX, n-well = source: VRX about 1 kohm against the plates' 7 kohm"),
         ("pmos", "MPXS", dict(D="VRX", G="VGP", S="VDD", B="VDD"), mos(R["kx"], wp, lp, fp),
          f"its source, {R['kx']:g} x IB"),
     ]
 
     # common-mode trim: OUT's common mode, sensed through two 1 Mohm resistors, against VCM moves
-    # A3's target VT, about 1.5 MHz of loop bandwidth at full bias against the filter's own delay of
-    # about 50 ns (0.4 MHz and 200 ns at quarter bias), so the trim has settled 20 periods after reset.
+    # A3's target VT, about 2 MHz of loop bandwidth at full bias against the filter's own delay of
+    # about 50 ns (0.5 MHz and 200 ns at quarter bias), so the trim has mostly settled 20 periods
+    # after reset.
     # A zero (15 kohm in series with CT) made the start worse: the OTA's full current through it
     # stepped VT by 120 mV at release. The switches' charge and the buffers' shift in the clocked filter
     # leave OUT 4 to 113 mV below VCM with VT at VCM (the replicas see the shift only as it is at
@@ -608,8 +611,8 @@ def vref(name="vref", P=A, R=REPLICA):
         ("nmos", "MTNL", dict(D="tl", G="tl", S="VSS", B="VSS"), mos(1, 2, 4, 5), "mirror load diode"),
         ("nmos", "MTNR", dict(D="VT", G="tl", S="VSS", B="VSS"), mos(1, 2, 4, 5), "mirror load: VT"),
         ("cap", "CT", dict(c0="VT", c1="VSS"), {"w": "12.9u", "l": "12.9u", "m": R["trim_cap"]},
-         f"{0.25 * R['trim_cap']:g} pF: the trim's integrator, about 60 uS over it; it slews 1.1 V/us, "
-         "so 100 mV of trim takes 90 ns"),
+         f"{0.25 * R['trim_cap']:g} pF: the trim's integrator, about 0.1 mS over it; it slews 2.3 V/us, "
+         "so 100 mV of trim takes 45 ns"),
         ("nmos", "MNRT", dict(D="VT", G="PRST", S="VCM", B="VSS"), {"w": "2u", "l": "0.45u", "ng": 1}, "VT to VCM in reset"),
         ("pmos", "MPRT", dict(D="VT", G="PRSTB", S="VCM", B="VDD"), {"w": "2u", "l": "0.45u", "ng": 1}, "its PMOS"),
     ]

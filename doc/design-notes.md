@@ -580,3 +580,49 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   own p1 ends later there than tt's, so the bench's window is shorter).
 - Result (int_a_settle in L2 against settle_int1 in R7, %): 0.0055 / 0.0055 at tt, 0.0376 / 0.0330 at
   ss_hot, 0.0098 / 0.0095 at ss_cold, 0.0039 / 0.0048 at ff_cold.
+
+## 40. The DC gain stepped by 3.7 % when SPD changed
+- Seen: resp at tt gave a DC gain of 0.9405 at 50 MS/s and 0.9749 at 12.5 MS/s (0.9327 and 0.9719
+  at ss_hot), although the buffers' own gains move by only 0.1 % with their bias (bench buf:
+  ugb_bufb 0.98325 at full bias, 0.98421 at a quarter).
+- Split on copies of the resp run folders: 12.5 MS/s timing with full bias read 0.93935, so the
+  time per phase carried -0.12 % and the quarter bias +3.78 %; a quarter bias in ugb_bufb alone
+  carried 3.67 % of it.
+- Cause: CKOUT fell 0.5 to 1.0 ns after P1A. When P1A opens int_b's X-side switches, their channel
+  charge steps X2 by about 10 % of the signal within 0.3 ns, and OUT follows X2 through ugb_bufb.
+  The ADC took OUT on that edge, where its value depends on how fast ugb_bufb follows, so on its
+  bias. The capacitor refit had absorbed the value seen at full bias only. Taken at the settled
+  end of p1, OUT's DC gain differed by 0.2 % between the modes.
+- Fix: ncgen taps P1D at ckd, two stages ahead of P1A (with a matching dummy load on ckb), so
+  CKOUT falls 0.28 to 0.39 ns before P1A at every corner and crossing (clkgen prints it as
+  ckout_lead_ns) and 1.05 to 1.82 ns before P2 rises. The model takes its ADC sample before the
+  hold steps. The capacitors were then refitted (note 42).
+- Result: see note 42 and the README. At ss_hot part of the step remains: with 12.5 MS/s timing at
+  full bias the step is 0.99 %, so it comes with the time per phase, and doubling th's bias moved
+  ss_hot's gain at 50 MS/s by 0.6 %, so th's drive of Ca, Cc and Cd in p2 is a part of it.
+
+## 41. Gates beyond the rails at AVDD 3.3 V
+- Seen: vmax at tt found 3.76 V gate to source or drain in the clock path: lshift's latch node A
+  fell to -0.45 V, ncgen's sk4 rose to 3.85 V and l1, l2 to 3.69 V.
+- Cause: lshift's A is not driven between IN falling and B falling, so MN1's gate charge pushed it
+  below VSS. In ncgen's NANDs the late input's device sat next to the output, so its channel rose
+  with the output and kicked its gate. The long-channel delay inverters pushed each output past
+  the rail through their own large gate-drain charge.
+- Fix: in lshift, half-width charge-cancelling devices MNC1 and MNC2 on A and B, gated by the
+  opposite input (5 um cancelled more but took lshift's duty error to 0.097 ns at fs_hot_3v0). In
+  ncgen the late NAND input sits at the VSS side, and the delay stages are small short-channel
+  inverters loaded by gate capacitance to both rails, sized for the same timing at tt (phase edges
+  within 0.04 ns at tt; p2 0.31 ns shorter at ss_cold_3v0).
+- Result: 3.42 to 3.45 V at the 3.3 V cases (tt, ff_pwcs, ss_pbcs, ff_cold_3v3, ss_hot_3v3), from
+  3.76 to 3.80 V. What remains is PRSTQ and PRSTQB kicked by 0.13 V through about 5.7 fF a half of
+  wiring from P2 and P2B in int_a's drawing, and 0.06 to 0.09 V edge kicks in ordinary gates, which
+  any finite edge leaves. The clock path draws 1.587 mW (from 1.540) at tt.
+
+## 42. The capacitors refitted with CKOUT ahead of P1A
+- Seen: with CKOUT ahead of P1A (note 40) the ADC takes OUT before the X-side switches' step, and
+  the DC gain fell from 0.94 to 0.848 at tt (gain at 1 MHz 0.854, below the row).
+- Fix: scripts/refit.py on the resp run at tt, 50 MS/s, of this design (vref in place): Ca 2.239 to
+  2.506, Cb 2.228 to 2.208, Cc 1.276 to 1.439, Cd 2.577 to 2.911, Ce2 4.919 to 4.881 and Ci2 4.707
+  to 4.544 units (Ci1, Ce1 kept). The fitted gains were 0.937 (th), 0.949 (int_a) and 1.013
+  (int_b), largest residual 1e-4 of the peak. int_a's drawing takes the new Ca and Cb fractions
+  (6.50 and 2.64 um) and the Cd fault its new fraction.

@@ -37,8 +37,13 @@ def main():
         print(f"resp: {why}; the filter has no frequency response, so its figures are nan")
         fig = dict.fromkeys(measure.RESPONSE_FIGURES, float("nan"))
     fig["offset_mv"] = base * 1e3
-    # OUT's common mode at the three samples before the impulse, against VCM at the pin's far side
-    fig["out_cm_mv"] = measure.common_mode_mv(s["outp"][k - 3:k], s["outn"][k - 3:k], s["vcm"][k - 3:k])
+    # OUT's common mode against VCM at the pin's far side: in steady operation at the record's last
+    # three samples (about 48 periods after reset; the differential impulse leaves it alone), and at
+    # the three before the impulse (20 periods after reset), while vref's trim may still be moving
+    last = slice(k + n - 3, k + n)
+    fig["out_cm_mv"] = measure.common_mode_mv(s["outp"][last], s["outn"][last], s["vcm"][last])
+    fig["out_cm_start_mv"] = measure.common_mode_mv(s["outp"][k - 3:k], s["outn"][k - 3:k],
+                                                    s["vcm"][k - 3:k])
     # power over the whole periods from the second sample after the impulse to the last
     t0, t1 = edges[k + 2], edges[min(k + n, len(edges) - 1)]
     if t1 - t0 < 10 / fs:

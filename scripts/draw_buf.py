@@ -502,13 +502,13 @@ def bias(name="bias", P=BIAS):
 # trim loop moves it until OUT's common mode sits at VCM.
 REPLICA = dict(scale=20, k1=1, k3=0.5, kfp=0.5, wfp=20, kfn=0.25, wfn=10, ota_w=20, ota_l=2,
                ota_pw=5, ota_pl=2, kt=2, comp=4, wx=40, lx=0.5, kx=4, decap=4,
-               sense_ohm=1e6, ktt=1.6, trim_cap=28)
+               sense_ohm=1e6, ktt=1.6, trim_cap=14)
 
 
 def vref(name="vref", P=A, R=REPLICA):
     s = Sch(BANNER,
             "vref: the plate references VRY1 = VCM + s, VRY2 = VCM + 2s and VRX = VCM - s, s being ugb_buf's "
-            "level shift, from three 1/10 copies of its follower pairs on one copy of its bias section")
+            "level shift, from three 1/20 copies of its follower pairs on one copy of its bias section")
     ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VCM"), ("ipin", "IB"), ("ipin", "OUTP"),
              ("ipin", "OUTN"), ("ipin", "PRST"), ("ipin", "PRSTB"), ("opin", "VRX"), ("opin", "VRY1"),
              ("opin", "VRY2")]
@@ -611,8 +611,8 @@ def vref(name="vref", P=A, R=REPLICA):
         ("nmos", "MTNL", dict(D="tl", G="tl", S="VSS", B="VSS"), mos(1, 2, 4, 5), "mirror load diode"),
         ("nmos", "MTNR", dict(D="VT", G="tl", S="VSS", B="VSS"), mos(1, 2, 4, 5), "mirror load: VT"),
         ("cap", "CT", dict(c0="VT", c1="VSS"), {"w": "12.9u", "l": "12.9u", "m": R["trim_cap"]},
-         f"{0.25 * R['trim_cap']:g} pF: the trim's integrator, about 0.1 mS over it; it slews 2.3 V/us, "
-         "so 100 mV of trim takes 45 ns"),
+         f"{0.25 * R['trim_cap']:g} pF: the trim's integrator, about 0.1 mS over it; it slews 4.6 V/us, "
+         "so 100 mV of trim takes 22 ns; at 7 pF OUT was 16 mV further from VCM at ss_hot 20 periods after reset"),
         ("nmos", "MNRT", dict(D="VT", G="PRST", S="VCM", B="VSS"), {"w": "2u", "l": "0.45u", "ng": 1}, "VT to VCM in reset"),
         ("pmos", "MPRT", dict(D="VT", G="PRSTB", S="VCM", B="VDD"), {"w": "2u", "l": "0.45u", "ng": 1}, "its PMOS"),
     ]

@@ -117,9 +117,9 @@ Second review of the plan
    * - R2-1
      - The buffer's level shift does not cancel when NMOS and PMOS do not track (mos_sf, mos_fs): -78 to +75 mV at 3.0 V, about 2.9 times that on OUT's common mode.
      - high
-     - None yet: a replica buffer that sets the plate and preset reference is proposed (design note 11).
-     - make crossings: buf and thd at mos_sf and mos_fs, 3.0 V, hot and cold.
-     - X1: level shift -90.5 to +71.9 mV, missed (pending, buffer_level_shift); thd met there (-61.5 dBc or better).
+     - vref: scaled replicas of ugb_buf set the references of Ca, Cb, Ce1, Cd and Ce2, and a slow trim of OUT's sensed common mode takes out what the clocked filter adds (design note 39).
+     - resp's row out_cm at the four corners, both speeds; make crossings: thd's out_cm_sf_fs at mos_sf and mos_fs, 3.0 V, hot and cold.
+     - X1: level shift -90.5 to +71.9 mV (pending, buffer_level_shift). Before vref OUT's common mode sat at -15 / -71 / +68 / +22 mV during thd at tt / ss_hot / ss_cold / ff_cold; with it, in steady operation, +4.7 / -11.0 / -5.5 / +11.9 mV at 50 MS/s (resp runs of design note 39; R8 and X3 below).
    * - R2-2
      - CKOUT fell after p1, so the ADC could sample while p2 disturbs OUT.
      - high
@@ -175,9 +175,9 @@ Found by reading the landed netlists and benches and running short benches at tt
    * - RV-5
      - At AVDD 3.6 V every hv inverter sees Vgs = Vds = 3.6 V against the kit's 3.3 V VGS rating.
      - high
-     - None yet; listed.
-     - make crossings, bench vmax.
-     - X1: 3.76 V at tt (edge overshoot) to 4.14 V at 3.6 V; pending, crossing_vgs_rating.
+     - lshift's charge-cancelling devices, ncgen's NAND inputs reordered and its delay stages short-channel (design note 41); at 3.6 V nothing: every full-swing gate carries the supply.
+     - make crossings, bench vmax: row vgs_rating_3v3 at the 3.3 V cases, vgs_rating at 3.6 V.
+     - X1: 3.76 V at tt (edge overshoot) to 4.14 V at 3.6 V. After: 3.42 to 3.45 V at the 3.3 V cases (the helper's crossings run of design note 41), the rest from PRSTQ's coupling to P2 in int_a's drawing; pending, crossing_vgs_rating.
    * - RV-6
      - CI took about 305 core-minutes, thd 18.8 minutes a run and resp at 12.5 MS/s up to 12.6; a busy machine ran thd past signoff's 30-minute limit.
      - high
@@ -311,6 +311,12 @@ its deck and read the mismatch runs of ``make mc``.
      - int_a_settle loads V1 with int_b's input branch as now drawn; its deck says why it still differs at ss_hot (its switch phases are tt's) (design note 38).
      - int_a_settle in L2 against settle_int1 in R7, four corners.
      - L2 against R7 (int_a_settle / settle_int1, %): 0.0055 / 0.0055 at tt, 0.0376 / 0.0330 at ss_hot, 0.0098 / 0.0095 at ss_cold, 0.0039 / 0.0048 at ff_cold: within 0.01 % at every corner.
+   * - RV-11
+     - The passband gain moved with SPD: DC gain 0.9446 at 50 MS/s and 0.9696 at 12.5 MS/s at tt, 0.929 and 0.961 at ss_hot; no row bounded it.
+     - medium
+     - CKOUT falls ahead of P1A, so the ADC takes OUT at its settled p1 value and not on the X-side switches' step, whose size depended on the bias (design note 40); the capacitors refitted for it (note 42).
+     - resp at both speeds, four corners: the stretch rows gain_dc_50_* and gain_dc_12_* and the goal gain_step_pct (at most 1 %).
+     - Resp runs of design note 39: +0.10 % at tt, +2.39 % at ss_hot, +1.09 % at ss_cold, +0.46 % at ff_cold; the goal is missed at ss_hot and ss_cold and listed (cunbiq:goals:gain_step_pct) with three attempts.
 
 Tolerance-halving run
 ---------------------

@@ -34,9 +34,9 @@ PORTS = {
     "VSS": ("ground", "0 V", "the one ground, both domains tap the same substrate"),
     "INP": ("in", "VCM +-0.27 V", "differential input, 1.05 Vpp for 1 Vpp out at fs/64"),
     "INN": ("in", "VCM +-0.27 V", "differential input, the other half"),
-    "OUTP": ("out", "VCM' +-0.25 V", "differential output, load 0.5 pF (the ADC's sampling capacitor)"),
-    "OUTN": ("out", "VCM' +-0.25 V", "differential output, the other half"),
-    "VCM": ("in", "1.80 V", "plate reference and preset level, decoupled on chip"),
+    "OUTP": ("out", None, "differential output, load 0.5 pF (the ADC's sampling capacitor)"),
+    "OUTN": ("out", None, "differential output, the other half"),
+    "VCM": ("in", "1.80 V", "preset level and vref's input (the plate references follow it), decoupled on chip"),
     "IREF": ("in", "about AVDD - 1 V", "20 uA drawn out of the pin, the only bias reference"),
     "CLK": ("in", "DVDD", "master clock, 100 MHz"),
     "SPD": ("in", "DVDD, asynchronous", "low: fs = CLK/2 (50 MS/s), high: fs = CLK/8 (12.5 MS/s) at a quarter of the bias"),
@@ -174,6 +174,20 @@ def worst(entries, low, high):
             return entry, math.nan
     pick = min(entries, key=lambda e: margin(e["value"], low, high))
     return pick, margin(pick["value"], low, high)
+
+
+def own_rows(path):
+    """The configuration's own [[spec]] rows (the project's rows beside the locked limits file's)."""
+    with open(need(path, "the project"), "rb") as handle:
+        return tomllib.load(handle).get("spec", [])
+
+
+def out_levels(by_name):
+    """OUTP and OUTN's level from the row out_cm: VCM with the measured band of the common mode."""
+    if "out_cm" not in by_name or not by_name["out_cm"]["values"]:
+        raise DatasheetError("the run has no values of the row out_cm, so the output's common mode is unknown")
+    cm = [v["value"] for v in by_name["out_cm"]["values"]]
+    return f"VCM {min(cm):+.1f} to {max(cm):+.1f} mV (row out_cm, run W), +-0.25 V"
 
 
 def read_limits(path):
@@ -321,7 +335,7 @@ def top_ports(spice):
     raise DatasheetError(f"{spice}: no .subckt cunbiq")
 
 
-def pin_table(spice):
+def pin_table(spice, out_level):
     ports = top_ports(spice)
     unknown = [p for p in ports if p not in PORTS]
     absent = [p for p in PORTS if p not in ports]
@@ -329,7 +343,7 @@ def pin_table(spice):
         raise DatasheetError(f"{spice}: the top cell's ports and the pin table differ: "
                              f"not in the table {unknown}, not in the cell {absent}")
     return ["| Pin | Direction | Level | Function |", "|---|---|---|---|"] + \
-        [f"| {p} | {PORTS[p][0]} | {PORTS[p][1]} | {PORTS[p][2]} |" for p in ports]
+        [f"| {p} | {PORTS[p][0]} | {out_level if PORTS[p][1] is None else PORTS[p][1]} | {PORTS[p][2]} |" for p in ports]
 
 
 # ---- waveforms
@@ -518,7 +532,7 @@ def power_table(spec_dir, corners, rows):
     for spd, name, speed in ((0, "power_50", "50 MS/s (SPD low)"), (1, "power_12", "12.5 MS/s (SPD high)")):
         if name not in by_name:
             raise DatasheetError(f"the limits file has no row {name}")
-        cells = []
+        cells, core = [], []
         for corner in corners:
             folder = Path(spec_dir) / "resp" / f"{corner}_spd_{spd}"
             figures = read_figures(folder / "post.log")
@@ -528,9 +542,11 @@ def power_table(spec_dir, corners, rows):
             if corner == "tt" and by_name[name]["worst"] is not None and \
                     not math.isclose(figures["power_mw"], by_name[name]["worst"], rel_tol=1e-4):
                 raise DatasheetError(f"{folder}/post.log gives {figures['power_mw']} mW, the row {name} {by_name[name]['worst']}")
-            if corner == "tt" and drives_core(folder / "run.sp"):
-                notes.append(f"At {speed.split(' (')[0]} the bench drives the analog core (cunbiq_core) from bench "
-                             "sources at the level shifters' inputs, so this power leaves out the logic's own.")
+            if drives_core(folder / "run.sp"):
+                core.append(corner)
+        if core:
+            notes.append(f"At {speed.split(' (')[0]}, {', '.join(core)}, the bench drives the analog core (cunbiq_core) "
+                         "from bench sources at the level shifters' inputs, so the power there leaves out the logic's own.")
         lines.append(f"| {speed} | {by_name[name]['limit']} mW | " + " | ".join(f"{c} mW" for c in cells) + " |")
     return lines, notes
 
@@ -649,10 +665,11 @@ def write(args):
     # rows of both sign-off runs
     pending = read_pending(args.pending)
     specs, corners = read_limits(args.limits)
+    own = own_rows(args.config)
     verdict, made, extracted = report_of(args.run, args.config)
     source = ("transistors, " + ", ".join(extracted) + " from the extracted layout and every other block from the schematic"
               if extracted else "transistors, every block from the schematic")
-    rows = judge_rows(read_table_md(spec_dir / "table.md"), read_values(spec_dir / "values.csv"), specs, pending,
+    rows = judge_rows(read_table_md(spec_dir / "table.md"), read_values(spec_dir / "values.csv"), specs + own, pending,
                       "cunbiq", str(spec_dir))
     int_a_specs, _ = read_limits(args.int_a_limits)
     int_a_verdict, int_a_made, _ = report_of(int_a_dir, args.int_a_config)
@@ -715,7 +732,7 @@ def write(args):
         "## Block diagram", "",
         *block_diagram(args.readme), "",
         "## Pins", "",
-        *pin_table(args.top), "",
+        *pin_table(args.top, out_levels(by_name)), "",
         "## Operating conditions", "",
         "The filter is specified over the corners of its limits file, which span these conditions:", "",
         *conditions_table(args.limits), "",

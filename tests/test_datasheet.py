@@ -144,12 +144,20 @@ def test_hv_ratings_without_a_vgs_line_fail():
 
 
 def test_pins_follow_the_top_cell(tmp_path):
-    lines = datasheet.pin_table(ROOT / "spice" / "cunbiq.spice")
+    lines = datasheet.pin_table(ROOT / "spice" / "cunbiq.spice", "VCM +-1 mV")
     assert lines[2].startswith("| AVDD | supply |") and len(lines) == 2 + len(datasheet.PORTS)
+    assert any(line.startswith("| OUTP | out | VCM +-1 mV |") for line in lines)
     deck = tmp_path / "top.spice"
     deck.write_text(".subckt cunbiq AVDD DVDD VSS INP INN OUTP OUTN VCM IREF CLK SPD RST_N CKOUT TEST\n.ends\n")
     with pytest.raises(DatasheetError, match="TEST"):
-        datasheet.pin_table(deck)
+        datasheet.pin_table(deck, "VCM")
+
+
+def test_output_level_from_the_row_out_cm():
+    row = {"values": [{"value": -11.04}, {"value": 4.7}, {"value": 12.0}]}
+    assert datasheet.out_levels({"out_cm": row}) == "VCM -11.0 to +12.0 mV (row out_cm, run W), +-0.25 V"
+    with pytest.raises(DatasheetError, match="out_cm"):
+        datasheet.out_levels({})
 
 
 def test_which_circuit_a_bench_drives():

@@ -27,8 +27,10 @@ off through the kit's stock OpenROAD flow.
 
  DVDD 1.2 V:  CLK, RST_N, SPD --> [clkctl] --CKS, SPDB, PRST--> [lshift] x3 --> CK33, SPDQ, PRSTQ
  AVDD 3.3 V:  ncgen(P).P1D --> [dshift] --> CKOUT (DVDD): OUT is valid at its falling edge
- IREF --> [bias] --> one reference current to each of the 6 buffers, x1/4 when SPDQ is high
- VCM  --> plate reference and preset level, decoupled on chip (6 pF)
+ IREF --> [bias] --> one reference current to each of the 6 buffers and to vref, x1/4 when SPDQ is high
+ VCM  --> preset level, decoupled on chip (6 pF), and --> [vref] <-- OUTP, OUTN (1 Mohm each)
+ [vref]: 1/20 replicas of ugb_buf give the plate references VRY1 = VCM + s, VRY2 = VCM + 2s and
+ VRX = VCM - s (s the buffer's level shift), VRX trimmed slowly until OUT's common mode is VCM
 ```
 
 ## Results

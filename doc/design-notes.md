@@ -70,10 +70,11 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Open: about twice the buffers' bandwidth, which at this topology costs current (power_50 has
   4 mW of margin), or a lower loop factor; listed with its figure.
 
-## 11. Level shift when NMOS and PMOS do not track (the second review's case 1; open)
+## 11. Level shift when NMOS and PMOS do not track (the second review's case 1; its effect on OUT cancelled in note 39)
 - Seen by hand (buf bench, 3.0 V, MOS section swapped): -78 / -83 mV at mos_sf, 85 C; +75 / +72 mV
   at mos_fs, -20 C; ugb_bufb's gain at VCM + 0.45 V 0.893 at mos_sf, 85 C.
-- Open: the fix waits for `make crossings`; listed.
+- Open: the fix waits for `make crossings`; listed. Later: vref cancels its effect on OUT (note 39);
+  the buffers' own shift is unchanged.
 
 ## 12. CI cost: about three times the 150 core-minute aim (fixed in note 23)
 - Cause: about 850 MOS in each whole-filter transient, of which 454 are the logic's kit cells, at
@@ -581,6 +582,47 @@ Each design failure met, with its cause and its fix (or that it is still open). 
 - Result (int_a_settle in L2 against settle_int1 in R7, %): 0.0055 / 0.0055 at tt, 0.0376 / 0.0330 at
   ss_hot, 0.0098 / 0.0095 at ss_cold, 0.0039 / 0.0048 at ff_cold.
 
+## 39. OUT's common mode held at VCM by vref (the second review's case 1)
+- Seen: the buffers' level shift s cancels only where NMOS and PMOS track (note 11; make crossings
+  X2: -92.7 / -83.5 mV at mos_sf, 85 C, +65.8 / +71.9 mV at mos_fs, -20 C), and OUT's common mode
+  during thd sat at -15, -71, +68 and +22 mV from VCM at tt, ss_hot, ss_cold and ff_cold.
+- Cause: int_a's charge balance at DC, Ca (VH - Ra) + Cb (Rb - OUT) = -(Ca + Cb) s_a, with every
+  plate reference R at VCM puts OUT's common mode at about 0.94 s_t + 1.94 s_a (th's and int_a's
+  shifts), about 2.9 s. References that carry the shifts, Ca's bottom plate at VCM + s_t + s_a, Cb's
+  top plate at VCM - s_a, and in int_b Ce1 at VCM + s_b, Cd at VCM + s_t + s_b and Ce2 at
+  VCM - s_b, null it and draw no DC current. One reference on the bottom plates alone would have
+  left 1.94 s.
+- Fix: vref, one per filter on a seventh bias output (IB7): three copies of ugb_buf's follower
+  pair at 1/20 of its size and current on one copy of its bias section give VRY1 = VCM + s and
+  VRY2 = VCM + 2s (decoupled by 1 pF each), and VRX = VCM - s comes from an OTA that servoes a third
+  copy's output onto VT through a PMOS follower (the plates form a switched-capacitor load of about
+  7 kohm, which took the OTA's gain when it drove VRX itself). int_a's Ca and Cb and int_b's Ce1, Cd
+  and Ce2 take these references; the presets stay at VCM. Where the clocked filter adds its own
+  shift (the switches' charge, the buffers' shift as they move), a slow trim moves VT: OUTP and
+  OUTN are averaged through two 1 Mohm rhigh resistors, and a weak-inversion pair integrates
+  their mean against VCM on 3.5 pF; VT is held at VCM in reset.
+- Tried first: ideal references in a scratch deck at mos_sf, 85 C took OUT's common mode from
+  -311 to -43 mV; the replicas alone gave -44.8 / -61 / -22.5 / -47.8 mV at the four corners and
+  -113 / -4 mV at mos_sf hot and mos_fs cold (the sample before resp's impulse). A zero in the trim
+  (a resistor in series with its capacitor) stepped VT at reset release, and OUT dipped 0.4 V; it
+  was taken out. 7 pF of trim left -58 mV at ss_hot and -56 mV at mos_sf, 85 C, 20 periods after
+  reset; 3.5 pF leaves -41.5 and -17.7 mV there.
+- Simulation: the kit's rhigh has internal nodes that ngspice solved poorly on their own. With the
+  two sense resistors the whole filter took about 9 Newton iterations a time point instead of 3.5
+  (a 350 ns copy of resp at tt, 12.5 MS/s: 11899 iterations with rhigh, 4410 with ideal
+  resistors of the same value, 4431 with rhigh and rshunt = 1e12), and resp at 12.5 MS/s ran past
+  signoff's 30 minutes. The filter's configurations (cunbiq.toml, crossings.toml) now set rshunt =
+  1e12: 1 pS from every node to ground, 1.8 pA at VCM. In the buf bench vref's own supply ramps in
+  10 ns: over a 1 us ramp ngspice stopped at about 116 ns in the p-well diode of one of vref's
+  isolboxes, the same kit diode as in note 29.
+- Result (resp, `signoff sim signoff/cunbiq.toml resp --corner C --at spd=S --at fclk=100e6` at
+  each corner on this design, before R8): OUT's common mode in steady operation (row out_cm, the
+  record's last three samples) +4.7 / -11.0 / -5.5 / +11.9 mV at tt / ss_hot / ss_cold / ff_cold
+  at 50 MS/s and +2.1 / -5.4 / -3.2 / +12.0 mV at 12.5 MS/s; 20 periods after reset, while the
+  trim still moves, +13.7 / -41.5 / -10.7 / +20.8 mV (printed as out_cm_start_mv, listed as
+  vref_trim_start). Power at tt 50 MS/s 19.54 mW (18.76 in R7; the clock path's part of the rise
+  is in note 41).
+
 ## 40. The DC gain stepped by 3.7 % when SPD changed
 - Seen: resp at tt gave a DC gain of 0.9405 at 50 MS/s and 0.9749 at 12.5 MS/s (0.9327 and 0.9719
   at ss_hot), although the buffers' own gains move by only 0.1 % with their bias (bench buf:
@@ -597,9 +639,12 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   CKOUT falls 0.28 to 0.39 ns before P1A at every corner and crossing (clkgen prints it as
   ckout_lead_ns) and 1.05 to 1.82 ns before P2 rises. The model takes its ADC sample before the
   hold steps. The capacitors were then refitted (note 42).
-- Result: see note 42 and the README. At ss_hot part of the step remains: with 12.5 MS/s timing at
-  full bias the step is 0.99 %, so it comes with the time per phase, and doubling th's bias moved
-  ss_hot's gain at 50 MS/s by 0.6 %, so th's drive of Ca, Cc and Cd in p2 is a part of it.
+- Result: with the refit of note 42 and vref (note 39), resp at each corner (the runs of note 39)
+  gives a step of +0.10 % at tt (0.9455 to 0.9464), +2.39 % at ss_hot (0.9405 to 0.9630), +1.09 %
+  at ss_cold (0.9493 to 0.9597) and +0.46 % at ff_cold (0.9192 to 0.9234), against the aim of 1 %
+  (goal gain_step_pct, listed). At ss_hot part of the step comes with the time per phase: with
+  12.5 MS/s timing at full bias the step is 0.99 %, and doubling th's bias moved ss_hot's gain at
+  50 MS/s by 0.6 %, so th's drive of Ca, Cc and Cd in p2 is a part of it; the rest is not located.
 
 ## 41. Gates beyond the rails at AVDD 3.3 V
 - Seen: vmax at tt found 3.76 V gate to source or drain in the clock path: lshift's latch node A
@@ -626,3 +671,7 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   to 4.544 units (Ci1, Ce1 kept). The fitted gains were 0.937 (th), 0.949 (int_a) and 1.013
   (int_b), largest residual 1e-4 of the peak. int_a's drawing takes the new Ca and Cb fractions
   (6.50 and 2.64 um) and the Cd fault its new fraction.
+- Result (the resp runs of note 39, on the final vref): DC gain 0.9455 / 0.9405 / 0.9493 / 0.9192
+  and gain at 1 MHz 0.9525 / 0.9480 / 0.9569 / 0.9253 at tt / ss_hot / ss_cold / ff_cold, 50 MS/s
+  (row 0.92 to 0.98), -3 dB at 0.1348 to 0.1356 fs (0.1353 to 0.1358 at 12.5 MS/s), flat to fs/10
+  within -0.149 to +0.113 dB, and -23.3 dB or less at fs/4.

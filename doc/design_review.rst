@@ -318,6 +318,47 @@ its deck and read the mismatch runs of ``make mc``.
      - resp at both speeds, four corners: the stretch rows gain_dc_50_* and gain_dc_12_* and the goal gain_step_pct (at most 1 %).
      - Resp runs of design note 39: +0.10 % at tt, +2.39 % at ss_hot, +1.09 % at ss_cold, +0.46 % at ff_cold; the goal is missed at ss_hot and ss_cold and listed (cunbiq:goals:gain_step_pct) with three attempts.
 
+The replica reference and one gain in both modes
+------------------------------------------------
+
+Found while building vref, moving CKOUT and cutting the gates' overshoot. R8 is the clean-clone run
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 22 20 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - CM-1
+     - The kit's rhigh (vref's common-mode sense) took the whole filter from about 3.5 to 9 Newton iterations a time point; resp at 12.5 MS/s ran past signoff's 30 minutes.
+     - high
+     - rshunt = 1e12 (1 pS from every node) in the filter's configurations (design note 39).
+     - A 350 ns copy of resp at tt, 12.5 MS/s, with and without it; resp in R8.
+     - 11899 iterations without, 4431 with (4410 with ideal resistors); resp at 12.5 MS/s 3 to 4 minutes a corner.
+   * - CM-2
+     - vref's trim settles over tens of periods after reset: 20 periods after release OUT's common mode is still 41.5 mV low at ss_hot.
+     - low
+     - The row out_cm judges steady operation (the record's last three samples); the start is printed (out_cm_start_mv) and listed (vref_trim_start).
+     - resp at four corners, both speeds.
+     - R8: steady within -11.0 to +12.0 mV; at the start -41.5 to +20.8 mV.
+   * - CM-3
+     - The offset row missed: 3 sigma -14.77 / +17.16 mV, on mismatch draws that the added devices moved (design note 43).
+     - high
+     - None yet; the split points at ugb_buf's followers and mirrors (th and int_a). ugb_bufb's follower at L = 0.6 um was tried and taken back (settle_int2 0.190 % at ss_hot).
+     - offset, 30 samples at tt; samples 8 and 9 with the plate references on VCM.
+     - Listed (cunbiq:spec:offset); vref does not enter it (12.53 / 14.96 mV without it, 12.66 / 14.94 with).
+   * - CM-4
+     - CI took 240 core-minutes against 200.
+     - medium
+     - The Cd fault at tt alone (row gain_1mhz_tt), resp at 50 MS/s on the core away from 3.3 V (design note 44).
+     - scripts/ci_cost.py on R8.
+     - See the README's CI cost.
+
 Tolerance-halving run
 ---------------------
 

@@ -675,3 +675,34 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   and gain at 1 MHz 0.9525 / 0.9480 / 0.9569 / 0.9253 at tt / ss_hot / ss_cold / ff_cold, 50 MS/s
   (row 0.92 to 0.98), -3 dB at 0.1348 to 0.1356 fs (0.1353 to 0.1358 at 12.5 MS/s), flat to fs/10
   within -0.149 to +0.113 dB, and -23.3 dB or less at fs/4.
+
+## 43. The offset row missed after the mismatch draws moved
+- Seen: the first clean-clone run of this cut (commit f5ad6b3) read the offset row at -14.77 /
+  +17.16 mV (3 sigma 15.97 mV about a mean of +1.19 mV, sigma 5.32 mV) against +-15 mV; R7 had
+  read -14.21 / +13.03 mV (sigma 4.54). Samples 8 and 9 gave 12.66 and 14.94 mV.
+- Split: samples 8 and 9 rerun by hand with both halves' plate references on VCM (vref left in
+  place, its outputs open, so every device keeps its draw) read 12.53 and 14.96 mV, so vref does
+  not enter it. The draws themselves moved: ngspice draws each device's mismatch in netlist order,
+  and this cut added devices ahead of the halves (IB7 in bias, MNC1 and MNC2 in each lshift), so
+  every sample of the halves is a new one. With 30 samples the sigma itself is known to about 13 %.
+- Cause, as far as it is split: at DC int_a is a pure integrator, so its charge balance fixes OUT
+  from VH and the references, and only th's and int_a's level shifts reach OUT (0.94 s_t + 1.94
+  s_a, note 39); int_b's shift moves V1 alone. At ugb_buf's level-shift sigma of 1.33 mV (B4) that
+  is about 4.1 mV of the 5.3; the remaining 3.4 mV or so is not split (int_a's switch charge is the
+  likely part).
+- Tried: ugb_bufb's PMOS follower at L = 0.6 um (W 1200 um, from 0.4 and 800 um): sigma 4.90 mV
+  over the first 25 samples against 5.31 for the same 25, but settle_int2 rose to 0.086 % at tt and
+  0.190 % at ss_hot; taken back. That fits the split: int_b's buffer hardly reaches OUT.
+- Open (signoff/pending, cunbiq:spec:offset): ugb_buf's followers and mirrors, the lever that the
+  split points to, are in int_a's drawing, so their resizing goes with a redraw.
+
+## 44. CI cost over 200 core-minutes with vref
+- Seen: the first clean-clone run of this cut took 45.1 minutes on 8 cores, 240 core-minutes of
+  user time (scripts/ci_cost.py: 246.5 minutes summed over the runs' logs): resp 66.3, offset 54.5,
+  the two circuit faults 41.5, thd 36.2, model 18.4, startup 16.6, settle 11.6. resp at 50 MS/s
+  with the logic's kit cells took 8 to 9 minutes a run, at 12.5 MS/s on the core 3 to 4.
+- Fix, with no figure given up: the Cd fault is aimed at a row of gain_1mhz at tt alone
+  (gain_1mhz_tt; the slip reads 0.911 there), so it runs resp once instead of at four corners;
+  resp at 50 MS/s runs the analog core alone at the corners away from 3.3 V, where no power row
+  judges (the logic is judged by its own benches and the flow). At 3.3 V, the setting of power_50,
+  main_typ and both circuit faults, it keeps the kit cells.

@@ -119,7 +119,7 @@ Second review of the plan
      - high
      - vref: scaled replicas of ugb_buf set the references of Ca, Cb, Ce1, Cd and Ce2, and a slow trim of OUT's sensed common mode takes out what the clocked filter adds (design note 39).
      - resp's row out_cm at the four corners, both speeds; make crossings: thd's out_cm_sf_fs at mos_sf and mos_fs, 3.0 V, hot and cold.
-     - X1: level shift -90.5 to +71.9 mV (pending, buffer_level_shift). Before vref OUT's common mode sat at -15 / -71 / +68 / +22 mV during thd at tt / ss_hot / ss_cold / ff_cold; with it, in steady operation, +4.7 / -11.0 / -5.5 / +11.9 mV at 50 MS/s (resp runs of design note 39; R8 and X3 below).
+     - X1: level shift -90.5 to +71.9 mV (pending, buffer_level_shift). Before vref OUT's common mode sat at -15 / -71 / +68 / +22 mV during thd at tt / ss_hot / ss_cold / ff_cold; with it, in steady operation, R8: +4.7 / -10.9 / -5.4 / +12.1 mV at 50 MS/s (row out_cm), +3.3 / -0.4 / +0.5 / +12.6 mV during thd; X3 at mos_sf and mos_fs, 3.0 V, hot and cold (row out_cm_sf_fs): -9.3 / -9.5 / -0.0 / +1.6 mV.
    * - R2-2
      - CKOUT fell after p1, so the ADC could sample while p2 disturbs OUT.
      - high
@@ -177,7 +177,7 @@ Found by reading the landed netlists and benches and running short benches at tt
      - high
      - lshift's charge-cancelling devices, ncgen's NAND inputs reordered and its delay stages short-channel (design note 41); at 3.6 V nothing: every full-swing gate carries the supply.
      - make crossings, bench vmax: row vgs_rating_3v3 at the 3.3 V cases, vgs_rating at 3.6 V.
-     - X1: 3.76 V at tt (edge overshoot) to 4.14 V at 3.6 V. After: 3.42 to 3.45 V at the 3.3 V cases (the helper's crossings run of design note 41), the rest from PRSTQ's coupling to P2 in int_a's drawing; pending, crossing_vgs_rating.
+     - X1: 3.76 V at tt (edge overshoot) to 4.14 V at 3.6 V. X3: 3.43 to 3.45 V at the 3.3 V cases, the rest from PRSTQ's coupling to P2 in int_a's drawing, and 3.74 / 3.75 V at 3.6 V; pending, crossing_vgs_rating.
    * - RV-6
      - CI took about 305 core-minutes, thd 18.8 minutes a run and resp at 12.5 MS/s up to 12.6; a busy machine ran thd past signoff's 30-minute limit.
      - high
@@ -316,7 +316,7 @@ its deck and read the mismatch runs of ``make mc``.
      - medium
      - CKOUT falls ahead of P1A, so the ADC takes OUT at its settled p1 value and not on the X-side switches' step, whose size depended on the bias (design note 40); the capacitors refitted for it (note 42).
      - resp at both speeds, four corners: the stretch rows gain_dc_50_* and gain_dc_12_* and the goal gain_step_pct (at most 1 %).
-     - Resp runs of design note 39: +0.10 % at tt, +2.39 % at ss_hot, +1.09 % at ss_cold, +0.46 % at ff_cold; the goal is missed at ss_hot and ss_cold and listed (cunbiq:goals:gain_step_pct) with three attempts.
+     - R8: +0.09 % at tt, +2.37 % at ss_hot, +1.05 % at ss_cold, +0.52 % at ff_cold; the goal is missed at ss_hot and ss_cold and listed (cunbiq:goals:gain_step_pct) with three attempts.
 
 The replica reference and one gain in both modes
 ------------------------------------------------

@@ -230,7 +230,8 @@ def judge_rows(table, values, specs, pending, config, source):
             raise DatasheetError(f"{source}: the row {entry['Row']!r} is in no [[spec]] of the limits file")
         name = spec["name"]
         named.add(name)
-        low, high = parse_limit(entry["Limit"])
+        # a stretch row with no limit (a figure that a goal reads) is printed with its value alone
+        low, high = (None, None) if entry["Limit"] == "no limit" else parse_limit(entry["Limit"])
         mine = [v for v in values if v["row"] == name]
         status = entry["Status"]
         open_item = pending_reason(pending, f"{config}:spec:{name}")
@@ -246,6 +247,12 @@ def judge_rows(table, values, specs, pending, config, source):
         else:
             if not mine:
                 raise DatasheetError(f"{source}: row {name} is {status!r} in table.md but has no values in values.csv")
+            if low is None and high is None:
+                if len(mine) != 1 or not status.startswith("measured"):
+                    raise DatasheetError(f"{source}: row {name} has no limit, {len(mine)} values and status {status!r}")
+                row.update(worst=mine[0]["value"], where=mine[0]["where"], margin=None, state="measured")
+                rows.append(row)
+                continue
             pick, room = worst(mine, low, high)
             listed = entry["Worst"]
             if listed is None or not math.isclose(pick["value"], listed, rel_tol=2e-4, abs_tol=1e-9):
@@ -785,6 +792,7 @@ def write(args):
         "| Item | Reason |", "|---|---|",
         *[f"| {key} | {reason.replace('|', '/')} |" for key, reason in pending], "",
     ]
+    out.parent.mkdir(parents=True, exist_ok=True)
     plot_magnitude(responses, model["magnitude"], pngs["magnitude"])
     plot_settling(settling, pngs["settling"])
     out.write_text("\n".join(text))

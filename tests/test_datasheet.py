@@ -236,3 +236,22 @@ def test_a_results_page_names_the_extracted_blocks(tmp_path):
     read = datasheet.results_page(page, "make mc")
     assert read["source"] == "extracted layout of int_a and the schematics of the other blocks"
     assert read["made"] == "2026-12-25 01:00 to 2026-12-25 01:40 UTC, commit 1234abc"
+
+
+def test_a_stretch_row_with_no_limit_is_printed_with_its_value(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text((CASE / "run/spec/table.md").read_text().rstrip("\n") +
+                     "\n| DC gain at 12.5 MS/s, tt | no limit | 0.9464 | V/V | tt spd=1 | 0.9464 | 0.9464 | measured on the schematic (stretch) |\n")
+    values = tmp_path / "values.csv"
+    values.write_text((CASE / "run/spec/values.csv").read_text().rstrip("\n") + "\ngain_dc_12_tt,tt spd=1,0.9464,V/V,schematic\n")
+    specs, _ = datasheet.read_limits(CASE / "limits.toml")
+    own = [{"name": "gain_dc_12_tt", "about": "DC gain at 12.5 MS/s, tt", "stretch": True}]
+    rows = datasheet.judge_rows(datasheet.read_table_md(table), datasheet.read_values(values), specs + own,
+                                datasheet.read_pending(CASE / "pending"), "cunbiq", "case")
+    row = next(r for r in rows if r["name"] == "gain_dc_12_tt")
+    assert (row["worst"], row["margin"], row["state"]) == (0.9464, None, "measured")
+    # the same row said to be met, with no limit to be met against, is an error
+    table.write_text(table.read_text().replace("measured on the schematic (stretch)", "met on the schematic"))
+    with pytest.raises(DatasheetError, match="no limit"):
+        datasheet.judge_rows(datasheet.read_table_md(table), datasheet.read_values(values), specs + own,
+                             datasheet.read_pending(CASE / "pending"), "cunbiq", "case")

@@ -8,9 +8,11 @@ follower) in place of op-amps. It realises
     H(z) = (0.1596 z^2 + 0.0695 z + 0.1596) / (z^2 - 1.043 z + 0.455)
 
 flat to fs/10 at 50 MS/s, -3 dB at 0.136 fs, with SPD selecting 50 MS/s (low) or 12.5 MS/s (high,
-same capacitors, a quarter of the bias). Status: third cut on transistors. int_a (the first
-integrator with its buffer and capacitor array) is drawn in Magic and simulated from its extracted
-layout; every other block is a schematic. A real-number SystemVerilog model of the whole filter
+same capacitors, a quarter of the bias). Status: third cut on transistors, with a replica
+reference (vref) that holds OUT's common mode at VCM over process. int_a (the first integrator with
+its buffer and capacitor array) is drawn in Magic and simulated from its extracted layout; every
+other block is a schematic. The sign-off ends OPEN: the offset row is missed (listed, design note
+43). A real-number SystemVerilog model of the whole filter
 (Icarus Verilog) takes its parameters from block simulations at each corner, and clkctl is signed
 off through the kit's stock OpenROAD flow.
 
@@ -35,67 +37,79 @@ off through the kit's stock OpenROAD flow.
 
 ## Results
 
-Each figure names its run and its source. In R7 the whole filter runs with **int_a from its
+Each figure names its run and its source. In R8 the whole filter runs with **int_a from its
 extracted layout** (Magic's extraction of the drawing, the isolbox put back, design note 27) and
-every other block from its **schematic** (the xschem netlists with estimated wire loads), the logic
-as its Yosys netlist of kit cells where a bench includes it. The model's rows say so. The runs:
+every other block, vref included, from its **schematic** (the xschem netlists with estimated wire
+loads), the logic as its Yosys netlist of kit cells where a bench includes it. The model's rows say
+so. The runs:
 
-- **R7**: `signoff run signoff/cunbiq.toml` in a clean clone of commit 9e858e2 (`bash .ci/run`,
-  8 cores shared with the runs of C2, M2 and X2), at the corners of the limits file (tt; ss_hot:
-  ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -20 C; ff_cold: ff, 3.6 V, -20 C). Its verdict: SIGNOFF PASS
-  (22 of 22 rows and 3 of 3 faults); int_a's configuration (L2) ends SIGNOFF OPEN on its 'tool:' row.
-- **L2**: `signoff run signoff/int_a.toml` in the same clone: int_a's DRC, extraction, its own
+- **R8**: `signoff run signoff/cunbiq.toml` in a clean clone of commit 65bf519 (`bash .ci/run` with
+  an empty HOME, 8 cores, nothing else running), at the corners of the limits file (tt; ss_hot:
+  ss, 3.0 V, 85 C; ss_cold: ss, 3.0 V, -20 C; ff_cold: ff, 3.6 V, -20 C). Its verdict: SIGNOFF OPEN
+  (23 of 24 rows and 3 of 3 faults; the offset row is missed and listed, and the goal gain_step_pct
+  is open); int_a's configuration (L3) ends SIGNOFF OPEN on its 'tool:' row.
+- **L3**: `signoff run signoff/int_a.toml` in the same clone: int_a's DRC, extraction, its own
   settling bench on the extracted netlist at the four corners, and the layout fault.
-- **C2**, **M2** and **X2**: `make corners`, `make mc` and `make crossings` on commit 9e858e2
-  (doc/results/corners.md, mc.md and crossings.md), int_a from its extraction.
-- **B4**: `signoff sim signoff/cunbiq.toml buf --corner tt --samples 30` (block bench).
-- Earlier runs (R1 to R6) are quoted in the design notes with the design they ran on.
+- **X3** and **C3**: `make crossings` and `make corners` on commit 39c8e4a (doc/results/crossings.md and
+  corners.md), int_a from its extraction. **M2**: `make mc` on commit 9e858e2, before vref, the
+  clock-path changes and the refit (doc/results/mc.md); it has not been rerun on this cut.
+- **B4**: `signoff sim signoff/cunbiq.toml buf --corner tt --samples 30` (block bench), on the
+  buffers as they still are.
+- Earlier runs (R1 to R7) are quoted in the design notes with the design they ran on.
 
 | Figure (row) | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB, 50 MS/s (main_typ, cutoff) | 0.1224-0.1496 fs | 0.1360 | 0.1356 | 0.1359 | 0.1356 | R7 | met |
-| -3 dB, 12.5 MS/s (cutoff) | 0.1224-0.1496 fs | 0.1366 | 0.1360 | 0.1361 | 0.1363 | R7 | met |
-| gain at 1 MHz, 50 MS/s (gain_1mhz) | 0.92-0.98 | 0.9475 | 0.9401 | 0.9467 | 0.9346 | R7 | met |
-| gain at fs/10 less DC, 50 MS/s (flat_fs10) | +-0.5 dB | 0.014 | 0.089 | 0.110 | -0.119 | R7 | met |
-| gain at fs/10 less DC, 12.5 MS/s (flat_fs10) | +-0.5 dB | 0.059 | 0.119 | 0.130 | -0.063 | R7 | met |
-| gain at fs/4 less DC, 50 MS/s (stopband) | <= -20 dB | -24.1 | -25.8 | -25.3 | -23.3 | R7 | met |
-| gain at fs/4 less DC, 12.5 MS/s (stopband) | <= -20 dB | -23.7 | -24.8 | -24.8 | -22.9 | R7 | met |
-| THD, 1 Vpp diff., fs/64 (thd) | <= -50 dBc | -65.2 | -65.3 | -63.4 | -61.2 | R7 | met |
-| int_a settling in its phase (settle_int1) | <= 0.1 % | 0.0055 | 0.0330 | 0.0095 | 0.0048 | R7 | met |
-| int_b settling in its phase (settle_int2) | <= 0.1 % | 0.0422 | 0.0143 | 0.0254 | 0.0328 | R7 | met |
-| int_a alone, settling in its phase (int_a_settle) | <= 0.1 % | 0.0055 | 0.0376 | 0.0098 | 0.0039 | L2 | met |
-| offset, 30 samples at tt (offset) | +-15 mV | -14.21 / +13.03 mV (3 sigma about the mean) | | | | R7 | met |
-| noise estimate, diff., Nyquist band (noise) | <= 500 uVrms | 389.4 | 420.2 | 351.2 | 363.5 | R7 | met |
-| power, 50 MS/s (power_50) | <= 20 mW | 18.76 mW | (16.60) | (16.55) | (21.11) | R7 | met |
-| power, 12.5 MS/s, logic left out (power_12) | <= 6 mW | 4.77 mW | (4.24) | (4.21) | (5.37) | R7 | met |
-| loop peaking, both bias settings (loop_peaking) | <= 1 dB | 0.000 | 0.000 | 0.000 | 0.000 | R7 | met |
-| start-up to 1% after reset, 1 us ramp (startup) | <= 2000 ns | 267.1 | 269.1 | 267.7 | 265.9 | R7 | met |
-| model magnitude at fs/10 less the transistors' (model_agree) | +-0.3 dB | +0.127 | +0.045 | +0.037 | +0.264 | R7 | met |
-| clkctl testbench around the model, RTL and kit cells (logic_bench) | 0 failures | 0 | | | | R7 | met |
-| reset test, kit cells: unknown outputs (logic_reset) | 0 | 0 | | | | R7 | met |
-| stock OpenROAD flow on clkctl: routing and DRC violations (flow_drc) | 0 | 0 | | | | R7 | met |
-| worst setup / hold slack, slow corner, 5 % derate (setup_slow, hold_slow) | >= 0 ns | 8.62 / 0.386 | | | | R7 | met |
-| worst setup / hold slack, fast corner, 5 % derate (setup_fast, hold_fast) | >= 0 ns | 9.37 / 0.101 | | | | R7 | met |
-| stretch: -3 dB at 100 MS/s (cutoff_100) | 0.1224-0.1496 fs | 0.1261 | no value | 0.0905 | 0.1394 | R7 | printed, gates nothing |
+| -3 dB, 50 MS/s (main_typ, cutoff) | 0.1224-0.1496 fs | 0.1356 | 0.1351 | 0.1356 | 0.1349 | R8 | met |
+| -3 dB, 12.5 MS/s (cutoff) | 0.1224-0.1496 fs | 0.1358 | 0.1356 | 0.1353 | 0.1355 | R8 | met |
+| gain at 1 MHz, 50 MS/s (gain_1mhz) | 0.92-0.98 | 0.9525 | 0.9484 | 0.9574 | 0.9247 | R8 | met |
+| gain at fs/10 less DC, 50 MS/s (flat_fs10) | +-0.5 dB | 0.007 | 0.077 | 0.107 | -0.158 | R8 | met |
+| gain at fs/10 less DC, 12.5 MS/s (flat_fs10) | +-0.5 dB | 0.028 | 0.113 | 0.079 | -0.101 | R8 | met |
+| gain at fs/4 less DC, 50 MS/s (stopband) | <= -20 dB | -24.0 | -26.4 | -25.4 | -23.3 | R8 | met |
+| gain at fs/4 less DC, 12.5 MS/s (stopband) | <= -20 dB | -24.1 | -25.1 | -25.1 | -23.3 | R8 | met |
+| THD, 1 Vpp diff., fs/64 (thd) | <= -50 dBc | -63.3 | -62.0 | -55.0 | -70.2 | R8 | met |
+| int_a settling in its phase (settle_int1) | <= 0.1 % | 0.0072 | 0.0278 | 0.0080 | 0.0044 | R8 | met |
+| int_b settling in its phase (settle_int2) | <= 0.1 % | 0.0422 | 0.0386 | 0.0315 | 0.0335 | R8 | met |
+| int_a alone, settling in its phase (int_a_settle) | <= 0.1 % | 0.0082 | 0.0357 | 0.0107 | 0.0039 | L3 | met |
+| offset, 30 samples at tt (offset) | +-15 mV | -14.77 / +17.16 mV (3 sigma about the mean) | | | | R8 | **missed**, listed (design note 43) |
+| noise estimate, diff., Nyquist band (noise) | <= 500 uVrms | 396.4 | 427.7 | 357.4 | 370.0 | R8 | met |
+| power, 50 MS/s (power_50) | <= 20 mW | 19.54 mW | (17.24) | (17.18) | (21.98) | R8 | met |
+| power, 12.5 MS/s, logic left out (power_12) | <= 6 mW | 4.97 mW | (4.41) | (4.38) | (5.60) | R8 | met |
+| loop peaking, both bias settings (loop_peaking) | <= 1 dB | 0.000 | 0.000 | 0.000 | 0.000 | R8 | met |
+| start-up to 1% after reset, 1 us ramp (startup) | <= 2000 ns | 266.3 | 268.1 | 287.2 | 265.3 | R8 | met |
+| model magnitude at fs/10 less the transistors' (model_agree) | +-0.3 dB | +0.080 | +0.104 | +0.072 | +0.213 | R8 | met |
+| clkctl testbench around the model, RTL and kit cells (logic_bench) | 0 failures | 0 | | | | R8 | met |
+| reset test, kit cells: unknown outputs (logic_reset) | 0 | 0 | | | | R8 | met |
+| stock OpenROAD flow on clkctl: routing and DRC violations (flow_drc) | 0 | 0 | | | | R8 | met |
+| worst setup / hold slack, slow corner, 5 % derate (setup_slow, hold_slow) | >= 0 ns | 8.62 / 0.386 | | | | R8 | met |
+| worst setup / hold slack, fast corner, 5 % derate (setup_fast, hold_fast) | >= 0 ns | 9.37 / 0.101 | | | | R8 | met |
+| project row: OUT's common mode less VCM, steady, 50 / 12.5 MS/s (out_cm) | +-30 mV | +4.7 / +2.1 | -10.9 / -5.4 | -5.4 / -3.2 | +12.1 / +12.0 | R8 | met |
+| printed: the same 20 periods after reset, 50 MS/s (out_cm_start_mv) | | +13.7 | -40.6 | -10.5 | +20.7 | R8 | listed (vref_trim_start) |
+| goal: DC gain at 12.5 MS/s against 50 MS/s (gain_step_pct) | <= 1 % | +0.09 | +2.37 | +1.05 | +0.52 | R8 | **missed**, listed |
+| stretch: THD <= -60 dBc (thd_60) | | -63.3 | -62.0 | -55.0 | -70.2 | R8 | printed, gates nothing |
+| stretch: -3 dB at 100 MS/s (cutoff_100) | 0.1224-0.1496 fs | 0.1203 | no value | 0.0750 | 0.1387 | R8 | printed, gates nothing |
 
-Values in parentheses are not judged at that corner. The settling rows are met at every corner
-since the switches were sized for 3.0 V (design notes 34 and 35), each buffer drives its own
-cascode bias (note 36), and the capacitors were refitted to every coefficient of H(z) (note 37):
-at tt the DC gain is 0.9405 and the -3 dB point 0.1360 fs against the target's 0.9434 and 0.1357.
-Power at 50 MS/s rose from 17.77 to 18.76 mW, mostly for the bias followers. The offset row is met
-with the halves' biases apart, by 0.8 mV: the aim of 13 mV at 3 sigma is not reached (listed as
-offset_margin). What else is open: the buffers' level shift over corners and at the mos_sf / mos_fs
-crossings; the hv devices' gate voltage at AVDD 3.6 V. Each is a row of signoff/pending with its
-figures. Under mismatch (M2) resp now gives its response figures in all 30 samples, gain at 1 MHz
-0.9463 to 0.9494 (doc/results/mc.md; its page says "with local changes" because C2's page had
-been written into the same clone minutes before, which changed nothing that the runs read).
+Values in parentheses are not judged at that corner; at 50 MS/s away from 3.3 V the bench now runs
+the analog core alone, so they leave out the logic's own power (design note 44). This cut adds
+vref (design note 39): scaled replicas of ugb_buf set the references of the plates that face the
+buffers' outputs, so the buffers' level shift no longer reaches OUT's common mode (-15 / -71 / +68 /
++22 mV during thd before, at tt / ss_hot / ss_cold / ff_cold; +3.3 / -0.4 / +0.5 / +12.6 mV in R8,
+-9.3 to +1.6 mV at the mos_sf and mos_fs crossings in X3),
+and a slow trim of OUT's sensed common mode takes out what the clocked filter adds. CKOUT now falls
+ahead of P1A, so the ADC takes OUT at its settled p1 value (note 40), and the capacitors were
+refitted for it (note 42): at tt the DC gain is 0.9455 and the -3 dB point 0.1356 fs against the
+target's 0.9434 and 0.1357. The gates' overshoot at AVDD 3.3 V fell from 3.76 to 3.43-3.45 V (note
+41; X3). Power at 50 MS/s rose from 18.76 to 19.54 mW (vref and the clock path). Open, each a row
+of signoff/pending with its figures: the offset row (design note 43; the draws moved with the new
+devices, and the lever is ugb_buf in int_a's drawing), the gain step between the modes at ss_hot
+and ss_cold, the gates at 3.3 V and 3.6 V, the buffers' own level shift, THD at ss_cold, which fell
+from -63.4 to -55.0 dBc (met, and missed by the stretch row), and the CI cost.
 
-Which benches include what: resp at 50 MS/s, startup and the two circuit faults run the logic as
-kit cells. thd, offset, settle and resp at 12.5 MS/s run the analog core alone, with CKS, SPDB and PRST
-from bench sources at the level shifters' DVDD inputs (benches/core_env.spice), because none of
-their figures depends on the logic's analog behaviour and both halves share one CK33. So power at
-12.5 MS/s leaves out the logic's own, which was 0.029 mW at tt (4.088 mW with the kit cells, 4.059
-without, before the bias sharing).
+Which benches include what: resp at 50 MS/s at 3.3 V (tt), startup and the two circuit faults run
+the logic as kit cells. thd, offset, settle and resp at 12.5 MS/s or away from 3.3 V run the analog
+core alone, with CKS, SPDB and PRST from bench sources at the level shifters' DVDD inputs
+(benches/core_env.spice), because none of their figures depends on the logic's analog behaviour
+and both halves share one CK33. So power at 12.5 MS/s leaves out the logic's own, which was
+0.029 mW at tt (4.088 mW with the kit cells, 4.059 without, before the bias sharing).
 
 The noise figure is an **estimate** (ngspice has no periodic noise analysis): .noise of each
 loaded buffer and sampled kT/C of each switched capacitor, each through the charge model with the
@@ -166,38 +180,38 @@ merge each output's complement register as mk/clkctl.mk's does (11).
 
 ## CI cost
 
-Minutes per bench of R7 (both configurations), from the start and end times of each run's logs
-(`python3 scripts/ci_cost.py build/signoff/cunbiq`, and `build/signoff/int_a`). **R7 shared its
-8 cores** with the runs of C2, M2 and X2 (a load of 12 to 15 simulations for most of its 66
-minutes), so each run's wall time is about twice the core time that it used, and the table
-overstates the cost by about that much. It is printed as measured:
+Minutes per bench of R8 (both configurations), from the start and end times of each run's logs
+(`python3 scripts/ci_cost.py build/signoff/cunbiq`, and `build/signoff/int_a`), on 8 cores with
+nothing else running. signoff runs eight simulations at once, so the minutes summed over runs are
+close to core-minutes:
 
 | Configuration | Bench | Logged steps (runs and post scripts) | Minutes, summed over runs | Longest step (min) |
 |---|---|---|---|---|
-| cunbiq | fault cd_fraction_decimal (gain_1mhz, four corners) | 12 | 42.2 | 11.9 |
-| cunbiq | fault ce1_plates_crossed | 6 | 12.3 | 12.2 |
+| cunbiq | fault cd_fraction_decimal (gain_1mhz_tt, tt alone) | 6 | 9.2 | 9.1 |
+| cunbiq | fault ce1_plates_crossed | 6 | 9.2 | 9.2 |
 | cunbiq | fault spdb_before_slow_clock | 3 | 0.0 | 0.0 |
-| cunbiq | flow (OpenROAD on two threads) | 1 | 2.2 | 2.2 |
+| cunbiq | flow (OpenROAD on two threads) | 1 | 1.1 | 1.1 |
 | cunbiq | logic | 1 | 0.0 | 0.0 |
-| cunbiq | loop | 8 | 0.4 | 0.1 |
-| cunbiq | model | 4 | 40.9 | 10.6 |
-| cunbiq | noise | 4 | 0.4 | 0.1 |
-| cunbiq | offset | 60 | 72.1 | 3.0 |
-| cunbiq | resp | 24 | 115.4 | 15.7 |
-| cunbiq | settle | 8 | 16.8 | 4.6 |
-| cunbiq | startup | 8 | 32.8 | 8.9 |
-| cunbiq | thd | 8 | 45.8 | 12.0 |
-| int_a | drc, int_a (int_a_settle, four corners), fault cb_drop_on_cay | 16 | 2.5 | 0.4 |
-| all | | 165 | 383.8 | |
+| cunbiq | loop | 8 | 0.2 | 0.0 |
+| cunbiq | model | 4 | 25.0 | 6.4 |
+| cunbiq | noise | 4 | 0.2 | 0.1 |
+| cunbiq | offset | 60 | 58.5 | 2.3 |
+| cunbiq | resp | 24 | 63.6 | 9.4 |
+| cunbiq | settle | 8 | 9.8 | 2.8 |
+| cunbiq | startup | 8 | 23.2 | 6.0 |
+| cunbiq | thd | 8 | 33.6 | 9.1 |
+| int_a | drc, int_a (int_a_settle, four corners), fault cb_drop_on_cay | 16 | 1.2 | 0.2 |
+| all | | 159 | 235.0 | |
 
-`bash .ci/run` took 3989 s for `make test` in R7. The last quiet measurement is R6's: 156.4
-core-minutes on an 8-core machine with nothing else running, no run over 5.3 minutes. Since then
-resp's runs are about 1.5 times as long (its impulse 20 periods after release and 28 samples after
-it, design note 33), which scales R6's resp and circuit faults to about 186 core-minutes for this
-cut. That is an estimate, not a measurement: a whole run on a quiet machine is owed (signoff/pending,
-ci_cost_quiet). The logic's kit cells cost about half of each whole-filter run and the points it adds
-at every CLK edge (design note 23), which is why only resp at 50 MS/s, startup and the two circuit
-faults keep them. Both configurations run ngspice with its KLU solver (design note 30).
+`bash .ci/run` took 39.5 minutes in R8 (2367 s for `make test`), 228.4 core-minutes of user time
+by `time`: over the architecture's 200 core-minutes and the 30-minute aim (signoff/pending,
+ci_cost). The first clean run of this cut took 45.1 minutes and 240 core-minutes; aiming the Cd
+fault at tt alone and running resp at 50 MS/s on the core away from 3.3 V took that down (design
+note 44). The logic's kit cells cost about half of each whole-filter run and the points it adds at
+every CLK edge (design note 23), which is why only resp at 50 MS/s at 3.3 V, startup and the two
+circuit faults keep them. Both configurations run ngspice with its KLU solver (design note 30),
+and the filter's with rshunt = 1e12, without which vref's rhigh resistors made every run about
+three times as long (design note 39).
 
 ## Set-up and test
 
@@ -234,7 +248,7 @@ failures included.
 
 | Path | What |
 |---|---|
-| xschem/*.sch | leaf cells: ugb_buf, ugb_bufb, bias, th, int_a, int_b, ncgen, lshift, dshift. The buffers, th, int_a and int_b are drawn, with each size's reason beside its device (tests/test_generated.py holds th, int_a and int_b to the netlists in tests/cases/sc_cells/); bias and the clock chains say which script types them out (scripts/draw_buf.py, draw_clk.py) |
+| xschem/*.sch | leaf cells: ugb_buf, ugb_bufb, bias, vref, th, int_a, int_b, ncgen, lshift, dshift. The buffers, th, int_a and int_b are drawn, with each size's reason beside its device (tests/test_generated.py holds th, int_a and int_b to the netlists in tests/cases/sc_cells/); bias, vref and the clock chains say which script types them out (scripts/draw_buf.py, draw_clk.py) |
 | spice/cunbiq_half.spice, spice/cunbiq_core.spice, spice/cunbiq.spice | the levels above, hand-written SPICE (cunbiq_core is everything below the logic); spice/wl/ the estimated wire loads (kit cparasitic), one file a leaf |
 | rtl/clkctl.sv, mk/clkctl.mk, scripts/clkctl_spice.py | the clock and mode logic, synthesised by Yosys to kit cells and turned into SPICE (build/clkctl/) |
 | tb/, mk/logic.mk, benches/logic.py | clkctl's testbench around the model and its reset test (the `logic` bench) |

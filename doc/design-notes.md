@@ -615,12 +615,11 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   1e12: 1 pS from every node to ground, 1.8 pA at VCM. In the buf bench vref's own supply ramps in
   10 ns: over a 1 us ramp ngspice stopped at about 116 ns in the p-well diode of one of vref's
   isolboxes, the same kit diode as in note 29.
-- Result (resp, `signoff sim signoff/cunbiq.toml resp --corner C --at spd=S --at fclk=100e6` at
-  each corner on this design, before R8): OUT's common mode in steady operation (row out_cm, the
-  record's last three samples) +4.7 / -11.0 / -5.5 / +11.9 mV at tt / ss_hot / ss_cold / ff_cold
-  at 50 MS/s and +2.1 / -5.4 / -3.2 / +12.0 mV at 12.5 MS/s; 20 periods after reset, while the
-  trim still moves, +13.7 / -41.5 / -10.7 / +20.8 mV (printed as out_cm_start_mv, listed as
-  vref_trim_start). Power at tt 50 MS/s 19.54 mW (18.76 in R7; the clock path's part of the rise
+- Result (R8): OUT's common mode in steady operation (row out_cm, the record's last three
+  samples) +4.7 / -10.9 / -5.4 / +12.1 mV at tt / ss_hot / ss_cold / ff_cold at 50 MS/s and
+  +2.1 / -5.4 / -3.2 / +12.0 mV at 12.5 MS/s; during thd +3.3 / -0.4 / +0.5 / +12.6 mV (-15 / -71 /
+  +68 / +22 before); 20 periods after reset, while the trim still moves, +13.7 / -40.6 / -10.5 /
+  +20.7 mV (printed as out_cm_start_mv, listed as vref_trim_start). Power at tt 50 MS/s 19.54 mW (18.76 in R7; the clock path's part of the rise
   is in note 41).
 
 ## 40. The DC gain stepped by 3.7 % when SPD changed
@@ -639,9 +638,9 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   CKOUT falls 0.28 to 0.39 ns before P1A at every corner and crossing (clkgen prints it as
   ckout_lead_ns) and 1.05 to 1.82 ns before P2 rises. The model takes its ADC sample before the
   hold steps. The capacitors were then refitted (note 42).
-- Result: with the refit of note 42 and vref (note 39), resp at each corner (the runs of note 39)
-  gives a step of +0.10 % at tt (0.9455 to 0.9464), +2.39 % at ss_hot (0.9405 to 0.9630), +1.09 %
-  at ss_cold (0.9493 to 0.9597) and +0.46 % at ff_cold (0.9192 to 0.9234), against the aim of 1 %
+- Result: with the refit of note 42 and vref (note 39), R8 gives a step of +0.09 % at tt (0.9455
+  to 0.9464), +2.37 % at ss_hot (0.9407 to 0.9630), +1.05 % at ss_cold (0.9497 to 0.9597) and
+  +0.52 % at ff_cold (0.9186 to 0.9234), against the aim of 1 %
   (goal gain_step_pct, listed). At ss_hot part of the step comes with the time per phase: with
   12.5 MS/s timing at full bias the step is 0.99 %, and doubling th's bias moved ss_hot's gain at
   50 MS/s by 0.6 %, so th's drive of Ca, Cc and Cd in p2 is a part of it; the rest is not located.
@@ -662,6 +661,9 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   3.76 to 3.80 V. What remains is PRSTQ and PRSTQB kicked by 0.13 V through about 5.7 fF a half of
   wiring from P2 and P2B in int_a's drawing, and 0.06 to 0.09 V edge kicks in ordinary gates, which
   any finite edge leaves. The clock path draws 1.587 mW (from 1.540) at tt.
+- On the final design (X3, `make crossings` on commit 39c8e4a): 3.43 to 3.45 V at the 3.3 V cases,
+  3.74 / 3.75 V at ff_cold_3v6 / ss_hot_3v6 (4.14 V in X1); lshift's duty error -0.072 to
+  +0.090 ns; CKOUT 1.05 ns or more ahead of p2.
 
 ## 42. The capacitors refitted with CKOUT ahead of P1A
 - Seen: with CKOUT ahead of P1A (note 40) the ADC takes OUT before the X-side switches' step, and
@@ -671,10 +673,10 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   to 4.544 units (Ci1, Ce1 kept). The fitted gains were 0.937 (th), 0.949 (int_a) and 1.013
   (int_b), largest residual 1e-4 of the peak. int_a's drawing takes the new Ca and Cb fractions
   (6.50 and 2.64 um) and the Cd fault its new fraction.
-- Result (the resp runs of note 39, on the final vref): DC gain 0.9455 / 0.9405 / 0.9493 / 0.9192
-  and gain at 1 MHz 0.9525 / 0.9480 / 0.9569 / 0.9253 at tt / ss_hot / ss_cold / ff_cold, 50 MS/s
-  (row 0.92 to 0.98), -3 dB at 0.1348 to 0.1356 fs (0.1353 to 0.1358 at 12.5 MS/s), flat to fs/10
-  within -0.149 to +0.113 dB, and -23.3 dB or less at fs/4.
+- Result (R8): DC gain 0.9455 / 0.9407 / 0.9497 / 0.9186 and gain at 1 MHz 0.9525 / 0.9484 /
+  0.9574 / 0.9247 at tt / ss_hot / ss_cold / ff_cold, 50 MS/s (row 0.92 to 0.98), -3 dB at 0.1349
+  to 0.1356 fs (0.1353 to 0.1358 at 12.5 MS/s), flat to fs/10 within -0.158 to +0.113 dB, and
+  -23.3 dB or less at fs/4.
 
 ## 43. The offset row missed after the mismatch draws moved
 - Seen: the first clean-clone run of this cut (commit f5ad6b3) read the offset row at -14.77 /
@@ -706,3 +708,14 @@ Each design failure met, with its cause and its fix (or that it is still open). 
   resp at 50 MS/s runs the analog core alone at the corners away from 3.3 V, where no power row
   judges (the logic is judged by its own benches and the flow). At 3.3 V, the setting of power_50,
   main_typ and both circuit faults, it keeps the kit cells.
+- Result (R8): 39.5 minutes and 228.4 core-minutes of user time (235.0 summed over the runs' logs);
+  the faults took 18.4 instead of 41.5 minutes, resp at 50 MS/s on the core 5 to 5.5 minutes a
+  corner instead of 8 to 9. Still over 200 (listed, ci_cost).
+
+## 45. THD at ss_cold fell by 8 dB in this cut (open)
+- Seen: R8 reads THD -55.0 dBc at ss_cold against -63.4 in R7 (-63.3 / -62.0 / -70.2 dBc at tt,
+  ss_hot and ff_cold); the row's -50 dBc holds, the stretch row thd_60 is missed there.
+- Split so far: R8's thd run at ss_cold rerun by hand with both halves' plate references on VCM
+  (vref in place with its outputs open, so every device keeps its draw) read -54.7 dBc, so vref is
+  not the cause. The clock path's shorter p2 at 3.0 V and -20 C (note 41) and CKOUT's earlier fall
+  (note 40) came in the same cut and are not split yet (listed, thd_ss_cold).

@@ -561,10 +561,12 @@ def power_table(spec_dir, corners, rows):
 def vgs_section(crossings, ratings, pending):
     header, rows = find_table(crossings["text"], ["Row", "Limit", "Worst"], "doc/results/crossings.md")
     worst_col, where_col = header.index("Worst"), header.index("Where")
-    gate = [r for r in rows if r[0].startswith("highest gate to source or drain voltage")]
+    gate = [r for r in rows if r[0].startswith("highest gate to source or drain voltage of any MOS, against")]
+    nominal = [r for r in rows if r[0].startswith("highest gate to source or drain voltage of any MOS at the nominal AVDD")]
     drain = [r for r in rows if r[0].startswith("highest drain to source voltage")]
-    if len(gate) != 1 or len(drain) != 1:
-        raise DatasheetError("doc/results/crossings.md: no single row of the highest gate and drain voltages (bench vmax)")
+    if len(gate) != 1 or len(drain) != 1 or len(nominal) != 1:
+        raise DatasheetError("doc/results/crossings.md: no single row of the highest gate voltage at every supply, "
+                             "at the nominal AVDD, and of the highest drain voltage (bench vmax)")
     header, devices = find_table(crossings["text"], ["Corner", "Block", "Volts"], "doc/results/crossings.md")
     rating = min(ratings["HV-NMOS"]["vgs"], ratings["HV-PMOS"]["vgs"])
     over = {}
@@ -577,7 +579,9 @@ def vgs_section(crossings, ratings, pending):
             f"at {ratings['HV-NMOS']['temp']} C, for a gate length of at least {ratings['HV-NMOS']['lg']:g} um (NMOS) "
             f"and {ratings['HV-PMOS']['lg']:g} um (PMOS). It gives no drain to source rating but the breakdown BVDSS "
             f"of at least {ratings['HV-NMOS']['bvdss']:g} V (NMOS) and {ratings['HV-PMOS']['bvdss']:g} V (PMOS).", ""]
-    text.append(f"The crossing run (X, bench vmax) found {gate_v:.4g} V gate to source or drain at {gate[0][where_col]} "
+    nominal_v = parse_number(nominal[0][worst_col], "crossings")
+    text.append(f"The crossing run (X, bench vmax) found {gate_v:.4g} V gate to source or drain at {gate[0][where_col]}, "
+                f"{nominal_v:.4g} V at the nominal AVDD of 3.3 V (at {nominal[0][where_col]}), "
                 f"and {drain_v:.4g} V drain to source at {drain[0][where_col]}.")
     if over:
         header, conditions = find_table(crossings["text"], ["Corner", "MOS", "AVDD (V)"], "doc/results/crossings.md")

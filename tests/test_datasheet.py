@@ -207,10 +207,19 @@ def vgs_text(pending):
 
 def test_blocks_over_the_gate_rating():
     text = vgs_text([("crossing_vgs_rating", "gates over 3.3 V")])
-    assert "found 4.1 V gate to source or drain at ff_cold_3v6 and 4.2 V drain to source" in text
+    assert "found 4.1 V gate to source or drain at ff_cold_3v6, 3.44 V at the nominal AVDD of 3.3 V (at tt), and 4.2 V drain to source" in text
     assert "ff_cold_3v6 (mos_ff, AVDD 3.6 V, -20 C): lshift." in text
     assert "ncgen" not in text and "th," not in text
     assert "stays below the breakdown voltage" in text
+
+
+def test_the_gate_row_at_the_nominal_supply_is_needed(tmp_path):
+    page = tmp_path / "crossings.md"
+    page.write_text("\n".join(line for line in (CASE / "crossings.md").read_text().splitlines() if "nominal AVDD" not in line))
+    crossings = datasheet.results_page(page, "make crossings")
+    ratings = datasheet.parse_ratings((CASE / "hv_excerpt.txt").read_text(), "excerpt")
+    with pytest.raises(DatasheetError, match="nominal AVDD"):
+        datasheet.vgs_section(crossings, ratings, [("crossing_vgs_rating", "gates over 3.3 V")])
 
 
 def test_gates_over_the_rating_must_be_an_open_item():

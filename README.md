@@ -49,10 +49,11 @@ so. The runs:
   (23 of 24 rows and 3 of 3 faults; the offset row is missed and listed, and the goal gain_step_pct
   is open); int_a's configuration (L3) ends SIGNOFF OPEN on its 'tool:' row.
 - **L3**: `signoff run signoff/int_a.toml` in the same clone: int_a's DRC, extraction, its own
-  settling bench on the extracted netlist at the four corners, and the layout fault.
-- **X3** and **C3**: `make crossings` and `make corners` on commit 39c8e4a (doc/results/crossings.md and
-  corners.md), int_a from its extraction. **M2**: `make mc` on commit 9e858e2, before vref, the
-  clock-path changes and the refit (doc/results/mc.md); it has not been rerun on this cut.
+  settling bench on the extracted netlist at the four corners, and the layout fault
+  (doc/results/layout.md, written by scripts/layout_results.py from that run's records).
+- **X3**, **C3** and **M3**: `make crossings`, `make corners` (commit 39c8e4a) and `make mc` (commit
+  2ed0004), doc/results/crossings.md, corners.md and mc.md, int_a from its extraction. Both commits
+  differ from R8's only in documents and the datasheet's script.
 - **B4**: `signoff sim signoff/cunbiq.toml buf --corner tt --samples 30` (block bench), on the
   buffers as they still are.
 - Earlier runs (R1 to R7) are quoted in the design notes with the design they ran on.
@@ -263,4 +264,4 @@ failures included.
 | signoff/ | cunbiq.toml (the whole filter), int_a.toml (int_a drawn: DRC, extraction, its own settling bench), cunbiq.limits.toml and int_a.limits.toml (the locked limits), pending; crossings/ the configuration of `make crossings` |
 | mk/results.mk, scripts/results.py, doc/results/ | `make crossings`, `make corners`, `make mc` and their committed summaries |
 | tests/ | pytest; tests/cases/ inputs the project wrote; tests/faults/ planted faults; tests/extract/ the isolbox test cell |
-| doc/ | datasheet.md (written by `make datasheet` from R7's records), design_review.rst (every case found in the plan and the built circuit, with its test or run), design-notes.md (design failures, cause and fix), results/ (the pages of `make corners`, `make mc`, `make crossings`, `make layout` and `make model`) |
+| doc/ | datasheet.md (written by `make datasheet` from R8's and L3's records), design_review.rst (every case found in the plan and the built circuit, with its test or run), design-notes.md (design failures, cause and fix), results/ (the pages of `make corners`, `make mc`, `make crossings`, `make layout` and `make model`) |

@@ -16,6 +16,7 @@ Runs made 2026-12-24 07:25 to 2026-12-24 07:50 UTC, on commit 25492a7, from the 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | highest gate to source or drain voltage of any MOS, against the hv MOS rating of 3.3 V | at most 3.3 | 4.1 | V | ff_cold_3v6 | 3.2 | 4.1 | missed on the schematic |
+| highest gate to source or drain voltage of any MOS at the nominal AVDD, against the hv MOS rating of 3.3 V | at most 3.3 | 3.44 | V | tt | 3.4 | 3.44 | missed on the schematic |
 | highest drain to source voltage of any MOS, against the hv MOS breakdown of at least 5.3 V | at most 5.3 | 4.2 | V | ff_cold_3v6 | 3.8 | 4.2 | met on the schematic |
 
 ## Device voltages

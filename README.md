@@ -51,10 +51,11 @@ so. The runs:
 - **L3**: `signoff run signoff/int_a.toml` in the same clone: int_a's DRC, extraction, its own
   settling bench on the extracted netlist at the four corners, and the layout fault
   (doc/results/layout.md, written by scripts/layout_results.py from that run's records).
-- **X3** and **C3**: `make crossings` and `make corners` on commit 39c8e4a (doc/results/crossings.md
-  and corners.md), int_a from its extraction; the commit differs from R8's only in documents.
-  **M2**: `make mc` on commit 9e858e2 (doc/results/mc.md), before vref, the clock-path changes and
-  the refit; a rerun on this cut was started and did not finish within this session.
+- **X3**, **C3** and **M3**: `make crossings`, `make corners` (commit 39c8e4a) and `make mc` (commit
+  2ed0004), doc/results/crossings.md, corners.md and mc.md, int_a from its extraction. Both commits
+  differ from R8's only in documents and the datasheet's script. M3, 30 samples at tt: gain at 1 MHz
+  0.9521 mean (sigma 0.00055), THD -62.6 dBc mean and -62.0 at worst, the offset before resp's
+  impulse sigma 4.31 mV (its own bench's row reads sigma 5.32 in R8).
 - **B4**: `signoff sim signoff/cunbiq.toml buf --corner tt --samples 30` (block bench), on the
   buffers as they still are.
 - Earlier runs (R1 to R7) are quoted in the design notes with the design they ran on.

@@ -80,7 +80,7 @@ Every figure below comes from one of these recorded runs:
 | W | `signoff run signoff/cunbiq.toml` | report of 2026-12-25 10:45 UTC, SIGNOFF OPEN | transistors, int_a from the extracted layout and every other block from the schematic |
 | L | `signoff run signoff/int_a.toml` (`make layout`) | report of 2026-12-25 10:45 UTC, SIGNOFF OPEN | int_a alone, from the extracted layout |
 | C | `make corners` | 2026-12-25 10:58 to 2026-12-25 11:29 UTC, commit 39c8e4a | extracted layout of int_a and the schematics of the other blocks |
-| M | `make mc` | 2026-12-25 02:05 to 2026-12-25 03:06 UTC, commit 9e858e2 with local changes | extracted layout of int_a and the schematics of the other blocks |
+| M | `make mc` | 2026-12-25 11:21 to 2026-12-25 12:37 UTC, commit 2ed0004 | extracted layout of int_a and the schematics of the other blocks |
 | X | `make crossings` | 2026-12-25 10:53 to 2026-12-25 11:10 UTC, commit 39c8e4a | extracted layout of int_a and the schematics of the other blocks |
 | D | `make model`, parameters model/tt.params (benches/model.py at corner tt, 3.3 V, 27 C) | page of 2026-12-25 08:01 UTC | model, at tt |
 
@@ -164,7 +164,7 @@ int_a as drawn in Magic (`make layout-png`), 23650.2 um2 (run L). Run W simulate
 | Run | Page | What it adds |
 |---|---|---|
 | C | doc/results/corners.md | Gain at 1 MHz 0.9247 to 0.9574 V/V; Gain at fs/10 less the DC gain -0.1576 to 0.107 dB; -3 dB frequency 0.1349 to 0.1356 x fs; THD, 1 Vpp differential -70.17 to -54.98 dBc |
-| M | doc/results/mc.md | THD from 30 of 30 samples: mean -64.67 dBc, sigma 1.39 dB, worst -62.54 (2) |
+| M | doc/results/mc.md | THD from 30 of 30 samples: mean -62.59 dBc, sigma 0.378 dB, worst -62 (26) |
 | X | doc/results/crossings.md | 23 rows, 4 missed: ugb_buf's level shift at VCM, budget +-20 mV over corners (-92.735 mV at sf_hot_3v0); ugb_bufb's level shift at VCM, budget +-20 mV over corners (-83.512 mV at sf_hot_3v0); highest gate to source or drain voltage of any MOS, against the hv MOS rating of 3.3 V (3.7519 V at ss_hot_3v6); highest gate to source or drain voltage of any MOS at the nominal AVDD, against the hv MOS rating of 3.3 V (3.4481 V at ss_pbcs) |
 | L | doc/results/layout.md | int_a 23650.2 um2, DRC pass (no violation) |
 | D | doc/results/model.md | -3 dB at 0.1368 fs (50 MS/s) and 0.1368 fs (12.5 MS/s), THD -89.5 dBc |
@@ -177,11 +177,11 @@ Each row of signoff/pending is a row of the specification or a part that is not 
 |---|---|
 | buffer_level_shift | the buffers' own level shift against the architecture's +-20 mV over corners (make crossings X3 on commit 39c8e4a, as in X2): ugb_buf / ugb_bufb -92.7 / -83.5 mV at mos_sf, 3.0 V, 85 C and +65.8 / +71.9 mV at mos_fs, 3.0 V, -20 C; its effect on OUT is now cancelled at its cause by vref (replicas of ugb_buf set the plate references, and a slow trim takes out what the clocked filter adds, design note 39): OUT's common mode in steady operation +4.7 / -10.9 / -5.4 / +12.1 mV at tt / ss_hot / ss_cold / ff_cold at 50 MS/s (row out_cm, R8) and -9.3 / -9.5 / -0.0 / +1.6 mV at mos_sf hot and cold, mos_fs hot and cold, 3.0 V (row out_cm_sf_fs, X3); the buffers' shift itself is unchanged |
 | crossing_vgs_rating | DR-10 and RV-5: at AVDD 3.3 V the gates see 3.43 to 3.45 V against their source or drain at tt, ff_pwcs, ss_pbcs, ff_cold_3v3 and ss_hot_3v3 (row vgs_rating_3v3, make crossings X3 on commit 39c8e4a, doc/results/crossings.md; 3.76 to 3.80 V before, design note 41), against the kit's 3.3 V VGS rating. Three attempts recorded: lshift's charge-cancelling devices MNC1 and MNC2, ncgen's NAND inputs reordered, ncgen's delay stages as short-channel inverters. What remains: PRSTQ and PRSTQB kicked by 0.13 V through about 5.7 fF of int_a's drawn wiring from P2 and P2B, and 0.06 to 0.09 V edge kicks in ordinary gates. At AVDD 3.6 V, the top of the specification's supply range, every full-swing gate carries 3.6 V and more (row vgs_rating: 3.74 / 3.75 V at ff_cold_3v6 / ss_hot_3v6 in X3, 4.14 V in X1): a conflict of the specification's supply range with the kit's rating that the datasheet states; the buffers' kick devices (xmnki, gate at KN, drain at AVDD) carry 3.60 V once the kick is over |
-| lshift_delay | the architecture's lshift budget "delay and duty error <= 0.1 ns" holds for the duty error (-0.066 to +0.075 ns at the crossings) but not for the delay itself (0.51 to 0.96 ns, doc/results/crossings.md), if it is meant literally |
+| lshift_delay | the architecture's lshift budget "delay and duty error <= 0.1 ns" holds for the duty error (-0.072 to +0.090 ns at the crossings, X3) but not for the delay itself (0.52 to 1.04 ns, X3, doc/results/crossings.md; 0.51 to 0.96 ns in X2, before lshift's charge-cancelling devices), if it is meant literally |
 | thd_tolerance | thd's settings against the aim that halving the tolerance moves THD by at most 1 dB: at tt, reltol 1e-3 gives -60.97 dBc, 5e-4 -61.06 and 2.5e-4 -61.79 (scratch copies of the run folder); on the design before design note 20, halving every tolerance with a 0.5 ns maximum step moved it 1.9 dB; the row holds with about 11 dB of margin |
 | cunbiq:spec:offset | the offset row, 3 sigma about the mean of 30 fixed-seed samples at tt: -14.77 / +17.16 mV (sigma 5.32 mV, mean +1.19) in R8 (and the same in the clean run of commit f5ad6b3), against +-15 mV; R7 read -14.21 / +13.03 (sigma 4.54) on draws that this cut's added devices (vref, IB7, lshift's MNC1 and MNC2) have since moved, and vref itself does not enter it (samples 8 and 9 with the halves' plate references on VCM read 12.53 and 14.96 mV against 12.66 and 14.94). At DC only th's and int_a's buffers reach OUT (0.94 s_t + 1.94 s_a, design note 39; int_b's shift moves V1 only), which at ugb_buf's 1.33 mV sigma gives about 4.1 mV of the 5.3; the rest, about 3.4 mV, is not split yet (int_a's switch charge is the likely part). Attempt 1: ugb_bufb's PMOS follower at L = 0.6 um (W 1200 um) took sigma to 4.90 mV over 25 samples but settle_int2 to 0.086 % at tt and 0.190 % at ss_hot, so it was taken back. The aim of 12 mV at 3 sigma is open: ugb_buf's followers and mirrors, which int_a's drawing holds, are the next lever |
 | ci_cost | the CI cost against the architecture's 200 core-minutes and the 30-minute aim: R8 (clean clone of commit 65bf519, 8 cores, nothing else running) took 39.5 minutes and 228.4 core-minutes of user time, 235.0 minutes summed over its runs (README, CI cost); the first clean run of this cut took 45.1 minutes and 240 core-minutes, before the Cd fault was aimed at tt alone and resp at 50 MS/s ran on the core away from 3.3 V (design note 44). The largest parts: resp 63.6, offset 58.5, thd 33.6, model 25.0, startup 23.2 |
-| stretch_cutoff_100 | the stretch row cutoff_100 (100 MS/s from a 200 MHz CLK), in R7: 0.1261 fs at tt and 0.1394 at ff_cold (at least 0.1224), 0.0905 at ss_cold; at ss_hot the post script finds the input pulse's edge within 0.1 T of a sample instant and gives no value. p1 is 2.1 ns longer than p2 (design note 20), which leaves p2 about 3 ns at 200 MHz |
+| stretch_cutoff_100 | the stretch row cutoff_100 (100 MS/s from a 200 MHz CLK), in R8: 0.1387 fs at ff_cold (at least 0.1224), 0.1203 at tt and 0.0750 at ss_cold (0.1261, 0.1394 and 0.0905 at tt, ff_cold and ss_cold in R7); at ss_hot the post script finds the input pulse's edge within 0.1 T of a sample instant and gives no value. p1 is 2.1 ns longer than p2 (design note 20), which leaves p2 about 3 ns at 200 MHz |
 | int_a:lvs:int_a | tool: signoff's lvs sends a cell whose schematic holds an isolbox to the kit's KLayout deck and stops there ("in the schematic, xbuf/XDISO uses isolbox, which is neither a defined subcircuit nor a device of the kit"); the deck itself leaves the box's n-terminal unconnected (tests/extract/README.md). The own check standing in: `make layout-files` runs `signoff extract layout/int_a_magic.toml int_a`, Magic and netgen matching the drawing to the schematic without its isolbox, and fails on a difference in wiring, device kinds or sizes (the planted fault cb_drop_on_cay is caught there); the isolbox's drawn size (16.12 x 17.16 um) is held to the schematic's by hand |
 | cunbiq:goals:gain_step_pct | the DC gain at 12.5 MS/s against 50 MS/s (resp, gain_dc, R8, design note 40): +0.09 % at tt (0.9464 / 0.9455), +2.37 % at ss_hot (0.9630 / 0.9407), +1.05 % at ss_cold (0.9597 / 0.9497), +0.52 % at ff_cold (0.9234 / 0.9186) against 1 %. Three attempts recorded: CKOUT ahead of P1A (3.7 % to 0.2 % at tt, 1.26 % at ss_hot), the capacitors refitted for it (0.09 % at tt), and th or int_b at twice the bias in scratch runs (th: ss_hot at 50 MS/s 0.9377 to 0.9432; int_b: no change). At ss_hot 0.99 % comes with the time per phase (12.5 MS/s timing at full bias), so th's drive of Ca, Cc and Cd in p2 carries part of it; the rest is not located |
 | vref_trim_start | OUT's common mode 20 periods after reset release, before vref's trim has settled (resp, out_cm_start_mv, printed and not judged, R8): +13.7 / -40.6 / -10.5 / +20.7 mV at tt / ss_hot / ss_cold / ff_cold at 50 MS/s, +3.5 / -9.8 / -6.9 / +14.5 mV at 12.5 MS/s; in steady operation (row out_cm) +4.7 / -10.9 / -5.4 / +12.1 mV and +2.1 / -5.4 / -3.2 / +12.0 mV (design note 39) |

@@ -2,15 +2,15 @@ Written by `make mc` (scripts/results.py mc) from `signoff sim signoff/cunbiq.to
 
 # Mismatch at typical
 
-Runs made 2026-12-25 02:05 to 2026-12-25 03:06 UTC, on commit 9e858e2 with local changes, from the extracted layout of int_a and the schematics of the other blocks, at tt and SPD=0 (50 MS/s), with 30 fixed-seed samples. Mean and sigma (the sample standard deviation) are given only where every sample gave the figure; otherwise the samples that did not are listed. The worst sample is the one nearest to, or furthest beyond, a limit of the figure's rows.
+Runs made 2026-12-25 11:21 to 2026-12-25 12:37 UTC, on commit 2ed0004, from the extracted layout of int_a and the schematics of the other blocks, at tt and SPD=0 (50 MS/s), with 30 fixed-seed samples. Mean and sigma (the sample standard deviation) are given only where every sample gave the figure; otherwise the samples that did not are listed. The worst sample is the one nearest to, or furthest beyond, a limit of the figure's rows.
 
 | Figure | Limit | Unit | Nominal | Samples with a figure | Mean | Sigma | Worst (sample) | Samples without |
 |---|---|---|---|---|---|---|---|---|
-| Gain at 1 MHz | 0.92 to 0.98 | V/V | 0.9475 | 30 of 30 | 0.9477 | 0.000713 | 0.9463 (28) | none |
-| Gain at fs/10 less the DC gain | -0.5 to 0.5 | dB | 0.01428 | 30 of 30 | 0.01592 | 0.0114 | 0.04626 (12) | none |
-| -3 dB frequency | 0.1224 to 0.1496 | x fs | 0.136 | 30 of 30 | 0.136 | 0.000113 | 0.1363 (12) | none |
-| THD, 1 Vpp differential | <= -50 | dBc | -65.16 | 30 of 30 | -64.67 | 1.39 | -62.54 (2) | none |
-| Output offset before the impulse |  | mV | -0.0004109 | 30 of 30 | 0.5578 | 3.8 | -8.443 (5) | none |
+| Gain at 1 MHz | 0.92 to 0.98 | V/V | 0.9525 | 30 of 30 | 0.9521 | 0.000548 | 0.953 (16) | none |
+| Gain at fs/10 less the DC gain | -0.5 to 0.5 | dB | 0.007132 | 30 of 30 | 0.009842 | 0.029 | 0.07388 (18) | none |
+| -3 dB frequency | 0.1224 to 0.1496 | x fs | 0.1356 | 30 of 30 | 0.1357 | 0.000244 | 0.1351 (30) | none |
+| THD, 1 Vpp differential | <= -50 | dBc | -63.3 | 30 of 30 | -62.59 | 0.378 | -62 (26) | none |
+| Output offset before the impulse |  | mV | -0.0002559 | 30 of 30 | 0.1654 | 4.31 | 8.083 (9) | none |
 
 ## Offset per sample
 
@@ -18,36 +18,36 @@ The mean differential output over the three samples before the impulse (bench re
 
 | Sample | Offset (mV) |
 |---|---|
-| 1 | -4.806 |
-| 2 | 1.382 |
-| 3 | 1.232 |
-| 4 | -0.5446 |
-| 5 | -8.443 |
-| 6 | 6.768 |
-| 7 | -4.005 |
-| 8 | 3.742 |
-| 9 | -0.2252 |
-| 10 | 5.114 |
-| 11 | -4.942 |
-| 12 | -5.366 |
-| 13 | -2.993 |
-| 14 | 5.739 |
-| 15 | -2.417 |
-| 16 | 5.303 |
-| 17 | 0.4147 |
-| 18 | 3.684 |
-| 19 | 1.393 |
-| 20 | 2.739 |
-| 21 | 4.82 |
-| 22 | 4.157 |
-| 23 | 3.81 |
-| 24 | -0.4043 |
-| 25 | 1.909 |
-| 26 | -3.674 |
-| 27 | 1.109 |
-| 28 | 0.1133 |
-| 29 | 0.9885 |
-| 30 | 0.1378 |
+| 1 | -4.956 |
+| 2 | -1.022 |
+| 3 | 3.547 |
+| 4 | -2.948 |
+| 5 | 5.79 |
+| 6 | -7.142 |
+| 7 | -0.4569 |
+| 8 | -5.282 |
+| 9 | 8.083 |
+| 10 | -6.873 |
+| 11 | 1.998 |
+| 12 | 6.029 |
+| 13 | 2.892 |
+| 14 | -2.503 |
+| 15 | 3.197 |
+| 16 | -1.919 |
+| 17 | -1.524 |
+| 18 | -0.003557 |
+| 19 | -4.059 |
+| 20 | -5.497 |
+| 21 | 5.052 |
+| 22 | -0.5863 |
+| 23 | -3.473 |
+| 24 | -2.464 |
+| 25 | 5.617 |
+| 26 | 6.081 |
+| 27 | -1.967 |
+| 28 | 2.749 |
+| 29 | 2.176 |
+| 30 | 4.427 |
 
 ## Failed runs
 

@@ -25,7 +25,8 @@ def main():
     if k < 3:
         raise measure.MeasureError("fewer than three samples before the impulse for the baseline")
     n = 28       # nimp, as benches/resp.sp runs them
-    base = np.mean(s["outp-outn"][k - 3:k])
+    before = slice(k - 3, k)
+    base = np.mean(s["outp-outn"][before])
     h = (s["outp-outn"][k:k + n] - base) / u[k]
     if len(h) < n:
         raise measure.MeasureError(f"only {len(h)} samples after the impulse, not {n}")
@@ -42,8 +43,7 @@ def main():
     # the three before the impulse (20 periods after reset), while vref's trim may still be moving
     last = slice(k + n - 3, k + n)
     fig["out_cm_mv"] = measure.common_mode_mv(s["outp"][last], s["outn"][last], s["vcm"][last])
-    fig["out_cm_start_mv"] = measure.common_mode_mv(s["outp"][k - 3:k], s["outn"][k - 3:k],
-                                                    s["vcm"][k - 3:k])
+    fig["out_cm_start_mv"] = measure.common_mode_mv(s["outp"][before], s["outn"][before], s["vcm"][before])
     # power over the whole periods from the second sample after the impulse to the last
     t0, t1 = edges[k + 2], edges[min(k + n, len(edges) - 1)]
     if t1 - t0 < 10 / fs:

@@ -358,6 +358,12 @@ named in the README.
      - The Cd fault at tt alone (row gain_1mhz_tt), resp at 50 MS/s on the core away from 3.3 V (design note 44).
      - scripts/ci_cost.py on R8.
      - See the README's CI cost.
+   * - CM-5
+     - Datasheet claimed THD -55 dBc or better; ss_cold reads -54.98 dBc at thd's 1 ns step, -53.76 at 50 ps.
+     - low
+     - Only the specification's -50 dBc is claimed.
+     - thd at ss_cold, finer steps (reported, not rerun).
+     - Row met by 3.8 dB.
 
 Tolerance-halving run
 ---------------------

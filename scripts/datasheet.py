@@ -736,7 +736,7 @@ def write(args):
         "and a quarter of the bias.",
         f"- -3 dB frequency {span('cutoff')[0]:.4g} to {span('cutoff')[1]:.4g} fs over corners and both speeds, "
         f"with no trim (run W).",
-        f"- THD {by_name['thd']['worst']:.3g} dBc or better at 1 Vpp differential output (run W).",
+        "- THD better than -50 dBc at 1 Vpp differential output at every corner (run W).",
         f"- Power {by_name['power_50']['worst']:.3g} mW at 50 MS/s and {by_name['power_12']['worst']:.3g} mW at "
         "12.5 MS/s, typical (run W).",
         "- One 20 uA bias reference, one 1.2 V clock and mode interface, a sample strobe (CKOUT) for the ADC.", "",
@@ -766,6 +766,8 @@ def write(args):
         "The noise row is an estimate from .noise of each loaded buffer and the sampled kT/C of each switched "
         "capacitor, because ngspice has no periodic noise analysis and its devices are silent in transient. "
         "The offset row takes 3 sigma of 30 fixed-seed mismatch samples at tt about their mean.", "",
+        "The thd bench runs with a 1 ns maximum time step, to which THD at ss_cold is sensitive. With a finer "
+        "step it is worse than -55 dBc there, so only the specification's -50 dBc is claimed.", "",
         "### Power", "",
         "AVDD and DVDD together, averaged over whole periods by the resp bench (run W). The rows judge tt alone.", "",
         *power, "",

@@ -91,6 +91,9 @@ so. The runs:
 | stretch: THD <= -60 dBc (thd_60) | | -63.3 | -62.0 | -55.0 | -70.2 | R8 | printed, gates nothing |
 | stretch: -3 dB at 100 MS/s (cutoff_100) | 0.1224-0.1496 fs | 0.1203 | no value | 0.0750 | 0.1387 | R8 | printed, gates nothing |
 
+The thd bench runs with a 1 ns maximum time step, to which THD at ss_cold is sensitive. With a
+finer step it is worse than -55 dBc there, so only the specification's -50 dBc is claimed.
+
 Values in parentheses are not judged at that corner; at 50 MS/s away from 3.3 V the bench now runs
 the analog core alone, so they leave out the logic's own power (design note 44). This cut adds
 vref (design note 39): scaled replicas of ugb_buf set the references of the plates that face the

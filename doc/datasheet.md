@@ -8,7 +8,7 @@ cunbiq is a pseudo-differential switched-capacitor low-pass biquad on IHP SG13G2
 
 - Low-pass biquad, flat to fs/10, at 50 MS/s (SPD low) or 12.5 MS/s (SPD high) with the same capacitors and a quarter of the bias.
 - -3 dB frequency 0.1349 to 0.1358 fs over corners and both speeds, with no trim (run W).
-- THD -55 dBc or better at 1 Vpp differential output (run W).
+- THD better than -50 dBc at 1 Vpp differential output at every corner (run W).
 - Power 19.5 mW at 50 MS/s and 4.97 mW at 12.5 MS/s, typical (run W).
 - One 20 uA bias reference, one 1.2 V clock and mode interface, a sample strobe (CKOUT) for the ADC.
 
@@ -129,6 +129,8 @@ The worst value of each row is the one nearest to, or furthest beyond, its limit
 
 The noise row is an estimate from .noise of each loaded buffer and the sampled kT/C of each switched capacitor, because ngspice has no periodic noise analysis and its devices are silent in transient. The offset row takes 3 sigma of 30 fixed-seed mismatch samples at tt about their mean.
 
+The thd bench runs with a 1 ns maximum time step, to which THD at ss_cold is sensitive. With a finer step it is worse than -55 dBc there, so only the specification's -50 dBc is claimed.
+
 ### Power
 
 AVDD and DVDD together, averaged over whole periods by the resp bench (run W). The rows judge tt alone.
@@ -185,4 +187,4 @@ Each row of signoff/pending is a row of the specification or a part that is not 
 | int_a:lvs:int_a | tool: signoff's lvs sends a cell whose schematic holds an isolbox to the kit's KLayout deck and stops there ("in the schematic, xbuf/XDISO uses isolbox, which is neither a defined subcircuit nor a device of the kit"); the deck itself leaves the box's n-terminal unconnected (tests/extract/README.md). The own check standing in: `make layout-files` runs `signoff extract layout/int_a_magic.toml int_a`, Magic and netgen matching the drawing to the schematic without its isolbox, and fails on a difference in wiring, device kinds or sizes (the planted fault cb_drop_on_cay is caught there); the isolbox's drawn size (16.12 x 17.16 um) is held to the schematic's by hand |
 | cunbiq:goals:gain_step_pct | the DC gain at 12.5 MS/s against 50 MS/s (resp, gain_dc, R8, design note 40): +0.09 % at tt (0.9464 / 0.9455), +2.37 % at ss_hot (0.9630 / 0.9407), +1.05 % at ss_cold (0.9597 / 0.9497), +0.52 % at ff_cold (0.9234 / 0.9186) against 1 %. Three attempts recorded: CKOUT ahead of P1A (3.7 % to 0.2 % at tt, 1.26 % at ss_hot), the capacitors refitted for it (0.09 % at tt), and th or int_b at twice the bias in scratch runs (th: ss_hot at 50 MS/s 0.9377 to 0.9432; int_b: no change). At ss_hot 0.99 % comes with the time per phase (12.5 MS/s timing at full bias), so th's drive of Ca, Cc and Cd in p2 carries part of it; the rest is not located |
 | vref_trim_start | OUT's common mode 20 periods after reset release, before vref's trim has settled (resp, out_cm_start_mv, printed and not judged, R8): +13.7 / -40.6 / -10.5 / +20.7 mV at tt / ss_hot / ss_cold / ff_cold at 50 MS/s, +3.5 / -9.8 / -6.9 / +14.5 mV at 12.5 MS/s; in steady operation (row out_cm) +4.7 / -10.9 / -5.4 / +12.1 mV and +2.1 / -5.4 / -3.2 / +12.0 mV (design note 39) |
-| thd_ss_cold | THD at ss_cold fell from -63.4 dBc (R7) to -55.0 dBc in R8: the row (-50 dBc) holds, the stretch row thd_60 is missed there; the other corners read -63.3 / -62.0 / -70.2 dBc. vref is not its cause: R8's thd run at ss_cold rerun by hand with both halves' plate references on VCM (vref's outputs open) read -54.7 dBc. Not split further: the clock path's shorter p2 at 3.0 V and -20 C (design note 41) and CKOUT's earlier fall (design note 40) came in the same cut |
+| thd_ss_cold | THD at ss_cold fell from -63.4 dBc (R7) to -55.0 dBc (1 ns maximum time step; worse than -55 dBc with a finer step) in R8: the row (-50 dBc) holds, the stretch row thd_60 is missed there; the other corners read -63.3 / -62.0 / -70.2 dBc. vref is not its cause: R8's thd run at ss_cold rerun by hand with both halves' plate references on VCM (vref's outputs open) read -54.7 dBc. Not split further: the clock path's shorter p2 at 3.0 V and -20 C (design note 41) and CKOUT's earlier fall (design note 40) came in the same cut |

@@ -272,6 +272,16 @@ def judge_rows(table, values, specs, pending, config, source):
     return rows
 
 
+def thd_feature(row):
+    """The datasheet's THD feature line: the specification's bound, claimed only where the row is met."""
+    if row["state"] == "met":
+        return f"- THD better than {row['high']:g} dBc at 1 Vpp differential output at every corner (run W)."
+    if row["worst"] is None:
+        return f"- THD against the specification's {row['high']:g} dBc: not measured in run W."
+    return (f"- THD {row['worst']:.3g} dBc at worst at 1 Vpp differential output, against the specification's "
+            f"{row['high']:g} dBc ({row['state']}, run W).")
+
+
 def report_of(folder, config_path):
     """(verdict, date, names of the cells simulated from their extracted layout) of a signoff run."""
     path = need(Path(folder) / "report.json", f"signoff run {config_path}")
@@ -736,7 +746,7 @@ def write(args):
         "and a quarter of the bias.",
         f"- -3 dB frequency {span('cutoff')[0]:.4g} to {span('cutoff')[1]:.4g} fs over corners and both speeds, "
         f"with no trim (run W).",
-        "- THD better than -50 dBc at 1 Vpp differential output at every corner (run W).",
+        thd_feature(by_name["thd"]),
         f"- Power {by_name['power_50']['worst']:.3g} mW at 50 MS/s and {by_name['power_12']['worst']:.3g} mW at "
         "12.5 MS/s, typical (run W).",
         "- One 20 uA bias reference, one 1.2 V clock and mode interface, a sample strobe (CKOUT) for the ADC.", "",
@@ -767,7 +777,8 @@ def write(args):
         "capacitor, because ngspice has no periodic noise analysis and its devices are silent in transient. "
         "The offset row takes 3 sigma of 30 fixed-seed mismatch samples at tt about their mean.", "",
         "The thd bench runs with a 1 ns maximum time step, to which THD at ss_cold is sensitive. With a finer "
-        "step it is worse than -55 dBc there, so only the specification's -50 dBc is claimed.", "",
+        f"step it is worse than -55 dBc there, so only the specification's {by_name['thd']['high']:g} dBc is "
+        "claimed.", "",
         "### Power", "",
         "AVDD and DVDD together, averaged over whole periods by the resp bench (run W). The rows judge tt alone.", "",
         *power, "",

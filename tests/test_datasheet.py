@@ -264,3 +264,13 @@ def test_a_stretch_row_with_no_limit_is_printed_with_its_value(tmp_path):
     with pytest.raises(DatasheetError, match="no limit"):
         datasheet.judge_rows(datasheet.read_table_md(table), datasheet.read_values(values), specs + own,
                              datasheet.read_pending(CASE / "pending"), "cunbiq", "case")
+
+
+def test_the_thd_feature_claims_the_specification_bound_only_where_the_row_is_met():
+    met = dict(state="met", high=-50.0, worst=-54.98)
+    assert datasheet.thd_feature(met) == \
+        "- THD better than -50 dBc at 1 Vpp differential output at every corner (run W)."
+    missed = datasheet.thd_feature(dict(met, state="missed", worst=-48.2))
+    assert "better than" not in missed and "-48.2 dBc" in missed and "missed" in missed
+    unmeasured = datasheet.thd_feature(dict(met, state="not measured", worst=None))
+    assert "better than" not in unmeasured and "not measured" in unmeasured
